@@ -1,0 +1,48 @@
+* ============================================================================
+* circuits/delay_line.sp    lead cell, six delay cells, phantom cell, baluns
+* ============================================================================
+*
+* Each cell takes the previous rails swapped, so outa falls in every cell on
+* the forward wave. The phantom cell loads cell 6 as cell k+1 loads cell k.
+* The wire capacitors are estimates until the line is drawn.
+
+.subckt delay_line ina inb vw vwp rst e0 e1 e2 e3 e4 e5 e6 eb0 eb1 eb2 eb3 eb4 eb5 eb6 vdd vss
+
+* ==== Cells ==================================================================
+xlead    ina   inb   r0a   r0b   vw  vwp  rst  vdd  vss  delay_cell
+xcell1   r0b  r0a  r1a   r1b   vw  vwp  rst  vdd  vss  delay_cell
+xcell2   r1b  r1a  r2a   r2b   vw  vwp  rst  vdd  vss  delay_cell
+xcell3   r2b  r2a  r3a   r3b   vw  vwp  rst  vdd  vss  delay_cell
+xcell4   r3b  r3a  r4a   r4b   vw  vwp  rst  vdd  vss  delay_cell
+xcell5   r4b  r4a  r5a   r5b   vw  vwp  rst  vdd  vss  delay_cell
+xcell6   r5b  r5a  r6a   r6b   vw  vwp  rst  vdd  vss  delay_cell
+xphantom r6b   r6a   r7a   r7b   vw  vwp  rst  vdd  vss  delay_cell
+
+* ==== Baluns ==================================================================
+xbalun0  r0a   r0b   e0    eb0   vdd  vss  balun
+xbalun1  r1a   r1b   e1    eb1   vdd  vss  balun
+xbalun2  r2a   r2b   e2    eb2   vdd  vss  balun
+xbalun3  r3a   r3b   e3    eb3   vdd  vss  balun
+xbalun4  r4a   r4b   e4    eb4   vdd  vss  balun
+xbalun5  r5a   r5b   e5    eb5   vdd  vss  balun
+xbalun6  r6a   r6b   e6    eb6   vdd  vss  balun
+
+* ==== Estimated wiring ========================================================
+cwire0a  r0a   vss   2f  $ estimate, 15 um of Metal1 and Metal2 between cells
+cwire0b  r0b   vss   2f  $ estimate, as cwire0a
+cwire1a  r1a   vss   2f  $ estimate, 15 um of Metal1 and Metal2 between cells
+cwire1b  r1b   vss   2f  $ estimate, as cwire1a
+cwire2a  r2a   vss   2f  $ estimate, 15 um of Metal1 and Metal2 between cells
+cwire2b  r2b   vss   2f  $ estimate, as cwire2a
+cwire3a  r3a   vss   2f  $ estimate, 15 um of Metal1 and Metal2 between cells
+cwire3b  r3b   vss   2f  $ estimate, as cwire3a
+cwire4a  r4a   vss   2f  $ estimate, 15 um of Metal1 and Metal2 between cells
+cwire4b  r4b   vss   2f  $ estimate, as cwire4a
+cwire5a  r5a   vss   2f  $ estimate, 15 um of Metal1 and Metal2 between cells
+cwire5b  r5b   vss   2f  $ estimate, as cwire5a
+cwire6a  r6a   vss   2f  $ estimate, 15 um of Metal1 and Metal2 between cells
+cwire6b  r6b   vss   2f  $ estimate, as cwire6a
+cwire7a  r7a   vss   2f  $ estimate, 15 um of Metal1 and Metal2 between cells
+cwire7b  r7b   vss   2f  $ estimate, as cwire7a
+
+.ends delay_line
