@@ -1,0 +1,104 @@
+* Korlith power-up in the permitted and a forbidden supply order
+* ============================================================================
+* benches/powerup.sp    supply order at power-up with trig held high
+* ============================================================================
+
+.include ../circuits/korlith.sp
+
+.param code     = 16
+.param en_level = 0
+* ramps start at these times; the forbidden order leaves vdd off
+.param t_vdd    = 0.1u
+.param t_drv    = 0.1u
+.param t_rails  = 1.5u
+.param t_enable = 3u
+
+* ==== Ramped supplies =========================================================
+vvdd      vdd_board      0    pwl(0 0 {t_vdd} 0 {t_vdd+1u} {vdd})
+rvdd      vdd_board      vdd_bond       0.1
+lvdd      vdd_bond       vdd            1n
+vvdd_drv  drv_board      0    pwl(0 0 {t_drv} 0 {t_drv+1u} {vdd_drv})
+rdrv      drv_board      drv_bond       0.1
+ldrv      drv_bond       vdd_drv        1n
+vrail1    vm1_board      0    pwl(0 0 {t_rails} 0 {t_rails+1u} 0.22)
+vrail2    vm2_board      0    pwl(0 0 {t_rails} 0 {t_rails+1u} 0.69)
+vrail3    vm3_board      0    pwl(0 0 {t_rails} 0 {t_rails+1u} 1.0)
+vrail4    vm4_board      0    pwl(0 0 {t_rails} 0 {t_rails+1u} 1.0)
+vrail5    vm5_board      0    pwl(0 0 {t_rails} 0 {t_rails+1u} 0.69)
+vrail6    vm6_board      0    pwl(0 0 {t_rails} 0 {t_rails+1u} 0.22)
+rvm1      vm1_board      vm1_bond       0.1
+rvm2      vm2_board      vm2_bond       0.1
+rvm3      vm3_board      vm3_bond       0.1
+rvm4      vm4_board      vm4_bond       0.1
+rvm5      vm5_board      vm5_bond       0.1
+rvm6      vm6_board      vm6_bond       0.1
+lvm1      vm1_bond       vm1            1n
+lvm2      vm2_bond       vm2            1n
+lvm3      vm3_bond       vm3            1n
+lvm4      vm4_bond       vm4            1n
+lvm5      vm5_bond       vm5            1n
+lvm6      vm6_bond       vm6            1n
+
+* trig follows vdd and stays high, en rises once every supply is up
+vtrig     trig_source    0    pwl(0 0 {t_vdd} 0 {t_vdd+1u} {vdd})
+.include interface.sp
+ven_ramp  en_ramp        0    pwl(0 0 {t_enable} 0 {t_enable+0.1n} {vdd})
+* en_source of the interface is held at 0 by en_level; the ramp drives en instead
+xenbuf2   en_late        en_ramp        vdd  0  sg13g2_buf_1
+
+xkorlith  trig en_late code0 code1 code2 code3 code4 vm1 vm2 vm3 vm4 vm5 vm6
++         outp outn vdd vdd_drv 0 korlith
+
+.control
+set num_threads=1
+save vdd vdd_drv antp antn i(vvdd) i(vvdd_drv) i(vrail1) i(vrail2) i(vrail3) i(vrail4) i(vrail5) i(vrail6)
+
+* ==== Permitted order =========================================================
+tran 100p 4u 0 10n
+let vant = v(antp) - v(antn)
+let rails = i(vrail1) + i(vrail2) + i(vrail3) + i(vrail4) + i(vrail5) + i(vrail6)
+meas tran peak_vdd max i(vvdd)
+meas tran low_vdd min i(vvdd)
+meas tran low_drv min i(vvdd_drv)
+meas tran low_rails min rails
+meas tran vout_max max vant
+meas tran vout_min min vant
+meas tran end_vdd avg i(vvdd) from=3.5u to=4u
+meas tran end_drv avg i(vvdd_drv) from=3.5u to=4u
+meas tran end_rails avg rails from=3.5u to=4u
+let peak_vdd_ma = -low_vdd * 1e3
+let peak_drv_ma = -low_drv * 1e3
+let peak_rails_ma = -low_rails * 1e3
+let vout_peak_mv = 1e3 * (vout_max - vout_min)
+let final_ua = -(end_vdd + end_drv + end_rails) * 1e6
+echo "permitted_peak_vdd_ma = $&peak_vdd_ma"
+echo "permitted_peak_vdd_drv_ma = $&peak_drv_ma"
+echo "permitted_peak_rails_ma = $&peak_rails_ma"
+echo "permitted_vout_pp_mv = $&vout_peak_mv"
+echo "permitted_final_ua = $&final_ua"
+
+* ==== Forbidden order: vdd stays off ============================================
+alterparam t_vdd = 100u
+reset
+tran 100p 4u 0 10n
+let vant = v(antp) - v(antn)
+let rails = i(vrail1) + i(vrail2) + i(vrail3) + i(vrail4) + i(vrail5) + i(vrail6)
+meas tran low_drv min i(vvdd_drv)
+meas tran low_rails min rails
+meas tran end_drv avg i(vvdd_drv) from=3.5u to=4u
+meas tran end_rails avg rails from=3.5u to=4u
+meas tran vout_max max vant
+meas tran vout_min min vant
+let peak_drv_ma = -low_drv * 1e3
+let peak_rails_ma = -low_rails * 1e3
+let final_drv_ma = -end_drv * 1e3
+let final_rails_ma = -end_rails * 1e3
+let vout_peak_mv = 1e3 * (vout_max - vout_min)
+echo "forbidden_peak_vdd_drv_ma = $&peak_drv_ma"
+echo "forbidden_peak_rails_ma = $&peak_rails_ma"
+echo "forbidden_final_vdd_drv_ma = $&final_drv_ma"
+echo "forbidden_final_rails_ma = $&final_rails_ma"
+echo "forbidden_vout_pp_mv = $&vout_peak_mv"
+.endc
+
+.end

@@ -1,0 +1,49 @@
+* ============================================================================
+* circuits/trigger_input.sp    one-shot that launches and ends the delay line
+* ============================================================================
+
+.subckt trigger_input trig en done ina inb rst vdd vss
+
+* ==== Enable ================================================================
+* Disabling takes effect about 2 ns after en falls, longer than a whole pulse
+* at every corner, so a pulse that en allowed at its trig edge is never cut.
+* The delayed copy is low at power-up too, so the flop is cleared and the line
+* held in reset at once. Kit cells serve because this path is not critical.
+xen1   en1     en      vdd  vss  sg13g2_dlygate4sd3_1
+xen2   en2     en1     vdd  vss  sg13g2_dlygate4sd3_1
+xen3   en3     en2     vdd  vss  sg13g2_dlygate4sd3_1
+xen4   en4     en3     vdd  vss  sg13g2_dlygate4sd3_1
+xen5   en5     en4     vdd  vss  sg13g2_dlygate4sd3_1
+xen6   enlate  en5     vdd  vss  sg13g2_dlygate4sd3_1
+xoff   off     en      enlate  vdd  vss  sg13g2_nor2_1
+xrst   rst     off     vdd  vss  sg13g2_buf_2
+
+* ==== Pulse state ===========================================================
+* The kit flop samples en at the rising edge of trig. It is cleared while done
+* (E6) is high, so trig edges are ignored until the return wave has left the
+* line, and an edge that comes while the pulse runs finds Q already high.
+xclr   clearb  done    off  vdd  vss  sg13g2_nor2_1
+xff    q       qb      trig  en  clearb  vdd  vss  sg13g2_dfrbp_1
+
+* ==== Matched output pair ===================================================
+* Q_N of the flop leads Q by one inverter, so the qb side of the first stage
+* is made weaker and cross-coupled keepers lock both stages.
+xm1    a1   q    vss  vss  sg13_lv_nmos  w=1u    l=0.13u         $ 1/1.5 um at fan-out 2 switches in 32 ps (inverter_typical)
+xm2    a1   q    vdd  vdd  sg13_lv_pmos  w=1.5u  l=0.13u
+xm3    b1   qb   vss  vss  sg13_lv_nmos  w=0.8u  l=0.13u         $ 0.8/1.2 um delays b1 by the lead of Q_N, skew 0.1 ps typical
+xm4    b1   qb   vdd  vdd  sg13_lv_pmos  w=1.2u  l=0.13u
+xm5    b1   a1   vss  vss  sg13_lv_nmos  w=1u    l=0.13u         $ keeper as strong as the 1/1.5 um driver
+xm6    b1   a1   vdd  vdd  sg13_lv_pmos  w=1.5u  l=0.13u
+xm7    a1   b1   vss  vss  sg13_lv_nmos  w=1u    l=0.13u
+xm8    a1   b1   vdd  vdd  sg13_lv_pmos  w=1.5u  l=0.13u
+
+xm9    ina  a1   vss  vss  sg13_lv_nmos  w=2u    l=0.13u  ng=2   $ 2/3 um rises in 28 ps at fan-out 2 (inverter_typical), 10 fF cell input
+xm10   ina  a1   vdd  vdd  sg13_lv_pmos  w=3.2u  l=0.13u  ng=2   $ 3.2 um equalises rise and fall against the keeper
+xm11   inb  b1   vss  vss  sg13_lv_nmos  w=2u    l=0.13u  ng=2
+xm12   inb  b1   vdd  vdd  sg13_lv_pmos  w=3.2u  l=0.13u  ng=2
+xm13   inb  ina  vss  vss  sg13_lv_nmos  w=1u    l=0.13u
+xm14   inb  ina  vdd  vdd  sg13_lv_pmos  w=1.5u  l=0.13u
+xm15   ina  inb  vss  vss  sg13_lv_nmos  w=1u    l=0.13u
+xm16   ina  inb  vdd  vdd  sg13_lv_pmos  w=1.5u  l=0.13u
+
+.ends trigger_input

@@ -1,0 +1,188 @@
+# ============================================================================
+# korlith/dac_taps.py    rppd segment table of the trim DAC string
+# ============================================================================
+
+import argparse
+import csv
+import math
+import re
+from pathlib import Path
+
+CODES = 32
+WIDTH_UM = 0.5
+MAX_LENGTH_UM = 40.0
+MIN_LENGTH_UM = 1.0
+MIN_BCS_COLD_OHM = 405e3
+
+# rppd as the kit models it: weff = w + 2 x 6 nm, 35 ohm um per contact end,
+# tc1 170 ppm/K on the body and -950 ppm/K on the ends
+SHEET_OHM = {"typical": 260.0, "bcs": 234.0}
+WIDTH_BIAS_UM = 0.012
+END_OHM_UM = 35.0
+COLD_BODY = 1 - 170e-6 * 47 + 0.4e-6 * 47 ** 2
+COLD_END = 1 + 950e-6 * 47
+
+TITLE = "* ==== String, vss end first"
+
+
+def linear_taps(low=0.34, span=0.50):
+    """vw as a fraction of vdd for every code, evenly spaced."""
+    return [low + span * code / (CODES - 1) for code in range(CODES)]
+
+
+def geometric_taps(sweep_csv, low=0.38, high=0.99):
+    """vw fractions that step tau by one ratio from code to code, from a sweep table."""
+    with open(sweep_csv) as handle:
+        rows = [row for row in csv.reader(line for line in handle if not line.startswith("#"))][1:]
+    fractions = [float(row[0]) for row in rows]
+    log_tau = [math.log(float(row[2])) for row in rows]
+    if any(b <= a for a, b in zip(log_tau, log_tau[1:])):
+        raise ValueError(f"{sweep_csv}: tau does not rise with vw")
+
+    def tau_at(fraction):
+        for (f_a, t_a), (f_b, t_b) in zip(zip(fractions, log_tau), zip(fractions[1:], log_tau[1:])):
+            if f_a <= fraction <= f_b:
+                return t_a + (t_b - t_a) * (fraction - f_a) / (f_b - f_a)
+        raise ValueError(f"fraction {fraction} outside the sweep")
+
+    def fraction_at(target):
+        for (f_a, t_a), (f_b, t_b) in zip(zip(fractions, log_tau), zip(fractions[1:], log_tau[1:])):
+            if t_a <= target <= t_b:
+                return f_a + (f_b - f_a) * (target - t_a) / (t_b - t_a)
+        raise ValueError("target outside the sweep")
+
+    first, last = tau_at(low), tau_at(high)
+    return [fraction_at(first + (last - first) * code / (CODES - 1)) for code in range(CODES)]
+
+
+def string_nodes(vw_fractions):
+    """Tap nodes from vss to vdd: wNN feeds vw, pNN (the mirror image) feeds vwp."""
+    if any(b <= a for a, b in zip(vw_fractions, vw_fractions[1:])):
+        raise ValueError("vw fractions must rise with the code")
+    nodes = [(x, f"w{code:02d}") for code, x in enumerate(vw_fractions)]
+    nodes += [(1 - x, f"p{code:02d}") for code, x in enumerate(vw_fractions)]
+    return [("vss", 0.0)] + [(name, x) for x, name in sorted(nodes)] + [("vdd", 1.0)]
+
+
+def body_ohm_per_um(sheet):
+    return sheet / (WIDTH_UM + WIDTH_BIAS_UM)
+
+
+def spread(vw_fractions, total_ohm):
+    """Push a vw tap away from a vwp tap that falls within one shortest segment of it.
+
+    Moving wNN moves its mirror pNN with it, so the pair on the other side of
+    mid-supply is mended at the same time and the string stays symmetric.
+    """
+    gap_min = (MIN_LENGTH_UM * body_ohm_per_um(SHEET_OHM["typical"])
+               + 2 * END_OHM_UM / WIDTH_UM) / total_ohm
+    fractions = list(vw_fractions)
+    for _ in range(CODES):
+        moved = False
+        for i in range(CODES):
+            for j in range(CODES):
+                gap = fractions[i] - (1 - fractions[j])
+                if abs(gap) < gap_min:
+                    step = (1.001 * gap_min - abs(gap)) / (2 if i == j else 1)
+                    fractions[i] += step if gap >= 0 else -step
+                    moved = True
+        if not moved:
+            return fractions
+    raise ValueError("taps too crowded to spread")
+
+
+def segments(vw_fractions, total_ohm):
+    """(from, to, pieces, length_um) per segment for a typical end-to-end resistance."""
+    nodes = string_nodes(spread(vw_fractions, total_ohm))
+    end_ohm = 2 * END_OHM_UM / WIDTH_UM
+    rows = []
+    for (low, x_low), (high, x_high) in zip(nodes, nodes[1:]):
+        target = total_ohm * (x_high - x_low)
+        pieces = max(1, math.ceil(target / body_ohm_per_um(SHEET_OHM["typical"]) / MAX_LENGTH_UM))
+        length = (target / pieces - end_ohm) / body_ohm_per_um(SHEET_OHM["typical"])
+        if length < MIN_LENGTH_UM:
+            raise ValueError(f"segment {low}-{high} is {length:.2f} um; move a tap")
+        rows.append((low, high, pieces, round(length, 2)))
+    for row, mirror in zip(rows, reversed(rows)):
+        if row[2:] != mirror[2:]:
+            raise ValueError(f"string is not symmetric at {row[0]}-{row[1]}")
+    return rows
+
+
+def string_ohm(rows, sheet, body=1.0, end=1.0):
+    end_ohm = 2 * END_OHM_UM / WIDTH_UM * end
+    return sum(pieces * (length * body_ohm_per_um(sheet) * body + end_ohm)
+               for _, _, pieces, length in rows)
+
+
+def size(vw_fractions):
+    """Smallest typical total that keeps the string above its floor at bcs and -20 C."""
+    total = MIN_BCS_COLD_OHM * SHEET_OHM["typical"] / SHEET_OHM["bcs"]
+    for _ in range(20):
+        rows = segments(vw_fractions, total)
+        cold = string_ohm(rows, SHEET_OHM["bcs"], COLD_BODY, COLD_END)
+        if cold >= MIN_BCS_COLD_OHM:
+            return rows, total
+        total *= MIN_BCS_COLD_OHM / cold * 1.0005
+    raise RuntimeError("string sizing did not converge")
+
+
+def table(rows):
+    title = f"{TITLE}, from korlith/dac_taps.py "
+    lines = [title + "=" * (78 - len(title)),
+             "* The string is symmetric, so tap pNN sits at the mirror image of wNN and",
+             "* vwp = vdd - vw holds at every code. Move taps by editing the vw fractions",
+             "* given to korlith/dac_taps.py (make taps) and rewriting this table, never by hand.",
+             f"*{'name':<8} {'plus':<6} {'minus':<6} {'bulk':<5} {'model':<5} {'w':<7} l"]
+    for index, (low, high, pieces, length) in enumerate(rows):
+        for piece in range(pieces):
+            plus = low if piece == 0 else f"s{index:02d}{piece}"
+            minus = high if piece == pieces - 1 else f"s{index:02d}{piece + 1}"
+            name = f"xr{index:02d}{chr(ord('a') + piece)}"
+            lines.append(f"{name:<9} {plus:<6} {minus:<6} {'vss':<5} {'rppd':<5} "
+                         f"{'w=' + format(WIDTH_UM, 'g') + 'u':<7} l={length:.2f}u")
+    return lines
+
+
+def write(path, lines):
+    """Replace the string section of the block file in place."""
+    text = Path(path).read_text().splitlines()
+    start = next(i for i, line in enumerate(text) if line.startswith(TITLE))
+    end = next(i for i in range(start + 1, len(text)) if re.match(r"\* ====", text[i]))
+    while end > start and not text[end - 1].strip():
+        end -= 1
+    Path(path).write_text("\n".join(text[:start] + lines + text[end:]) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write the rppd segment table of the trim DAC string.")
+    parser.add_argument("--fractions", help="file of 32 vw fractions of vdd, one a line")
+    parser.add_argument("--sweep", help="tau against vw table; taps step tau by one ratio")
+    parser.add_argument("--write", help="block file whose string section is replaced")
+    args = parser.parse_args()
+    if args.fractions:
+        fractions = [float(line) for line in Path(args.fractions).read_text().split()]
+        if len(fractions) != CODES:
+            raise SystemExit(f"{args.fractions}: {len(fractions)} fractions, expected {CODES}")
+    elif args.sweep:
+        fractions = geometric_taps(args.sweep)
+    else:
+        fractions = linear_taps()
+    rows, total = size(fractions)
+    lines = table(rows)
+    if args.write:
+        write(args.write, lines)
+    else:
+        print("\n".join(lines))
+    for code, (asked, placed) in enumerate(zip(fractions, spread(fractions, total))):
+        if abs(placed - asked) > 1e-9:
+            print(f"* w{code:02d} moved by {(placed - asked) * 1.2e3:+.2f} mV at 1.2 V to keep a segment")
+    typical = string_ohm(rows, SHEET_OHM["typical"])
+    cold = string_ohm(rows, SHEET_OHM["bcs"], COLD_BODY, COLD_END)
+    instances = sum(row[2] for row in rows)
+    print(f"* {instances} instances, {typical / 1e3:.1f} kohm typical, "
+          f"{cold / 1e3:.1f} kohm at bcs and -20 C")
+
+
+if __name__ == "__main__":
+    main()

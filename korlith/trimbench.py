@@ -1,0 +1,167 @@
+# ============================================================================
+# korlith/trimbench.py    trim testbench: DAC table, windows, search, pulse
+# ============================================================================
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import spectrum, spice, trim, waveform
+
+ROOT = spice.ROOT
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+WEIGHTS = (0.22, -0.69, 1.0, -1.0, 0.69, -0.22)
+WINDOW_CODES = (0, 2, 4, 6, 8, 10, 12, 14, 16, 18, 20, 22, 24, 26, 28, 31)
+PERIOD_NS = 8.0
+FIRST_TRIGGER_NS = 2.0
+
+
+def preamble():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    return (f".include {header}\n.include {netlist}\n.include {os.path.expandvars(STDCELLS)}\n"
+            f".include {ROOT}/circuits/korlith.sp\n")
+
+
+def dac_table(folder):
+    """vw and vwp at every code, from DC operating points of the DAC."""
+    lines = [preamble(),
+             "vsup vdd 0 {vdd}",
+             *[f"vcode{bit} code{bit}_source 0 0\nrcode{bit} code{bit}_source code{bit} 1k" for bit in range(5)],
+             "xdac code0 code1 code2 code3 code4 vw vwp vdd 0 trim_dac",
+             ".control", "set num_threads=1", "op", "let vsupply = v(vdd)"]
+    for code in range(trim.CODES):
+        for bit in range(5):
+            level = "$&vsupply" if (code >> bit) & 1 else "0"
+            lines.append(f"alter vcode{bit} dc = {level}")
+        lines += ["op", "let vw_now = v(vw)", "let vwp_now = v(vwp)", f"echo \"DAC {code} $&vw_now $&vwp_now\""]
+    lines += [".endc", ".end"]
+    log = spice.run("\n".join(lines), folder / "dac")
+    table = {}
+    for code, vw, vwp in re.findall(r"^DAC (\d+) (\S+) (\S+)$", log, re.M):
+        table[int(code)] = (float(vw), float(vwp))
+    if sorted(table) != list(range(trim.CODES)):
+        raise spice.SimulationError("DAC table is incomplete")
+    return table
+
+
+def window_table(folder, table):
+    """Width of every window at the bridge, one trigger per vw step."""
+    times = [FIRST_TRIGGER_NS + PERIOD_NS * index for index in range(len(WINDOW_CODES))]
+    vw_points, vwp_points = [], []
+    for index, code in enumerate(WINDOW_CODES):
+        start = times[index] - PERIOD_NS / 2 if index else 0.0
+        vw, vwp = table[code]
+        if index:
+            vw_points.append(f"{start - 0.1:.3f}n {table[WINDOW_CODES[index - 1]][0]}")
+            vwp_points.append(f"{start - 0.1:.3f}n {table[WINDOW_CODES[index - 1]][1]}")
+        vw_points.append(f"{start:.3f}n {vw}")
+        vwp_points.append(f"{start:.3f}n {vwp}")
+    trig_points = ["0 0"]
+    for moment in times:
+        trig_points += [f"{moment:.3f}n 0", f"{moment + 0.1:.3f}n {{vdd}}",
+                        f"{moment + 2.1:.3f}n {{vdd}}", f"{moment + 2.2:.3f}n 0"]
+    stop = times[-1] + PERIOD_NS / 2
+    lines = [preamble(),
+             ".param code = 16", ".param en_level = 1",
+             f"vtrig trig_source 0 pwl({' '.join(trig_points)})",
+             f".include {ROOT}/benches/environment.sp",
+             f"vwsource vw_source 0 pwl({' '.join(vw_points)})",
+             f"vwpsource vwp_source 0 pwl({' '.join(vwp_points)})",
+             "rvw vw_source vw 1k", "rvwp vwp_source vwp 1k",
+             "xcore trig en vw vwp vm1 vm2 vm3 vm4 vm5 vm6 outp outn vdd vdd_drv 0 korlith_core",
+             f".tran 1p {stop:.3f}n 0 2p",
+             ".control", "set num_threads=1",
+             "save " + " ".join(f"xcore.de{edge}" for edge in range(7)) + " vdd_drv",
+             "run", "let half = v(vdd_drv)[0] / 2"]
+    for index in range(len(WINDOW_CODES)):
+        for edge in range(7):
+            lines.append(f"meas tran edge_{index}_{edge} when v(xcore.de{edge})=half rise={index + 1}")
+            lines.append(f"echo \"EDGE {index} {edge} $&edge_{index}_{edge}\"")
+    lines += [".endc", ".end"]
+    log = spice.run("\n".join(lines), folder / "windows")
+    edges = np.full((len(WINDOW_CODES), 7), np.nan)
+    for index, edge, value in re.findall(r"^EDGE (\d+) (\d+) (\S+)$", log, re.M):
+        edges[int(index), int(edge)] = float(value)
+    if not np.all(np.isfinite(edges)):
+        raise spice.SimulationError("an edge of the window run was not found")
+    for index, moment in enumerate(times):
+        if not (moment * 1e-9 < edges[index, 0] < (moment + PERIOD_NS / 2) * 1e-9):
+            raise spice.SimulationError(f"edges of trigger {index} fall outside its period")
+    return np.diff(edges, axis=1)
+
+
+def widths_by_code(table, windows):
+    """tau(n, code) from tau(n, vw) at the window codes and the DAC table."""
+    vw_at = np.array([table[code][0] for code in WINDOW_CODES])
+    order = np.argsort(vw_at)
+    widths = np.zeros((trim.CODES, 6))
+    for window in range(6):
+        widths[:, window] = np.interp([table[code][0] for code in range(trim.CODES)],
+                                      vw_at[order], windows[order, window])
+    return widths
+
+
+def predicted_f0(widths):
+    """f0 of the rectangle sum with the measured widths and nominal weights."""
+    step = 0.25e-12
+    f0 = []
+    for row in widths:
+        time = np.arange(0.0, 1e-9 + row.sum() + 3e-9, step)
+        voltage = np.zeros_like(time)
+        start = 1e-9
+        for weight, width in zip(WEIGHTS, row):
+            voltage[(time >= start) & (time < start + width)] = weight
+            start += width
+        f0.append(spectrum.measure(time, voltage).f0_ghz)
+    return f0
+
+
+def whole_circuit(folder, code):
+    lines = [preamble(),
+             f".param code = {code}", ".param en_level = 1",
+             "vtrig trig_source 0 pwl(0 0 2n 0 2.1n {vdd} 4.1n {vdd} 4.2n 0)",
+             f".include {ROOT}/benches/environment.sp",
+             "xkorlith trig en code0 code1 code2 code3 code4 vm1 vm2 vm3 vm4 vm5 vm6 outp outn vdd vdd_drv 0 korlith",
+             ".tran 0.5p 6n 0 0.5p",
+             ".control", "set num_threads=1", "save v(antp) v(antn)", "run",
+             "let vant = v(antp) - v(antn)", "linearize vant", "wrdata antenna.txt vant", ".endc", ".end"]
+    spice.run("\n".join(lines), folder / "pulse")
+    time, voltage = spectrum.read_capture(folder / "pulse" / "antenna.txt")
+    return spectrum.measure(time, voltage), waveform.lobes(voltage)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    table = dac_table(folder)
+    windows = window_table(folder, table)
+    widths = widths_by_code(table, windows)
+    f0_table = predicted_f0(widths)
+    with open(folder / "trim_table.txt", "w") as handle:
+        handle.write("# code vw_v vwp_v tau1..tau6_ps predicted_f0_ghz\n")
+        for code in range(trim.CODES):
+            taus = " ".join(f"{value * 1e12:.2f}" for value in widths[code])
+            handle.write(f"{code} {table[code][0]:.4f} {table[code][1]:.4f} {taus} {f0_table[code]:.4f}\n")
+    result = trim.search_table(f0_table)
+    figures, signs = whole_circuit(folder, result.code)
+    print(f"code = {result.code}")
+    print(f"step_pct = {result.step_pct:.4g}")
+    print(f"predicted_f0_ghz = {result.f0_ghz:.5g}")
+    print(f"tau_code0_ps = {widths[0].mean() * 1e12:.4g}")
+    print(f"tau_code31_ps = {widths[-1].mean() * 1e12:.4g}")
+    print(f"f0_ghz = {figures.f0_ghz:.5g}")
+    print(f"vpp_v = {figures.vpp_v:.4g}")
+    print(f"bw10_ghz = {figures.bw10_ghz:.4g}")
+    print(f"lobes = {len(signs)}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, spectrum.CaptureError, trim.TrimError) as error:
+        print(f"trim testbench failed: {error}", file=sys.stderr)
+        sys.exit(1)
