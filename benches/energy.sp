@@ -14,7 +14,7 @@ vtrig     trig_source    0    pulse(0 {vdd} 2n 100p 100p 2.4n 5n)
 xkorlith  trig en code0 code1 code2 code3 code4 vm1 vm2 vm3 vm4 vm5 vm6
 +         outp outn vdd vdd_drv 0 korlith
 
-.tran 1p 27.1n 0 2p
+.tran 1p 27.1n 0 10p
 
 .control
 set num_threads=1

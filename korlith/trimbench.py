@@ -14,28 +14,49 @@ from . import spectrum, spice, trim, waveform
 ROOT = spice.ROOT
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 WEIGHTS = (0.22, -0.69, 1.0, -1.0, 0.69, -0.22)
-WINDOW_CODES = (0, 2, 4, 6, 8, 10, 12, 14, 16, 18, 20, 22, 24, 26, 28, 31)
-PERIOD_NS = 8.0
+WINDOW_CODES = (0, 2, 4, 7, 10, 13, 16, 19, 22, 25, 28, 31)
+PERIOD_NS = 4.0
+KIT_CELLS = ("sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_nor2_1")
 FIRST_TRIGGER_NS = 2.0
+BRIDGE_TO_ANTENNA_S = 10e-12
 
 
-def preamble():
+def kit_cells(folder):
+    """The kit cells that the environment needs and the netlist does not define yet."""
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", netlist))
+    library = Path(os.path.expandvars(STDCELLS)).read_text()
+    text = []
+    for name in KIT_CELLS:
+        if name in defined:
+            continue
+        match = re.search(rf"(?ims)^\.subckt {name}\s.*?^\.ends", library)
+        if not match:
+            raise spice.SimulationError(f"kit cell {name} not found")
+        text.append(match[0])
+    path = folder / "kit_cells.spice"
+    path.write_text("\n".join(text) + "\n")
+    return path
+
+
+def preamble(folder):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    return (f".include {header}\n.include {netlist}\n.include {os.path.expandvars(STDCELLS)}\n"
+    return (f".include {header}\n.include {netlist}\n.include {kit_cells(folder)}\n"
             f".include {ROOT}/circuits/korlith.sp\n")
 
 
 def dac_table(folder):
     """vw and vwp at every code, from DC operating points of the DAC."""
-    lines = [preamble(),
+    lines = [preamble(folder),
              "vsup vdd 0 {vdd}",
              *[f"vcode{bit} code{bit}_source 0 0\nrcode{bit} code{bit}_source code{bit} 1k" for bit in range(5)],
              "xdac code0 code1 code2 code3 code4 vw vwp vdd 0 trim_dac",
-             ".control", "set num_threads=1", "op", "let vsupply = v(vdd)"]
+             ".control", "set num_threads=1"]
+    supply = float(os.environ["SIGNOFF_VDD"])
     for code in range(trim.CODES):
         for bit in range(5):
-            level = "$&vsupply" if (code >> bit) & 1 else "0"
+            level = supply if (code >> bit) & 1 else 0
             lines.append(f"alter vcode{bit} dc = {level}")
         lines += ["op", "let vw_now = v(vw)", "let vwp_now = v(vwp)", f"echo \"DAC {code} $&vw_now $&vwp_now\""]
     lines += [".endc", ".end"]
@@ -63,9 +84,9 @@ def window_table(folder, table):
     trig_points = ["0 0"]
     for moment in times:
         trig_points += [f"{moment:.3f}n 0", f"{moment + 0.1:.3f}n {{vdd}}",
-                        f"{moment + 2.1:.3f}n {{vdd}}", f"{moment + 2.2:.3f}n 0"]
+                        f"{moment + 1.1:.3f}n {{vdd}}", f"{moment + 1.2:.3f}n 0"]
     stop = times[-1] + PERIOD_NS / 2
-    lines = [preamble(),
+    lines = [preamble(folder),
              ".param code = 16", ".param en_level = 1",
              f"vtrig trig_source 0 pwl({' '.join(trig_points)})",
              f".include {ROOT}/benches/environment.sp",
@@ -73,10 +94,10 @@ def window_table(folder, table):
              f"vwpsource vwp_source 0 pwl({' '.join(vwp_points)})",
              "rvw vw_source vw 1k", "rvwp vwp_source vwp 1k",
              "xcore trig en vw vwp vm1 vm2 vm3 vm4 vm5 vm6 outp outn vdd vdd_drv 0 korlith_core",
-             f".tran 1p {stop:.3f}n 0 2p",
+             f".tran 2p {stop:.3f}n 0 50p",
              ".control", "set num_threads=1",
-             "save " + " ".join(f"xcore.de{edge}" for edge in range(7)) + " vdd_drv",
-             "run", "let half = v(vdd_drv)[0] / 2"]
+             "save " + " ".join(f"xcore.de{edge}" for edge in range(7)) + " vdd_drv antp antn",
+             "run", "let half = v(vdd_drv)[0] / 2", "let vant = v(antp) - v(antn)", "wrdata antenna.txt vant"]
     for index in range(len(WINDOW_CODES)):
         for edge in range(7):
             lines.append(f"meas tran edge_{index}_{edge} when v(xcore.de{edge})=half rise={index + 1}")
@@ -91,29 +112,41 @@ def window_table(folder, table):
     for index, moment in enumerate(times):
         if not (moment * 1e-9 < edges[index, 0] < (moment + PERIOD_NS / 2) * 1e-9):
             raise spice.SimulationError(f"edges of trigger {index} fall outside its period")
-    return np.diff(edges, axis=1)
+    return edges
 
 
-def widths_by_code(table, windows):
-    """tau(n, code) from tau(n, vw) at the window codes and the DAC table."""
-    vw_at = np.array([table[code][0] for code in WINDOW_CODES])
-    order = np.argsort(vw_at)
+def amplitudes(folder, edges, code=16):
+    """Peak antenna voltage inside each window at one code, with the sign of its branch."""
+    time, voltage = spectrum.read_capture(folder / "windows" / "antenna.txt")
+    index = WINDOW_CODES.index(code)
+    peaks = []
+    for window, weight in enumerate(WEIGHTS):
+        start, stop = edges[index, window] + BRIDGE_TO_ANTENNA_S, edges[index, window + 1] + BRIDGE_TO_ANTENNA_S
+        inside = (time >= start) & (time <= stop)
+        if not np.any(inside):
+            raise spice.SimulationError(f"no antenna samples inside window {window + 1}")
+        peaks.append(float(np.max(np.sign(weight) * voltage[inside])))
+    return peaks
+
+
+def widths_by_code(windows):
+    """tau(n, code) between the window codes. The taps step tau by one ratio,
+    so log tau is close to linear in the code."""
     widths = np.zeros((trim.CODES, 6))
     for window in range(6):
-        widths[:, window] = np.interp([table[code][0] for code in range(trim.CODES)],
-                                      vw_at[order], windows[order, window])
+        widths[:, window] = np.exp(np.interp(np.arange(trim.CODES), WINDOW_CODES, np.log(windows[:, window])))
     return widths
 
 
-def predicted_f0(widths):
-    """f0 of the rectangle sum with the measured widths and nominal weights."""
+def predicted_f0(widths, weights):
+    """f0 of the rectangle sum with the measured widths and lobe amplitudes."""
     step = 0.25e-12
     f0 = []
     for row in widths:
         time = np.arange(0.0, 1e-9 + row.sum() + 3e-9, step)
         voltage = np.zeros_like(time)
         start = 1e-9
-        for weight, width in zip(WEIGHTS, row):
+        for weight, width in zip(weights, row):
             voltage[(time >= start) & (time < start + width)] = weight
             start += width
         f0.append(spectrum.measure(time, voltage).f0_ghz)
@@ -121,12 +154,12 @@ def predicted_f0(widths):
 
 
 def whole_circuit(folder, code):
-    lines = [preamble(),
+    lines = [preamble(folder),
              f".param code = {code}", ".param en_level = 1",
              "vtrig trig_source 0 pwl(0 0 2n 0 2.1n {vdd} 4.1n {vdd} 4.2n 0)",
              f".include {ROOT}/benches/environment.sp",
              "xkorlith trig en code0 code1 code2 code3 code4 vm1 vm2 vm3 vm4 vm5 vm6 outp outn vdd vdd_drv 0 korlith",
-             ".tran 0.5p 6n 0 0.5p",
+             ".tran 1p 5n 0 2p",
              ".control", "set num_threads=1", "save v(antp) v(antn)", "run",
              "let vant = v(antp) - v(antn)", "linearize vant", "wrdata antenna.txt vant", ".endc", ".end"]
     spice.run("\n".join(lines), folder / "pulse")
@@ -137,9 +170,11 @@ def whole_circuit(folder, code):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     table = dac_table(folder)
-    windows = window_table(folder, table)
-    widths = widths_by_code(table, windows)
-    f0_table = predicted_f0(widths)
+    edges = window_table(folder, table)
+    widths = widths_by_code(np.diff(edges, axis=1))
+    peaks = amplitudes(folder, edges)
+    weights = [np.sign(weight) * peak for weight, peak in zip(WEIGHTS, peaks)]
+    f0_table = predicted_f0(widths, weights)
     with open(folder / "trim_table.txt", "w") as handle:
         handle.write("# code vw_v vwp_v tau1..tau6_ps predicted_f0_ghz\n")
         for code in range(trim.CODES):
@@ -156,6 +191,8 @@ def main():
     print(f"vpp_v = {figures.vpp_v:.4g}")
     print(f"bw10_ghz = {figures.bw10_ghz:.4g}")
     print(f"lobes = {len(signs)}")
+    for window, peak in enumerate(peaks, 1):
+        print(f"amplitude_branch{window}_v = {peak:.4g}")
     return 0
 
 
