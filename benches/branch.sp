@@ -65,7 +65,7 @@ xbranch start  startb stop  stopb  rail  outp  outn  vdd_drv  0  bridge_branch
 
 * In the macro E(n-1) also stops branch n-1 and E(n) starts branch n+1. With
 * its rail at vss this load is a little light, because the PMOS channels never
-* form (about 2 % less driver energy than with a live rail).
+* form (about 3 % less driver energy than with a live rail).
 xneigh  stop   stopb  start startb 0     0     0     vdd_drv  0  bridge_branch
 
 xshort  startb stop   outp  outn   0     bridge_short

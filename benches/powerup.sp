@@ -7,7 +7,8 @@
 
 .param code     = 16
 .param en_level = 0
-* ramps start at these times; the forbidden order leaves vdd off
+* ramps start at these times; the forbidden order raises the rails with
+* vdd_drv and leaves vdd off
 .param t_vdd    = 0.1u
 .param t_drv    = 0.1u
 .param t_rails  = 1.5u
@@ -77,8 +78,9 @@ echo "permitted_peak_rails_ma = $&peak_rails_ma"
 echo "permitted_vout_pp_mv = $&vout_peak_mv"
 echo "permitted_final_ua = $&final_ua"
 
-* ==== Forbidden order: vdd stays off ============================================
+* ==== Forbidden order: rails with vdd_drv, vdd stays off ======================
 alterparam t_vdd = 100u
+alterparam t_rails = 0.1u
 reset
 tran 100p 4u 0 10n
 let vant = v(antp) - v(antn)

@@ -13,7 +13,7 @@ vtrig     trig_source    0    pwl(0 0 2n 0 2.1n {vdd} 4.1n {vdd} 4.2n 0)
 xkorlith  trig en code0 code1 code2 code3 code4 vm1 vm2 vm3 vm4 vm5 vm6
 +         outp outn vdd vdd_drv 0 korlith
 
-.tran 1p 5n 0 2p
+.tran 1p 7n 0 2p
 
 .control
 set num_threads=1

@@ -7,10 +7,13 @@
 * 100 um by 100 um with the gate filling 70 % of the footprint. Thick oxide
 * is used because thin-oxide gate leaks about 50 nA/pF at fast_hot.
 *
-* The series resistance, 6.9 ohm in all, holds Q of the 1 nH bond-wire tank
-* near 1 with two instances on vdd (3.3 ohm characteristic impedance) and
-* three on vdd_drv (2.7 ohm). Above about 100 MHz the decoupling looks like
-* this resistance, so a current step drops across it.
+* The series resistance, 6.9 ohm in all, damps the 1 nH bond-wire tank. Two
+* of the four MIM plates sit on vsup without it and supply the fast edge
+* current of the drivers. On vdd_drv (three instances) the impedance peaks at
+* 5.4 ohm near 470 MHz against 2.7 ohm characteristic impedance, so Q is
+* about 2, and the ringing left before the next trigger 5 ns later is 5 mV.
+* With every plate behind the resistor the peak was 4.2 ohm, but the late
+* edges rose more slowly and the pulse lost 2 % of its amplitude.
 
 .subckt supply_decap vsup vss
 
@@ -47,9 +50,9 @@ xm15  vss    plate  vss  vss   sg13_hv_nmos  w=110u  l=4u  ng=11
 xm16  vss    plate  vss  vss   sg13_hv_nmos  w=110u  l=4u  ng=11
 
 * ==== MIM capacitance above the gate ========================================
-xc1   plate  vss  cap_cmim  w=50u  l=50u  $ 1.52 fF/um2, 3.8 pF per quadrant
-xc2   plate  vss  cap_cmim  w=50u  l=50u
-xc3   plate  vss  cap_cmim  w=50u  l=50u
+xc1   vsup   vss  cap_cmim  w=50u  l=50u  $ 1.52 fF/um2, 3.8 pF per quadrant, undamped
+xc2   vsup   vss  cap_cmim  w=50u  l=50u
+xc3   plate  vss  cap_cmim  w=50u  l=50u  $ damped
 xc4   plate  vss  cap_cmim  w=50u  l=50u
 
 .ends supply_decap

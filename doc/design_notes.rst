@@ -88,15 +88,55 @@ In the first whole-circuit run at code 16, the driver edges at the bridge
 took 63 to 81 ps from 10 to 90 %, longer than a window, and EB fell about
 19 ps before E rose. ``vdd_drv`` drooped by 7 % through the 6.9 ohm damping
 of the decoupling. No switch was ever fully on, both outputs rose together
-to about 0.4 V, and the antenna saw 0.38 Vpp with 9 lobes. This is being
-reworked.
+to about 0.4 V, and the antenna saw 0.38 Vpp with 9 lobes. The 15 um input of
+the driver loaded the 1/1.5 um balun too heavily. The driver input is now
+3/5.8 um, the stages step up about three times each, and the output stage is
+PMOS-heavy because an E net carries about 0.9 pF of switch gates and an EB
+net about 0.4 pF. Edges now take 39 to 59 ps.
 
-3.3 Supply decoupling resistance
+3.3 Skew between E and EB
+-------------------------
+
+The balun delivers E 13 to 15 ps after EB, and a symmetric driver passed that
+on (21 ps at the bridge). The first stage of the driver is skewed (P/N of
+1.93) to cancel it. About 5.7 ps remains at typical, because ``vdd_drv``
+droops by 65 mV during the pulse and the first stage runs from the balun's
+vdd level into ``vdd_drv``.
+
+3.4 Amplitude limited by output capacitance
+-------------------------------------------
+
+Ideal switches gave 1.29 Vpp, junction capacitance brought it to 1.06 Vpp and
+gate coupling to 0.68 Vpp. Every finished branch stays connected to the
+outputs through its start switches and loads every later lobe, so switch
+width changed the amplitude by less than 5 % between 0.6 and 1.5 times. The
+output-side devices were made small (start PMOS 80 um, start NMOS 150 um) and
+the rail-side stop PMOS large (340 um, well tied to the rail). The pulse
+reaches 0.65 Vpp at typical and 0.52 Vpp at slow_cold, against 0.8 Vpp.
+
+3.5 Charge dip before the first lobe
+------------------------------------
+
+The gate charge of the 400 um start PMOS, with the E and EB skew, pushed the
+outputs negative before lobe 1 and counted as a seventh lobe. The smaller
+start PMOS and the skew correction removed it.
+
+3.6 Reset kicks in the capture
+------------------------------
+
+At slow_cold the ripple of the return edges fell into the last 5 % of a 5 ns
+capture, which the spectrum code refuses as truncated. The short stage went
+to 15 um, and the captures are 7 ns long.
+
+3.7 Supply decoupling resistance
 --------------------------------
 
 The thick-oxide MOS model carries a fixed gate resistance of 35 ohm on each
 instance, whatever its finger count, so one large device gave 10.8 ohm in
-series instead of 6.9. The gate is split into 16 instances.
+series instead of 6.9. The gate is split into 16 instances. The 6.9 ohm of
+damping also let ``vdd_drv`` droop by 7 % under the drivers, so two of the
+four MIM plates now sit on the supply without the resistor, at a Q of about
+2 and 5 mV of ringing left at the next trigger.
 
 4 Trigger input
 ===============
@@ -126,3 +166,29 @@ signoff reads as figures. Figures that matter are echoed with their unit.
 ``tran 1p`` also sets a 1 ps maximum step, which made the trigger testbench
 take 6 minutes. Testbenches give the maximum step explicitly, 2 ps where a
 waveform is captured for its spectrum and more elsewhere.
+
+6 Matching
+==========
+
+6.1 End-to-end mismatch far over budget
+---------------------------------------
+
+The first mismatch run (``tau_mc``, 30 fixed-seed samples at typical, code
+16) gave a sigma of 7.6 % for (tau6 - tau1)/mean tau, against 2 % that the
+6 % row allows. The baluns take E from one rail of each cell, so the random
+skew between the two rails of a cell enters tau directly, and the keepers are
+too weak to hold the rails together under mismatch. This is open. Stronger
+locking of the rails, or a balun that takes the crossing of both rails, is
+the next step.
+
+7 Power-up
+==========
+
+7.1 Forbidden order first missed
+--------------------------------
+
+The first forbidden case of ``powerup`` raised the rails 1.4 us after
+``vdd_drv``, and drew only 0.2 mA. With the rails raised together with
+``vdd_drv`` and vdd off, a check drew 5.6 mA from the 1.0 V rail alone and
+left both outputs at 0.76 V, as the review predicted. The testbench now raises
+the rails with ``vdd_drv``.

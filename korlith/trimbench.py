@@ -15,7 +15,7 @@ ROOT = spice.ROOT
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 WEIGHTS = (0.22, -0.69, 1.0, -1.0, 0.69, -0.22)
 WINDOW_CODES = (0, 2, 4, 7, 10, 13, 16, 19, 22, 25, 28, 31)
-PERIOD_NS = 4.0
+PERIOD_NS = 5.0
 KIT_CELLS = ("sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_nor2_1")
 FIRST_TRIGGER_NS = 2.0
 BRIDGE_TO_ANTENNA_S = 10e-12
@@ -85,7 +85,7 @@ def window_table(folder, table):
     for moment in times:
         trig_points += [f"{moment:.3f}n 0", f"{moment + 0.1:.3f}n {{vdd}}",
                         f"{moment + 1.1:.3f}n {{vdd}}", f"{moment + 1.2:.3f}n 0"]
-    stop = times[-1] + PERIOD_NS / 2
+    stop = times[-1] + PERIOD_NS
     lines = [preamble(folder),
              ".param code = 16", ".param en_level = 1",
              f"vtrig trig_source 0 pwl({' '.join(trig_points)})",
@@ -159,7 +159,7 @@ def whole_circuit(folder, code):
              "vtrig trig_source 0 pwl(0 0 2n 0 2.1n {vdd} 4.1n {vdd} 4.2n 0)",
              f".include {ROOT}/benches/environment.sp",
              "xkorlith trig en code0 code1 code2 code3 code4 vm1 vm2 vm3 vm4 vm5 vm6 outp outn vdd vdd_drv 0 korlith",
-             ".tran 1p 5n 0 2p",
+             ".tran 1p 7n 0 2p",
              ".control", "set num_threads=1", "save v(antp) v(antn)", "run",
              "let vant = v(antp) - v(antn)", "linearize vant", "wrdata antenna.txt vant", ".endc", ".end"]
     spice.run("\n".join(lines), folder / "pulse")
