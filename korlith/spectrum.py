@@ -64,7 +64,12 @@ def energy_spectrum(time, voltage, resolution_hz=5e6):
 
 
 def band_edge(frequency, density, start, level, direction):
-    """First crossing of level walking from start; linear interpolation between bins."""
+    """First crossing of level walking from start; linear interpolation between bins.
+
+    A band that stays above the level down to DC has its lower edge at 0 Hz,
+    as a pulse with a DC content has. Running off the top of the computed
+    spectrum means the capture is sampled too coarsely, which is an error.
+    """
     index = start
     while 0 <= index + direction < frequency.size:
         following = index + direction
@@ -72,7 +77,9 @@ def band_edge(frequency, density, start, level, direction):
             fraction = (density[index] - level) / (density[index] - density[following])
             return frequency[index] + fraction * (frequency[following] - frequency[index])
         index = following
-    raise CaptureError("the -10 dB band runs off the computed spectrum")
+    if direction < 0:
+        return 0.0
+    raise CaptureError("the -10 dB band runs past the highest computed frequency")
 
 
 def measure(time, voltage, step=None):

@@ -111,3 +111,21 @@ def test_capture_file(tmp_path, shapes):
         spectrum.read_capture(garbled)
     with pytest.raises(spectrum.CaptureError):
         spectrum.read_capture(tmp_path / "missing.txt")
+
+
+def test_band_reaching_dc():
+    # one rectangle of width T: |sinc(f T)|^2 falls to 0.1 at f T = 0.7380
+    width = 100e-12
+    figures = spectrum.measure(*sampled([1.0], width))
+    assert figures.f_low_ghz == 0.0
+    assert figures.f_high_ghz == pytest.approx(0.7380 / width / 1e9, rel=0.01)
+    assert figures.f0_ghz == pytest.approx(0.3690 / width / 1e9, rel=0.01)
+
+
+def test_band_past_the_sampled_range_fails():
+    # a sign change at every sample puts the peak at the Nyquist frequency
+    time = np.arange(2000) * 1e-12
+    voltage = np.zeros_like(time)
+    voltage[1000:1016] = [1.0, -1.0] * 8
+    with pytest.raises(spectrum.CaptureError, match="highest computed frequency"):
+        spectrum.measure(time, voltage)
