@@ -52,31 +52,47 @@ xkorlith  trig en_late code0 code1 code2 code3 code4 vm1 vm2 vm3 vm4 vm5 vm6
 
 .control
 set num_threads=1
-save vdd vdd_drv antp antn i(vvdd) i(vvdd_drv) i(vrail1) i(vrail2) i(vrail3) i(vrail4) i(vrail5) i(vrail6)
+save vdd vdd_drv antp antn outp i(vvdd) i(vvdd_drv) i(vrail1) i(vrail2) i(vrail3) i(vrail4) i(vrail5) i(vrail6)
 
 * ==== Permitted order =========================================================
+* Current can pass from one rail into another, so each rail is reported alone.
 tran 100p 4u 0 10n
 let vant = v(antp) - v(antn)
-let rails = i(vrail1) + i(vrail2) + i(vrail3) + i(vrail4) + i(vrail5) + i(vrail6)
-meas tran peak_vdd max i(vvdd)
 meas tran low_vdd min i(vvdd)
 meas tran low_drv min i(vvdd_drv)
-meas tran low_rails min rails
 meas tran vout_max max vant
 meas tran vout_min min vant
 meas tran end_vdd avg i(vvdd) from=3.5u to=4u
 meas tran end_drv avg i(vvdd_drv) from=3.5u to=4u
-meas tran end_rails avg rails from=3.5u to=4u
+let rail_peak = 0
+let rail_final = 0
+foreach n 1 2 3 4 5 6
+  meas tran rail_max max i(vrail$n)
+  meas tran rail_min min i(vrail$n)
+  meas tran rail_end avg i(vrail$n) from=3.5u to=4u
+  let rail_abs = abs(rail_max)
+  if abs(rail_min) > rail_abs
+    let rail_abs = abs(rail_min)
+  end
+  if rail_abs > rail_peak
+    let rail_peak = rail_abs
+  end
+  if abs(rail_end) > rail_final
+    let rail_final = abs(rail_end)
+  end
+end
 let peak_vdd_ma = -low_vdd * 1e3
 let peak_drv_ma = -low_drv * 1e3
-let peak_rails_ma = -low_rails * 1e3
+let peak_rail_ma = rail_peak * 1e3
+let final_rail_ua = rail_final * 1e6
 let vout_peak_mv = 1e3 * (vout_max - vout_min)
-let final_ua = -(end_vdd + end_drv + end_rails) * 1e6
+let final_ua = -(end_vdd + end_drv) * 1e6
 echo "permitted_peak_vdd_ma = $&peak_vdd_ma"
 echo "permitted_peak_vdd_drv_ma = $&peak_drv_ma"
-echo "permitted_peak_rails_ma = $&peak_rails_ma"
+echo "permitted_peak_rail_ma = $&peak_rail_ma"
+echo "permitted_final_supplies_ua = $&final_ua"
+echo "permitted_final_rail_ua = $&final_rail_ua"
 echo "permitted_vout_pp_mv = $&vout_peak_mv"
-echo "permitted_final_ua = $&final_ua"
 
 * ==== Forbidden order: rails with vdd_drv, vdd stays off ======================
 alterparam t_vdd = 100u
@@ -84,23 +100,35 @@ alterparam t_rails = 0.1u
 reset
 tran 100p 4u 0 10n
 let vant = v(antp) - v(antn)
-let rails = i(vrail1) + i(vrail2) + i(vrail3) + i(vrail4) + i(vrail5) + i(vrail6)
 meas tran low_drv min i(vvdd_drv)
-meas tran low_rails min rails
 meas tran end_drv avg i(vvdd_drv) from=3.5u to=4u
-meas tran end_rails avg rails from=3.5u to=4u
-meas tran vout_max max vant
-meas tran vout_min min vant
+meas tran vout_end avg v(outp) from=3.5u to=4u
+let rail_peak = 0
+let rail_final = 0
+foreach n 1 2 3 4 5 6
+  meas tran rail_max max i(vrail$n)
+  meas tran rail_min min i(vrail$n)
+  meas tran rail_end avg i(vrail$n) from=3.5u to=4u
+  let rail_abs = abs(rail_max)
+  if abs(rail_min) > rail_abs
+    let rail_abs = abs(rail_min)
+  end
+  if rail_abs > rail_peak
+    let rail_peak = rail_abs
+  end
+  if abs(rail_end) > rail_final
+    let rail_final = abs(rail_end)
+  end
+end
 let peak_drv_ma = -low_drv * 1e3
-let peak_rails_ma = -low_rails * 1e3
 let final_drv_ma = -end_drv * 1e3
-let final_rails_ma = -end_rails * 1e3
-let vout_peak_mv = 1e3 * (vout_max - vout_min)
+let peak_rail_ma = rail_peak * 1e3
+let final_rail_ma = rail_final * 1e3
 echo "forbidden_peak_vdd_drv_ma = $&peak_drv_ma"
-echo "forbidden_peak_rails_ma = $&peak_rails_ma"
 echo "forbidden_final_vdd_drv_ma = $&final_drv_ma"
-echo "forbidden_final_rails_ma = $&final_rails_ma"
-echo "forbidden_vout_pp_mv = $&vout_peak_mv"
+echo "forbidden_peak_rail_ma = $&peak_rail_ma"
+echo "forbidden_final_rail_ma = $&final_rail_ma"
+echo "forbidden_outp_v = $&vout_end"
 .endc
 
 .end

@@ -22,7 +22,7 @@ save antp antn
 foreach code 16 31
   alterparam code = $code
   reset
-  tran 0.5p 18n 0 1p
+  tran 2p 18n 0 5p
   let vant = v(antp) - v(antn)
   linearize vant
   wrdata antenna_code{$code}.txt vant

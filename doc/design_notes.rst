@@ -188,7 +188,11 @@ the next step.
 --------------------------------
 
 The first forbidden case of ``powerup`` raised the rails 1.4 us after
-``vdd_drv``, and drew only 0.2 mA. With the rails raised together with
-``vdd_drv`` and vdd off, a check drew 5.6 mA from the 1.0 V rail alone and
-left both outputs at 0.76 V, as the review predicted. The testbench now raises
-the rails with ``vdd_drv``.
+``vdd_drv`` and reported the sum of the rail currents, which was 0.2 mA.
+Current that leaves one rail and enters another cancels in that sum. A check
+with the rails raised together with ``vdd_drv`` and vdd off found 2.7 mA
+leaving the 1.0 V rail and 1.95 mA entering the 0.22 V rail, with both
+outputs at 0.78 V. This is the failure of review finding R4, at a lower
+current than its estimate because the rail filters limit it. The testbench
+now raises the rails with ``vdd_drv`` and reports the largest current of a
+single rail.

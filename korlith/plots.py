@@ -14,6 +14,21 @@ import numpy as np  # noqa: E402
 from . import spectrum  # noqa: E402
 
 
+def _save(x, y, labels, path, marks=()):
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axes.plot(x, y, color="tab:blue")
+    for kind, value in marks:
+        (axes.axhline if kind == "h" else axes.axvline)(value, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel(labels[0])
+    axes.set_ylabel(labels[1])
+    axes.set_title(labels[2])
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+    return axes
+
+
 def plot(capture, folder, label):
     time, voltage = spectrum.read_capture(capture)
     figures = spectrum.measure(time, voltage)
@@ -24,30 +39,16 @@ def plot(capture, folder, label):
 
     peak = grid[np.argmax(np.abs(samples))]
     keep = np.abs(grid - peak) < 0.6e-9
-    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axes.plot((grid[keep] - peak) * 1e12, samples[keep], color="tab:blue")
-    axes.set_xlabel("time from peak (ps)")
-    axes.set_ylabel("antenna voltage (V)")
-    axes.set_title(f"{label}: {figures.vpp_v:.2f} Vpp")
-    axes.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(folder / "pulse_waveform.png")
-    plt.close(figure)
+    _save((grid[keep] - peak) * 1e12, samples[keep],
+          ("time from peak (ps)", "antenna voltage (V)", f"{label}: {figures.vpp_v:.2f} Vpp"),
+          folder / "pulse_waveform.png")
 
     shown = frequency < 15e9
-    decibels = 10 * np.log10(density[shown] / density.max())
-    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axes.plot(frequency[shown] / 1e9, decibels, color="tab:red")
-    axes.axhline(-10, color="grey", linestyle="--", linewidth=0.8)
-    axes.axvline(figures.f0_ghz, color="grey", linewidth=0.8)
-    axes.set_ylim(-40, 2)
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("energy spectrum (dB)")
-    axes.set_title(f"{label}: f0 {figures.f0_ghz:.2f} GHz, -10 dB band {figures.bw10_ghz:.2f} GHz")
-    axes.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(folder / "pulse_spectrum.png")
-    plt.close(figure)
+    decibels = np.maximum(10 * np.log10(density[shown] / density.max()), -40)
+    _save(frequency[shown] / 1e9, decibels,
+          ("frequency (GHz)", "energy spectrum (dB)",
+           f"{label}: f0 {figures.f0_ghz:.2f} GHz, -10 dB band {figures.bw10_ghz:.2f} GHz"),
+          folder / "pulse_spectrum.png", marks=(("h", -10), ("v", figures.f0_ghz)))
     return figures
 
 

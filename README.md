@@ -26,7 +26,38 @@ drawn yet) in the test environment of `benches/environment.sp`, and names the
 testbench and corner that made it. Rows that are not met stand in
 `signoff/pending` with their reason.
 
-RESULTS_TABLE
+| specification row | limit | result | where | status |
+|---|---|---|---|---|
+| pulse function, typical | 6 alternating lobes at code 16 | 6 | typical | met |
+| pulse function, every corner | 6 alternating lobes at code 16 | 6 | all five corners | met |
+| f0 at the trimmed code | 6.72 to 7.28 GHz | 7.11 GHz at code 11; 5.83 to 7.35 GHz over the corners | slow_hot worst | missed |
+| differential output | at least 0.8 Vpp | 0.58 Vpp; 0.37 to 0.75 Vpp over the corners | slow_cold worst | missed |
+| stretch: differential output | 1.2 Vpp | 0.58 Vpp | typical | missed (stretch) |
+| 10 dB bandwidth | at least 3.5 GHz | 4.77 to 6.19 GHz | fast_hot worst | met |
+| idle supply current | at most 20 uA | 14.6 uA | fast_hot | met |
+| energy per pulse at 200 MHz | at most 40 pJ | 34.5 pJ | typical | met |
+| tau mismatch, 3 sigma before trim | at most 6 % | 20.3 % (30 samples) | typical | missed |
+| model against transistors | within 3 % | no model yet | | open |
+| control logic bench, reset, flow | | not built yet | | open |
+
+The f0, output and bandwidth rows come from the `trim` testbench at the code
+that it picks, the function rows from `pulse`, and the others from `idle`,
+`energy` and `tau_mc`, all in the `signoff run` of `.ci/run` on 2026-12-21.
+f0 is still picked from a prediction by rectangle sums of the measured
+windows, because the real-number model does not exist yet.
+
+The delay line itself was measured with `tau_line` at the typical corner
+(`runs/review_tau_line_typical.txt`). The table below gives its figures.
+
+| figure | code 0 | code 16 | code 31 |
+|---|---|---|---|
+| tau1 to tau6, ps | 40.2 to 42.2 | 67.7 to 69.8 | 109.2 to 111.2 |
+| skew between the rails of a cell, ps | 1.8 | 1.0 | 5.1 |
+| rise minus fall delay of a cell, ps | 1.8 | 0.8 | 5.3 |
+
+At code 16, tau after 2.5 ns, 100 ns and 10 us of idle differs by 0.39 %.
+Plots of the pulse at the typical corner and code 16 (`make pulse`, schematic)
+are in `doc/figures/`.
 
 ## Set-up and use
 
