@@ -5,11 +5,11 @@ Korlith design review findings
 1 Scope
 =======
 
-The plan of the macro was read against the specification by reviewers who had
-no part in it. Each finding below was shown with a concrete failing case and
-the plan was changed before design started. No limit of the specification was
-eased. Two findings (P1, P2) came from short runs of plain inverter chains on
-the kit before the review.
+The architecture of the macro was read against the specification by
+reviewers who had no part in it. Each finding below was shown with a concrete
+failing case, and the architecture was changed before design started. No
+limit of the specification was eased. Two findings (P1, P2) came from short
+runs of plain inverter chains on the kit before the review.
 
 2 Findings
 ==========
@@ -89,8 +89,9 @@ are schematic simulations at the typical corner unless stated.
      - serious
      - ``trigger_input`` is a one-shot. ``trig`` rising starts the line, E6
        ends it, ``trig`` is ignored until the line is idle.
-     - ``trigger`` at typical: 300 ps high and 300 ps low at codes 16 and
-       31 (``runs/review_trigger_typical.txt``). Not yet run at slow.
+     - ``trigger`` at typical: six lobes for 300 ps high and for 300 ps low,
+       at codes 16 and 31 (``runs/review_trigger_typical.txt``). Not yet run
+       at the slow corners.
    * - R6
      - Bisection keeps a neighbouring code instead of the nearer one. The step
        is uneven over corners. Errors return code 0 or 31 silently.
