@@ -10,7 +10,6 @@ from pathlib import Path
 from . import spice, tables
 
 FRACTIONS = [0.20 + 0.05 * index for index in range(17)]
-STDCELLS = "/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # The line is driven by kit buffers and vw, vwp come from ideal sources here,
 # because vw is the swept variable of this design table.
@@ -51,10 +50,9 @@ end
 
 
 def sweep(name, corner, work):
-    import os
     levels = " ".join(f"{fraction * corner['vdd']:.4f}" for fraction in FRACTIONS)
     deck = spice.header(corner) + DECK.format(root=spice.ROOT, levels=levels,
-                                              stdcells=os.environ.get("PDK_ROOT", "/opt/pdk") + STDCELLS)
+                                              stdcells=spice.stdcells())
     log = spice.run(deck, work / name)
     rows = []
     for level, tau, skew in re.findall(r"^SWEEP (\S+) (\S+) (\S+)$", log, re.M):

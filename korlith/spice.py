@@ -34,6 +34,15 @@ def kit_models():
     return root, models
 
 
+def stdcells():
+    """The kit's standard-cell netlist, for the kit buffers that drive the benches."""
+    root, _ = kit_models()
+    path = root / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise SimulationError(f"kit standard cells not found at {path}")
+    return path
+
+
 def header(corner):
     """Model sections, temperature and supply parameters for one corner."""
     _, models = kit_models()

@@ -12,7 +12,6 @@ import numpy as np
 from . import spectrum, spice, trim, waveform
 
 ROOT = spice.ROOT
-STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 WEIGHTS = (0.22, -0.69, 1.0, -1.0, 0.69, -0.22)
 WINDOW_CODES = (0, 2, 4, 7, 10, 13, 16, 19, 22, 25, 28, 31)
 PERIOD_NS = 5.0
@@ -25,7 +24,7 @@ def kit_cells(folder):
     """The kit cells that the environment needs and the netlist does not define yet."""
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", netlist))
-    library = Path(os.path.expandvars(STDCELLS)).read_text()
+    library = spice.stdcells().read_text()
     text = []
     for name in KIT_CELLS:
         if name in defined:
