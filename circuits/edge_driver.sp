@@ -23,7 +23,7 @@ xp2  n2     n1     vdd_drv  vdd_drv  sg13_lv_pmos w=18u   l=0.13u ng=4  $ 0.17 a
 
 * ==== Stage 3 ===============================================================
 xn3  n3     n2     vss      vss      sg13_lv_nmos w=24u   l=0.13u ng=3  $ fan-out 2.7
-xp3  n3     n2     vdd_drv  vdd_drv  sg13_lv_pmos w=50u   l=0.13u ng=5
+xp3  n3     n2     vdd_drv  vdd_drv  sg13_lv_pmos w=50u   l=0.13u ng=5  $ about twice the NMOS, as the stage before
 
 * ==== Output stage ==========================================================
 xn4  out    n3     vss      vss      sg13_lv_nmos w=46u   l=0.13u ng=5  $ 16 mA at 0.35 mA/um (gmid_typical) for the EB load

@@ -41,7 +41,7 @@ xm9    ina  a1   vss  vss  sg13_lv_nmos  w=2u    l=0.13u  ng=2   $ 2/3 um rises 
 xm10   ina  a1   vdd  vdd  sg13_lv_pmos  w=3.2u  l=0.13u  ng=2   $ 3.2 um equalises rise and fall against the keeper
 xm11   inb  b1   vss  vss  sg13_lv_nmos  w=2u    l=0.13u  ng=2
 xm12   inb  b1   vdd  vdd  sg13_lv_pmos  w=3.2u  l=0.13u  ng=2
-xm13   inb  ina  vss  vss  sg13_lv_nmos  w=1u    l=0.13u
+xm13   inb  ina  vss  vss  sg13_lv_nmos  w=1u    l=0.13u          $ keepers at half the output stage lock ina and inb
 xm14   inb  ina  vdd  vdd  sg13_lv_pmos  w=1.5u  l=0.13u
 xm15   ina  inb  vss  vss  sg13_lv_nmos  w=1u    l=0.13u
 xm16   ina  inb  vdd  vdd  sg13_lv_pmos  w=1.5u  l=0.13u

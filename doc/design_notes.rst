@@ -167,6 +167,38 @@ signoff reads as figures. Figures that matter are echoed with their unit.
 take 6 minutes. Testbenches give the maximum step explicitly, 2 ps where a
 waveform is captured for its spectrum and more elsewhere.
 
+5.3 Kit buffer wired backwards
+------------------------------
+
+The first line sweeps wired ``sg13g2_buf_4`` as input first, but its ports
+are ``X A``, so the sources drove the buffer outputs and the line saw
+0.7 V inputs. Every deck now instantiates kit cells output first.
+
+5.4 Trim testbench too long and cut short
+-----------------------------------------
+
+With 16 codes at 8 ns and a 20 ps maximum step, ``trim`` took 20 minutes at
+one corner. It now uses 12 codes at 5 ns with a 50 ps maximum step and
+interpolates log tau in the code. At slow_cold the last trigger of the first
+shortened run ended before E6, because the transient stopped half a period
+after it. It now stops a whole period after the last trigger.
+
+5.5 Trigger testbench timed out
+-------------------------------
+
+Two 18 ns runs of the whole circuit with a 1 ps maximum step passed the
+30 minute limit of signoff when the machine was shared. Lobe counting needs
+no such resolution, so the maximum step is 5 ps.
+
+5.6 Planted fault not caught
+----------------------------
+
+With branch 2 wired to the wrong output, the pulse has a large DC content and
+its -10 dB band reaches 0 Hz. The spectrum code raised an error there, so the
+faulty run crashed instead of failing its row. A band that reaches DC now has
+its lower edge at 0 Hz, and only a band running past the highest computed
+frequency is an error (``tests/test_spectrum.py``).
+
 6 Matching
 ==========
 
