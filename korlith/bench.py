@@ -23,6 +23,7 @@ def pulse_figures(folder):
         "vpp_v": figures.vpp_v,
         "f0_ghz": figures.f0_ghz,
         "bw10_ghz": figures.bw10_ghz,
+        "f_low_ghz": figures.f_low_ghz,
     }
 
 
