@@ -27,10 +27,13 @@ xbuf4     code4   in4  vbuf 0 sg13g2_buf_1
 * ==== DAC and load ==========================================================
 xdac      code0 code1 code2 code3 code4 vw vwp vdd 0 trim_dac
 
-* estimate: gates of the line's eight NMOS (5 um) and eight PMOS (7.5 um) load
-* switches, 9 fF and 12 fF each when on, plus wire
-cloadw    vw      0    80f
-cloadp    vwp     vdd  100f
+* The idle line loads vw and vwp with the gates of its switches, held in
+* reset as the trigger input holds it between pulses.
+vline     vline   0  {vdd}
+xlinea    ina     0      vline 0 sg13g2_buf_1
+xlineb    inb     vline  vline 0 sg13g2_buf_1
+xrst      rst     vline  vline 0 sg13g2_buf_1
+xline     ina inb vw vwp rst e0 e1 e2 e3 e4 e5 e6 eb0 eb1 eb2 eb3 eb4 eb5 eb6 vdd 0 delay_line
 
 .control
 set num_threads=1

@@ -19,7 +19,8 @@ xkorlith  trig en code0 code1 code2 code3 code4 vm1 vm2 vm3 vm4 vm5 vm6
 .control
 set num_threads=1
 save vdd vdd_drv vdd_board drv_board vm1 vm2 vm3 vm4 vm5 vm6 i(vvdd) i(vvdd_drv)
-+ i(vrail1) i(vrail2) i(vrail3) i(vrail4) i(vrail5) i(vrail6)
++ i(vrail1) i(vrail2) i(vrail3) i(vrail4) i(vrail5) i(vrail6) antp antn
++ i(lvdd) i(ldrv) i(lvm1) i(lvm2) i(lvm3) i(lvm4) i(lvm5) i(lvm6)
 + xkorlith.xcore.rail1 xkorlith.xcore.rail2 xkorlith.xcore.rail3
 + xkorlith.xcore.rail4 xkorlith.xcore.rail5 xkorlith.xcore.rail6
 run
@@ -30,6 +31,14 @@ let power = power - (0.22*i(vrail1) + 0.69*i(vrail2) + i(vrail3) + i(vrail4) + 0
 meas tran energy integ power from=6.9n to=26.9n
 let e_pulse = energy / 4 * 1e12
 echo "e_pulse_pj = $&e_pulse"
+
+* the same energy on the chip side of the bond wires, as a cross-check
+let chip = v(vdd)*i(lvdd) + v(vdd_drv)*i(ldrv)
+let chip = chip + v(vm1)*i(lvm1) + v(vm2)*i(lvm2) + v(vm3)*i(lvm3)
+let chip = chip + v(vm4)*i(lvm4) + v(vm5)*i(lvm5) + v(vm6)*i(lvm6)
+meas tran energy_chip integ chip from=6.9n to=26.9n
+let e_chip = energy_chip / 4 * 1e12
+echo "e_pulse_chip_side_pj = $&e_chip"
 
 * rail droop in the last period, against the rail before its trigger
 let droop_worst = 0
@@ -50,6 +59,12 @@ let ripple_vdd = abs(vdd_next - v(vdd_board)[0]) * 1e3
 let ripple_drv = abs(drv_next - v(drv_board)[0]) * 1e3
 echo "vdd_ripple_mv = $&ripple_vdd"
 echo "vdd_drv_ripple_mv = $&ripple_drv"
+
+* antenna capture for the lobes and the tail of every period, last because
+* linearize opens a new plot
+let vant = v(antp) - v(antn)
+linearize vant
+wrdata antenna.txt vant
 .endc
 
 .end

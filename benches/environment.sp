@@ -7,4 +7,5 @@
 * macro on the nets named here.
 
 .include supplies.sp
+.include enable.sp
 .include interface.sp

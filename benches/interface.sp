@@ -2,13 +2,12 @@
 * benches/interface.sp    trigger, enable, code drivers and antenna load
 * ============================================================================
 *
-* Needs .param code and en_level and the source trig_source. The antenna
+* Needs .param code and the sources trig_source and en_source. The antenna
 * voltage is v(antp) - v(antn).
 
 * ==== Trigger, enable and code ================================================
 xtrigbuf  trig           trig_source    vdd  0  sg13g2_buf_4
 ctrig     trig           0              20f
-ven       en_source      0              {en_level*vdd}
 xenbuf    en             en_source      vdd  0  sg13g2_buf_1
 vcode0    code0_source   0              {vdd*(code - 2*floor(code/2))}
 vcode1    code1_source   0              {vdd*(floor(code/2) - 2*floor(code/4))}

@@ -42,6 +42,7 @@ lvm6      vm6_bond       vm6            1n
 
 * trig follows vdd and stays high, en rises once every supply is up
 vtrig     trig_source    0    pwl(0 0 {t_vdd} 0 {t_vdd+1u} {vdd})
+.include enable.sp
 .include interface.sp
 ven_ramp  en_ramp        0    pwl(0 0 {t_enable} 0 {t_enable+0.1n} {vdd})
 * en_source of the interface is held at 0 by en_level; the ramp drives en instead

@@ -22,17 +22,22 @@ vbench vbench  0       {vdd}
 *   45 ns   en low
 *   60 ns   en falls 400 ps after the edge
 *   70 ns   held high for 10 ns
+*   90 ns   en falls 150 ps after the edge, rises again at 100 ns with no edge
+*  110 ns   en falls 100 ps before the edge
 vtrig  trigsrc 0  pwl(0 0  10n 0  10.1n {vdd}  12n {vdd}  12.1n 0
 +                     20n 0  20.1n {vdd}  20.3n {vdd}  20.4n 0
 +                     30n 0  30.1n {vdd}  30.3n {vdd}  30.4n 0  30.6n 0  30.7n {vdd}  30.9n {vdd}  31n 0
 +                     45n 0  45.1n {vdd}  47n {vdd}  47.1n 0
 +                     60n 0  60.1n {vdd}  62n {vdd}  62.1n 0
-+                     70n 0  70.1n {vdd}  80n {vdd}  80.1n 0)
++                     70n 0  70.1n {vdd}  80n {vdd}  80.1n 0
++                     90n 0  90.1n {vdd}  92n {vdd}  92.1n 0
++                     110n 0  110.1n {vdd}  112n {vdd}  112.1n 0)
 xtrig  trig    trigsrc vbench  0  sg13g2_buf_4
 ctrig  trig    0       20f                              $ estimate: trig wire
 
 ven    ensrc   0  pwl(0 0  5n 0  5.1n {vdd}  40n {vdd}  40.1n 0  52n 0  52.1n {vdd}
-+                     60.4n {vdd}  60.5n 0  66n 0  66.1n {vdd})
++                     60.4n {vdd}  60.5n 0  66n 0  66.1n {vdd}
++                     90.2n {vdd}  90.3n 0  100n 0  100.1n {vdd}  110n {vdd}  110.1n 0)
 xen    en      ensrc   vbench  0  sg13g2_buf_1
 
 * ==== Device under test =====================================================
@@ -59,7 +64,7 @@ xline11  done    line10  vbench  0  sg13g2_buf_1
 .control
 set num_threads=1
 save v(trig) v(ina) v(inb) v(done) v(rst) v(vdd) i(lbond)
-tran 5p 100n 0 5p
+tran 5p 130n 0 5p
 
 * ==== Threshold crossings ===================================================
 * Crossing times are interpolated between samples, and each case window
@@ -100,12 +105,18 @@ let w_short_low   = (t1 gt 29.5n) and (t1 lt 39.5n)
 let w_disabled    = (t1 gt 44.5n) and (t1 lt 54.5n)
 let w_en_dropped  = (t1 gt 59.5n) and (t1 lt 69.5n)
 let w_held        = (t1 gt 69.5n) and (t1 lt 84.5n)
+let w_en_late     = (t1 gt 89.5n) and (t1 lt 99.5n)
+let w_en_again    = (t1 gt 99.5n) and (t1 lt 109.5n)
+let w_en_early    = (t1 gt 109.5n) and (t1 lt 119.5n)
 let pulses_normal     = mean(a_up * w_normal) * m
 let pulses_short_high = mean(a_up * w_short_high) * m
 let pulses_short_low  = mean(a_up * w_short_low) * m
 let pulses_disabled   = mean(a_up * w_disabled) * m
 let pulses_en_dropped = mean(a_up * w_en_dropped) * m
 let pulses_held       = mean(a_up * w_held) * m
+let pulses_en_late    = mean(a_up * w_en_late) * m
+let pulses_en_again   = mean(a_up * w_en_again) * m
+let pulses_en_early   = mean(a_up * w_en_early) * m
 
 * ==== Edge timing, normal and en dropped ====================================
 let ina_rise  = vecmin(a_at * a_up * w_normal + never * (1 - a_up * w_normal))
@@ -121,11 +132,17 @@ let skew_ina_inb_ps     = abs(ina_rise - inb_fall) * 1e12
 let trig_to_ina_ps      = (ina_rise - trig_rise) * 1e12
 let line_ps             = (done_rise - ina_rise) * 1e12
 
+let rst1      = v(rst)[1,n-1]
+
+* ==== Reset while the line is busy ==========================================
+* busy from ina rising until done falls; rst must stay low throughout
+let busy      = (a1 ge half) or (d1 ge half)
+let rst_while_busy_v = vecmax(rst1 * busy * (w_en_late + w_en_early))
+
 * ==== Reset level and idle current ==========================================
 let before    = (t1 gt 44n) and (t1 lt 44.9n)
-let rst1      = v(rst)[1,n-1]
 let rst_when_disabled_v = mean(rst1 * before) / mean(before)
-let quiet     = (t1 gt 85n) and (t1 le 100n)
+let quiet     = (t1 gt 120n) and (t1 le 130n)
 let i0        = i(lbond)[0,n-2]
 let i1        = i(lbond)[1,n-1]
 let charge    = mean((i0 + i1) / 2 * dt * quiet) * m
@@ -139,6 +156,10 @@ echo "pulses_disabled = $&pulses_disabled"
 echo "pulses_held = $&pulses_held"
 echo "pulses_en_dropped = $&pulses_en_dropped"
 echo "width_en_dropped_ps = $&width_en_dropped_ps"
+echo "pulses_en_late = $&pulses_en_late"
+echo "pulses_en_again = $&pulses_en_again"
+echo "pulses_en_early = $&pulses_en_early"
+echo "rst_while_busy_v = $&rst_while_busy_v"
 echo "skew_ina_inb_ps = $&skew_ina_inb_ps"
 echo "trig_to_ina_ps = $&trig_to_ina_ps"
 echo "line_ps = $&line_ps"

@@ -4,26 +4,27 @@
 
 .subckt trigger_input trig en done ina inb rst vdd vss
 
-* ==== Enable ================================================================
-* Disabling takes effect about 2 ns after en falls, longer than a whole pulse
-* at every corner, so a pulse that en allowed at its trig edge is never cut.
-* The delayed copy is low at power-up too, so the flop is cleared and the line
-* held in reset at once. Kit cells serve because this path is not critical.
-xen1   en1     en      vdd  vss  sg13g2_dlygate4sd3_1
-xen2   en2     en1     vdd  vss  sg13g2_dlygate4sd3_1
-xen3   en3     en2     vdd  vss  sg13g2_dlygate4sd3_1
-xen4   en4     en3     vdd  vss  sg13g2_dlygate4sd3_1
-xen5   en5     en4     vdd  vss  sg13g2_dlygate4sd3_1
-xen6   enlate  en5     vdd  vss  sg13g2_dlygate4sd3_1
-xoff   off     en      enlate  vdd  vss  sg13g2_nor2_1
-xrst   rst     off     vdd  vss  sg13g2_buf_2
+* ==== Line state ============================================================
+* The line is busy from an accepted trig edge (Q high) until E6 falls at the
+* end of the return wave. rst asserts only while the line is idle and en has
+* been low for the delay of the en chain, so a disable never cuts a forward
+* or a return wave. The delay is longer than the flop's slowest resolution
+* near its setup time, so an edge that the flop still accepts raises Q before
+* rst can rise. en rising releases rst at once, through the undelayed input.
+* At power-up en is low and the flop is cleared by rst.
+xdoneb   doneb   done    vdd  vss  sg13g2_inv_1
+xdonebuf donebuf doneb   vdd  vss  sg13g2_inv_1
+xen1     en1     en      vdd  vss  sg13g2_dlygate4sd3_1
+xen2     en2     en1     vdd  vss  sg13g2_dlygate4sd3_1
+xen3     enlate  en2     vdd  vss  sg13g2_dlygate4sd3_1
+xidle    idle    en  enlate  q  donebuf  vdd  vss  sg13g2_nor4_1
+xrst     rst     idle    vdd  vss  sg13g2_buf_2
 
-* ==== Pulse state ===========================================================
-* The kit flop samples en at the rising edge of trig. It is cleared while done
-* (E6) is high, so trig edges are ignored until the return wave has left the
-* line, and an edge that comes while the pulse runs finds Q already high.
-xclr   clearb  done    off  vdd  vss  sg13g2_nor2_1
-xff    q       qb      trig  en  clearb  vdd  vss  sg13g2_dfrbp_1
+* ==== Pulse flop ============================================================
+* The kit flop samples en at the rising edge of trig. It is cleared while E6
+* is high, so trig edges are ignored until the return wave has left the line.
+xclr     clearb  donebuf rst  vdd  vss  sg13g2_nor2_1
+xff      q       qb      trig  en  clearb  vdd  vss  sg13g2_dfrbp_1
 
 * ==== Matched output pair ===================================================
 * Q_N of the flop leads Q by one inverter, so the qb side of the first stage

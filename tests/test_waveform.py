@@ -71,3 +71,64 @@ def test_window_past_the_capture_fails(tmp_path):
     np.savetxt(tmp_path / "capture.txt", np.column_stack([time, voltage]))
     assert bench.main(["lobes", "late=capture.txt@1:50", "--folder", str(tmp_path)]) == 1
     assert bench.main(["lobes", "garbled", "--folder", str(tmp_path)]) == 1
+
+
+def test_quiet_window_counts_no_lobes(tmp_path, capsys):
+    time, voltage = sampled(WEIGHTS, 68e-12, step=1e-12, before=2e-9, after=8e-9)
+    ripple = 0.01 * np.sin(2 * np.pi * 3e9 * time) * (time > 6e-9)
+    np.savetxt(tmp_path / "capture.txt", np.column_stack([time, voltage + ripple]))
+    windows = ["pulse=capture.txt@1:5", "quiet=capture.txt@6:10"]
+    assert bench.main(["lobes", *windows, "--whole", "6", "--folder", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed == {"pulse": "6", "quiet": "0", "partial_windows": "0", "lobes_fewest": "0", "lobes_most": "6"}
+
+
+def test_partial_window_is_counted(tmp_path, capsys):
+    time, voltage = sampled(WEIGHTS, 68e-12, step=1e-12, before=2e-9, after=8e-9)
+    cut = np.interp(time - 6e-9, time, voltage, left=0.0) * (time < 6e-9 + 2e-9 + 3 * 68e-12)
+    np.savetxt(tmp_path / "capture.txt", np.column_stack([time, voltage + cut]))
+    windows = ["whole=capture.txt@1:5", "cut=capture.txt@7:10"]
+    assert bench.main(["lobes", *windows, "--whole", "6", "--folder", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed == {"whole": "6", "cut": "3", "partial_windows": "1", "lobes_fewest": "3", "lobes_most": "6"}
+
+
+def test_tail_share_of_peak(tmp_path, capsys):
+    time, voltage = sampled(WEIGHTS, 68e-12, step=1e-12, before=2e-9, after=8e-9)
+    ring = 0.04 * np.sin(2 * np.pi * 2e9 * time) * (time > 6e-9)
+    np.savetxt(tmp_path / "capture.txt", np.column_stack([time, 0.5 * voltage + 0.5 * ring]))
+    assert bench.main(["tails", "after=capture.txt@6:10", "--folder", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["after"]) == pytest.approx(4.0, rel=0.02)
+    assert float(printed["tail_worst_pct"]) == pytest.approx(4.0, rel=0.02)
+
+
+@pytest.mark.parametrize("order", [(0.02, 0.05), (0.05, 0.02)])
+def test_worst_tail_in_either_order(tmp_path, capsys, order):
+    time, voltage = sampled(WEIGHTS, 68e-12, step=1e-12, before=2e-9, after=10e-9)
+    first, second = order
+    ring = np.where(time < 8e-9, first, second) * np.sin(2 * np.pi * 2e9 * time) * (time > 6e-9)
+    np.savetxt(tmp_path / "capture.txt", np.column_stack([time, voltage + ring]))
+    windows = ["early=capture.txt@6:8", "late=capture.txt@8:11"]
+    assert bench.main(["tails", *windows, "--folder", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["tail_worst_pct"]) == pytest.approx(5.0, rel=0.02)
+    assert float(printed["early"]) == pytest.approx(100 * first, rel=0.02)
+
+
+def test_tail_of_nan_capture_fails(tmp_path):
+    time, voltage = sampled(WEIGHTS, 68e-12, step=1e-12, before=2e-9, after=8e-9)
+    voltage[-10] = np.nan
+    np.savetxt(tmp_path / "capture.txt", np.column_stack([time, voltage]))
+    assert bench.main(["tails", "after=capture.txt@6:10", "--folder", str(tmp_path)]) == 1
+
+
+def test_lobes_and_tails_in_one_call(tmp_path, capsys):
+    time, voltage = sampled(WEIGHTS, 68e-12, step=1e-12, before=2e-9, after=8e-9)
+    ring = 0.03 * np.sin(2 * np.pi * 2e9 * time) * (time > 6e-9)
+    np.savetxt(tmp_path / "capture.txt", np.column_stack([time, voltage + ring]))
+    arguments = ["lobes", "pulse=capture.txt@1:5", "--whole", "6", "--tail", "after=capture.txt@6:10"]
+    assert bench.main([*arguments, "--folder", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["pulse"] == "6" and printed["lobes_fewest"] == "6"
+    assert float(printed["tail_worst_pct"]) == pytest.approx(3.0, rel=0.02)
