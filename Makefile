@@ -7,8 +7,10 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PULSE   := build/signoff/korlith.sim.pulse/spec/pulse/typical
 REVIEW  := tau_line branch powerup trigger dac_step dac_dc trigger_input
+CROSSING_BENCHES := trigger_input dac_step line branch bridge
+CROSSING_CORNERS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
 
-.PHONY: deps tables taps pulse test review clean
+.PHONY: deps tables taps pulse test review crossings clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -40,6 +42,16 @@ review:
 	  echo "==== $$bench at $(CORNER)"; \
 	  $(SIGNOFF) sim signoff/korlith.toml $$bench --corner $(CORNER) 2>&1 | tee runs/review_$${bench}_$(CORNER).txt; \
 	done
+
+# ==== Crossing corners, once outside CI, results kept in runs/ ================
+crossings:
+	@mkdir -p runs
+	@for bench in $(CROSSING_BENCHES); do \
+	  for corner in $(CROSSING_CORNERS); do \
+	    echo "==== $$bench at $$corner"; \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner -j 2 --out build/crossings/$$bench.$$corner 2>&1; \
+	  done; \
+	done | tee runs/crossings.txt
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
-* Korlith pulse at code 16
+* Korlith pulse at codes 0, 31 and 16
 * ============================================================================
-* benches/pulse.sp    one pulse of the whole circuit at code 16
+* benches/pulse.sp    one pulse of the whole circuit at three codes
 * ============================================================================
 
 .include ../circuits/korlith.sp
@@ -13,32 +13,70 @@ vtrig     trig_source    0    pwl(0 0 2n 0 2.1n {vdd} 4.1n {vdd} 4.2n 0)
 xkorlith  trig en code0 code1 code2 code3 code4 vm1 vm2 vm3 vm4 vm5 vm6
 +         outp outn vdd vdd_drv 0 korlith
 
-.tran 1p 7n 0 2p
-
 .control
 set num_threads=1
-save vdd_drv v(antp) v(antn) v(xkorlith.xcore.de0) v(xkorlith.xcore.deb0) v(xkorlith.xcore.de1) v(xkorlith.xcore.deb1)
-+ v(xkorlith.xcore.de2) v(xkorlith.xcore.deb2) v(xkorlith.xcore.de3) v(xkorlith.xcore.deb3) v(xkorlith.xcore.de4)
-+ v(xkorlith.xcore.deb4) v(xkorlith.xcore.de5) v(xkorlith.xcore.deb5) v(xkorlith.xcore.de6) v(xkorlith.xcore.deb6)
-run
+save vdd_drv v(antp) v(antn)
++ xkorlith.xcore.xout.ep1 xkorlith.xcore.xout.ep2 xkorlith.xcore.xout.ep3
++ xkorlith.xcore.xout.ep4 xkorlith.xcore.xout.ep5 xkorlith.xcore.xout.ep6
++ xkorlith.xcore.xout.epn1 xkorlith.xcore.xout.epn2 xkorlith.xcore.xout.epn3
++ xkorlith.xcore.xout.epn4 xkorlith.xcore.xout.epn5 xkorlith.xcore.xout.epn6
++ xkorlith.xcore.xout.es6
 
-* edge skew at every driver output
-let half = v(vdd_drv)[0] / 2
-let skew_worst = 0
-foreach k 0 1 2 3 4 5 6
-  meas tran tre when v(xkorlith.xcore.de$k)=half rise=1
-  meas tran tfe when v(xkorlith.xcore.deb$k)=half fall=1
-  let skew = abs(tre - tfe) * 1e12
-  if skew > skew_worst
-    let skew_worst = skew
+* code 16 last, so its plot is the one left for the capture of antenna.txt
+foreach code 0 31 16
+  alterparam code = $code
+  reset
+  tran 1p 7n 0 2p
+
+  * windows at the switch gates: EP(n) to EP(n+1), the sixth to the short gate
+  let half = v(vdd_drv)[0] / 2
+  meas tran start1 when v(xkorlith.xcore.xout.ep1)=half rise=1
+  let previous = start1
+  let shortest = 1
+  let longest = 0
+  let total = 0
+  foreach n 2 3 4 5 6 7
+    if $n = 7
+      meas tran start when v(xkorlith.xcore.xout.es6)=half rise=1
+    else
+      meas tran start when v(xkorlith.xcore.xout.ep$n)=half rise=1
+    end
+    let width = start - previous
+    let previous = start
+    let total = total + width
+    if width < shortest
+      let shortest = width
+    end
+    if width > longest
+      let longest = width
+    end
   end
-end
-echo "edge_skew_worst_ps = $&skew_worst"
+  let spread = 100 * (longest - shortest) / (total / 6)
+  let window_ps = total / 6 * 1e12
+  echo "window_code{$code}_ps = $&window_ps"
+  echo "window_spread_code{$code}_pct = $&spread"
 
-* antenna capture for the spectrum, last because linearize opens a new plot
-let vant = v(antp) - v(antn)
-linearize vant
-wrdata antenna.txt vant
+  * skew between EP rising and EPN falling; the 0.22 V branches use EP alone
+  let skew_worst = 0
+  foreach n 2 3 4 5
+    meas tran ep_up when v(xkorlith.xcore.xout.ep$n)=half rise=1
+    meas tran epn_down when v(xkorlith.xcore.xout.epn$n)=half fall=1
+    let skew = abs(ep_up - epn_down) * 1e12
+    if skew > skew_worst
+      let skew_worst = skew
+    end
+  end
+  echo "ep_epn_skew_code{$code}_ps = $&skew_worst"
+
+  let vant = v(antp) - v(antn)
+  linearize vant
+  if $code = 16
+    wrdata antenna.txt vant
+  else
+    wrdata antenna_code{$code}.txt vant
+  end
+  setplot tran1
+end
 .endc
 
 .end

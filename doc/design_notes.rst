@@ -149,6 +149,26 @@ Stronger keepers on the output pair raised the skew between ``ina`` and
 their own. The PMOS to NMOS ratio was evened out and the first stage on the
 ``Q_N`` side weakened, which gives 0.1 ps.
 
+4.2 Reset from en could cut a running pulse
+-------------------------------------------
+
+The first cut raised ``rst`` about 2 ns after ``en`` fell, whatever the line
+was doing. At slow_hot and code 31 a pulse with its return wave lasts 3.6 ns,
+so ``en`` falling just after an accepted trigger reset the cells during the
+return wave. ``rst`` is now the NOR of ``en``, a copy of ``en`` delayed by
+three kit delay gates, the flop output and E6, so it asserts only while the
+line is idle (busy from an accepted ``trig`` until E6 falls).
+
+4.3 Enable released too late after a disable
+--------------------------------------------
+
+The first busy-flag version took ``rst`` from the delayed copy of ``en``
+alone, so ``rst`` and the flop's clear were released only about 1.5 ns after
+``en`` rose. At slow_hot a trigger 1 ns after ``en`` rose was ignored and the
+``trigger`` testbench counted no lobes where six were due. The undelayed
+``en`` now enters the NOR as well, so ``en`` rising releases ``rst`` within
+one gate.
+
 5 Testbenches
 =============
 
@@ -198,6 +218,21 @@ its -10 dB band reaches 0 Hz. The spectrum code raised an error there, so the
 faulty run crashed instead of failing its row. A band that reaches DC now has
 its lower edge at 0 Hz, and only a band running past the highest computed
 frequency is an error (``tests/test_spectrum.py``).
+
+5.7 Lobe windows dropped by the argument parser
+-----------------------------------------------
+
+Lobe windows given after ``--whole`` were refused by ``argparse``, which does
+not take positional arguments after an option by default, so the first
+energy run with lobe windows printed no figure. ``korlith/bench.py`` now
+parses intermixed arguments.
+
+5.8 Quiet windows counted noise as lobes
+----------------------------------------
+
+Lobes were counted against the peak of their own window, so a window with
+no pulse would have counted its ripple as lobes. Every window now counts
+against the peak of the whole capture.
 
 6 Matching
 ==========

@@ -41,6 +41,23 @@ def _window(folder, window):
     return name, voltage[inside], np.max(np.abs(voltage))
 
 
+def capture_spectra(folder, captures):
+    """f0, band and Vpp of further captures, each given as NAME=FILE."""
+    figures = {}
+    for capture in captures:
+        match = re.fullmatch(r"(\w+)=([\w.]+)", capture)
+        if not match:
+            raise spectrum.CaptureError(f"capture {capture!r} is not NAME=FILE")
+        name, path = match.groups()
+        time, voltage = spectrum.read_capture(Path(folder) / path)
+        measured = spectrum.measure(time, voltage)
+        figures[f"{name}_f0_ghz"] = measured.f0_ghz
+        figures[f"{name}_bw10_ghz"] = measured.bw10_ghz
+        figures[f"{name}_f_low_ghz"] = measured.f_low_ghz
+        figures[f"{name}_vpp_v"] = measured.vpp_v
+    return figures
+
+
 def window_lobes(folder, windows, whole=None):
     """Lobes inside time windows of captures, each given as NAME=FILE@START:STOP in ns.
 
@@ -79,11 +96,13 @@ def main(arguments=None):
     parser.add_argument("windows", nargs="*")
     parser.add_argument("--whole", type=int, help="lobes of a whole pulse, to count partial windows")
     parser.add_argument("--tail", action="append", default=[], help="a tail window, with the lobe windows")
+    parser.add_argument("--spectrum", action="append", default=[], help="a further capture, with the pulse")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     options = parser.parse_intermixed_args(arguments)
     try:
         if options.kind == "pulse":
             figures = pulse_figures(options.folder)
+            figures.update(capture_spectra(options.folder, options.spectrum))
         elif options.kind == "lobes":
             figures = window_lobes(options.folder, options.windows, options.whole)
             if options.tail:

@@ -19,6 +19,10 @@ KIT_CELLS = ("sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_nor2_1")
 FIRST_TRIGGER_NS = 2.0
 BRIDGE_TO_ANTENNA_S = 10e-12
 
+# Each window opens where EP(n) rises at the switch gates; the sixth closes
+# where the gate of the short stage rises.
+WINDOW_NODES = [f"xcore.xout.ep{branch}" for branch in range(1, 7)] + ["xcore.xout.es6"]
+
 
 def kit_cells(folder):
     """The kit cells that the environment needs and the netlist does not define yet."""
@@ -69,7 +73,7 @@ def dac_table(folder):
 
 
 def window_table(folder, table):
-    """Width of every window at the bridge, one trigger per vw step."""
+    """Start of every window at the switch gates, one trigger per vw step."""
     times = [FIRST_TRIGGER_NS + PERIOD_NS * index for index in range(len(WINDOW_CODES))]
     vw_points, vwp_points = [], []
     for index, code in enumerate(WINDOW_CODES):
@@ -95,11 +99,11 @@ def window_table(folder, table):
              "xcore trig en vw vwp vm1 vm2 vm3 vm4 vm5 vm6 outp outn vdd vdd_drv 0 korlith_core",
              f".tran 2p {stop:.3f}n 0 50p",
              ".control", "set num_threads=1",
-             "save " + " ".join(f"xcore.de{edge}" for edge in range(7)) + " vdd_drv antp antn",
+             "save " + " ".join(WINDOW_NODES) + " vdd_drv antp antn",
              "run", "let half = v(vdd_drv)[0] / 2", "let vant = v(antp) - v(antn)", "wrdata antenna.txt vant"]
     for index in range(len(WINDOW_CODES)):
         for edge in range(7):
-            lines.append(f"meas tran edge_{index}_{edge} when v(xcore.de{edge})=half rise={index + 1}")
+            lines.append(f"meas tran edge_{index}_{edge} when v({WINDOW_NODES[edge]})=half rise={index + 1}")
             lines.append(f"echo \"EDGE {index} {edge} $&edge_{index}_{edge}\"")
     lines += [".endc", ".end"]
     log = spice.run("\n".join(lines), folder / "windows")

@@ -132,3 +132,21 @@ def test_lobes_and_tails_in_one_call(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert printed["pulse"] == "6" and printed["lobes_fewest"] == "6"
     assert float(printed["tail_worst_pct"]) == pytest.approx(3.0, rel=0.02)
+
+
+def test_further_captures_with_the_pulse(tmp_path, capsys):
+    for name, tau in (("antenna.txt", 71e-12), ("short.txt", 50e-12)):
+        time, voltage = sampled(WEIGHTS, tau, step=1e-12)
+        np.savetxt(tmp_path / name, np.column_stack([time, voltage]))
+    assert bench.main(["pulse", "--spectrum", "code0=short.txt", "--folder", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["f0_ghz"]) == pytest.approx(6.73, rel=0.01)
+    assert float(printed["code0_f0_ghz"]) == pytest.approx(6.73 * 71 / 50, rel=0.01)
+    assert float(printed["code0_vpp_v"]) == pytest.approx(2.0, rel=1e-3)
+
+
+def test_missing_further_capture_fails(tmp_path):
+    time, voltage = sampled(WEIGHTS, 71e-12, step=1e-12)
+    np.savetxt(tmp_path / "antenna.txt", np.column_stack([time, voltage]))
+    assert bench.main(["pulse", "--spectrum", "code0=absent.txt", "--folder", str(tmp_path)]) == 1
+    assert bench.main(["pulse", "--spectrum", "garbled", "--folder", str(tmp_path)]) == 1
