@@ -19,11 +19,12 @@ ROOT = Path(__file__).resolve().parent.parent
 # Devices from left to right, one column each; "@name" keeps a column free.
 CELL = ["xna", "xpa", "@loadn", "xnb", "xpb", "xkna", "xkpa", "xknb", "xkpb",
         "xrst", "@loadp", "xdummy", "xsn", "xsp"]
-BALUN = ["xna", "xpa", "xkna", "xkpa", "@e", "@eb", "xknb", "xkpb", "xnb", "xpb"]
+BALUN = ["xna", "xpa", "@e", "xkna", "xkpa", "xknb", "xkpb", "@eb", "xnb", "xpb"]
 JOGS = ["@jogb", "@joga"]
 
-# Channel tracks, bottom to top
-TRACKS = ["rst", "vw", "vwp", "loadn", "loadp", "e", "eb", "outa", "outb", "inb", "ina"]
+# Channel tracks, bottom to top. Nets that rise on the forward wave lie below
+# vw and those that fall lie above it, to keep opposite edges apart.
+TRACKS = ["rst", "loadn", "ina", "outb", "e", "vw", "eb", "outa", "inb", "loadp", "vwp"]
 
 # Cell and balun nets to track names; the balun sits on its cell's outputs
 CELL_NETS = {}
@@ -278,11 +279,14 @@ class Line:
     def stub(self, x, y, net):
         """Metal3 from a terminal to its track or strap."""
         target = self.strap_y(net) if net in ("vdd", "vss") else self.track_y[net]
-        # a short stub is drawn as wide as its pads, so no notch is left between them
-        width = STUB if abs(target - y) > 0.8 else PAD
-        box(self.top, "m3", x - width / 2, y, x + width / 2, target)
+        self.riser(x, y, target)
         via_stack(self.top, x, target, 2, 3, track=True)
         self.reach(net, x)
+
+    def riser(self, x, low, high):
+        """Vertical Metal3; a short one is as wide as its pads, so no notch is left between them."""
+        width = STUB if abs(high - low) > 0.8 else PAD
+        box(self.top, "m3", x - width / 2, low, x + width / 2, high)
 
     def reach(self, net, x):
         if net in self.track_y:
@@ -367,7 +371,7 @@ class Line:
             joga, jogb = x, x - COLUMN
             self.flush(["outa", "outb"])
             for jog_x, low, high in ((joga, "outa", "inb"), (jogb, "outb", "ina")):
-                box(self.top, "m3", jog_x - STUB / 2, self.track_y[low], jog_x + STUB / 2, self.track_y[high])
+                self.riser(jog_x, self.track_y[low], self.track_y[high])
                 via_stack(self.top, jog_x, self.track_y[low], 2, 3, track=True)
                 via_stack(self.top, jog_x, self.track_y[high], 2, 3, track=True)
                 self.reach(high, jog_x)
