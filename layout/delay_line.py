@@ -260,7 +260,7 @@ class Line:
 
     # ==== One block ==========================================================
 
-    def block(self, order, devices, x, prefix):
+    def block(self, order, devices, x):
         """Places one cell or balun from column x; returns (terminals, free columns, last column)."""
         terminals, free = [], {}
         for item in order:
@@ -338,11 +338,12 @@ class Line:
 
     def draw(self):
         x = MARGIN - COLUMN
+        self.slots = []
         self.reach("ina", 0.0)
         self.reach("inb", 0.0)
-        for index, name in enumerate(CELLS):
+        for index in range(len(CELLS)):
             start = x
-            terminals, free, x = self.block(CELL, self.cell_devices, x, name)
+            terminals, free, x = self.block(CELL, self.cell_devices, x)
             for column_x, y, net in terminals:
                 self.stub(column_x, y, net)
             left = start + 0.6
@@ -355,7 +356,7 @@ class Line:
 
             # balun, present beside every cell but the phantom
             if index < OUTPUTS:
-                terminals, free, x = self.block(BALUN, self.balun_devices, x, name)
+                terminals, free, x = self.block(BALUN, self.balun_devices, x)
                 for column_x, y, net in terminals:
                     self.stub(column_x, y, net)
                 self.exits(index, free)
@@ -375,6 +376,7 @@ class Line:
                 via_stack(self.top, jog_x, self.track_y[low], 2, 3, track=True)
                 via_stack(self.top, jog_x, self.track_y[high], 2, 3, track=True)
                 self.reach(high, jog_x)
+            self.slots.append((start, x))
         self.pair("ina", "inb")
         self.flush(["ina", "inb"])
         self.width = x + MARGIN
@@ -407,15 +409,14 @@ class Line:
             box(self.top, "m1", 0.0, low, self.width, high)
             box(self.top, "m2", 0.0, low, self.width, high)
             middle = (low + high) / 2
-            count = int((self.width - 1.0) / step)
-            for i in range(count + 1):
-                tap_x = 0.5 + i * step
-                for row in (-0.3, 0.3):
-                    if tap_x + TAP + 1.0 < self.width - 0.5:
-                        square(self.top, "v1", tap_x + TAP + 1.0, middle + row, 0.19)
-                if tap_x + TAP < self.width - 0.5:
-                    tap = self.pcells["ptap" if net == "vss" else "ntap"]
+            tap = self.pcells["ptap" if net == "vss" else "ntap"]
+            for start, end in self.slots:
+                tap_x = start + 0.3
+                while tap_x + TAP + 1.7 <= end:
                     self.top.add(gdstk.Reference(tap, (snap(tap_x), snap(middle - 0.5))))
+                    for row in (-0.3, 0.3):
+                        square(self.top, "v1", tap_x + TAP + 1.0, middle + row, 0.19)
+                    tap_x += step
         lowest = self.pmos_y - 0.40 - 0.31
         box(self.top, "nwell", 0.0, lowest, self.width, self.vdd[1] + 0.3)
 
