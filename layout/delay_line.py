@@ -16,14 +16,15 @@ ROOT = Path(__file__).resolve().parent.parent
 # Placement and wiring table
 # ============================================================================
 
-# Devices from left to right, one column each; "@name" keeps a column free.
-CELL = ["xna", "xpa", "@loadn", "xnb", "xpb", "xkna", "xkpa", "xknb", "xkpb",
-        "xrst", "@loadp", "xdummy", "xsn", "xsp"]
-BALUN = ["xna", "xpa", "@e", "xkna", "xkpa", "xknb", "xkpb", "@eb", "xnb", "xpb"]
-JOGS = ["@jogb", "@joga"]
+# Devices from left to right. "n/p" stacks an NMOS under a PMOS on the same
+# columns, which works where their stubs to the channel never meet on
+# different nets; "@name" keeps a column free over the whole height.
+CELL  = ["xna/xpa", "@loadn", "xnb/xpb", "xkna/xkpa", "xknb/xkpb", "xdummy/xsp", "xsn", "xrst"]
+BALUN = ["xna/xpa", "@e", "xkna/xkpa", "xknb/xkpb", "@eb", "@loadp", "xnb/xpb"]
+JOGS  = ["@jogb", "@joga"]
 
-# Channel tracks, bottom to top. Nets that rise on the forward wave lie below
-# vw and those that fall lie above it, to keep opposite edges apart.
+# Channel tracks in Metal2, bottom to top. Nets that rise on the forward wave
+# lie below vw and those that fall lie above it, to keep opposite edges apart.
 TRACKS = ["rst", "loadn", "ina", "outb", "e", "vw", "eb", "outa", "inb", "loadp", "vwp"]
 
 # Cell and balun nets to track names; the balun sits on its cell's outputs
@@ -33,8 +34,8 @@ BALUN_NETS = {"ra": "outa", "rb": "outb"}
 # cap_cmim: free column of its top-plate drop, and the strap its bottom plate sits on
 CAPS = {"xcn": ("@loadn", "vss"), "xcp": ("@loadp", "vdd")}
 
-CELLS = ["xlead", "xcell1", "xcell2", "xcell3", "xcell4", "xcell5", "xcell6", "xphantom"]
-OUTPUTS = 7
+SLOTS   = 8      # lead cell, six delay cells, phantom cell
+OUTPUTS = 7      # baluns, beside all but the phantom cell
 
 # ============================================================================
 # Rules, in um
@@ -54,7 +55,7 @@ TAP    = 3.00     # well and substrate taps, every 5 um
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
           "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0),
           "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0),
-          "tv1": (125, 0), "tm1": (126, 0), "m2_label": (10, 25), "m3_label": (30, 25)}
+          "tv1": (125, 0), "tm1": (126, 0)}
 
 
 def snap(value):
@@ -184,7 +185,7 @@ def load_block(path, name, order, nets):
             caps[instance] = Cap(instance, nodes, parameters)
         else:
             devices[instance] = Mos(instance, nodes, model, parameters)
-    placed = [item for item in order if not item.startswith("@")]
+    placed = [name for item in order if not item.startswith("@") for name in item.split("/")]
     missing = set(devices) ^ set(placed)
     if missing or set(caps) - set(CAPS):
         sys.exit(f"{name}: the placement table does not match the schematic ({', '.join(sorted(missing | set(caps)))})")
@@ -217,6 +218,7 @@ class Line:
         self.vss = (0.0, STRAP)
         self.nmos_y = STRAP + 0.6
         self.track_y = {net: self.nmos_y + nmos + 1.0 + PITCH * i for i, net in enumerate(TRACKS)}
+        self.metal = {net: 2 for net in [*TRACKS, "vdd", "vss"]}
         self.pmos_y = self.track_y[TRACKS[-1]] + 1.0
         self.vdd = (self.pmos_y + pmos + 0.6, self.pmos_y + pmos + 0.6 + STRAP)
         self.height = self.vdd[1]
@@ -260,28 +262,48 @@ class Line:
 
     # ==== One block ==========================================================
 
-    def block(self, order, devices, x):
+    def block(self, order, devices, x, draw=True):
         """Places one cell or balun from column x; returns (terminals, free columns, last column)."""
         terminals, free = [], {}
         for item in order:
+            x += COLUMN
             if item.startswith("@"):
-                x += COLUMN
                 free[item] = x
                 continue
-            device = devices[item]
-            gate_x = x + COLUMN
-            terminals += self.device(device, gate_x + GATE)
-            x = gate_x + GATE + device.strips()[-1][0]
+            stack = [devices[name] for name in item.split("/")]
+            origin = x + GATE
+            if draw:
+                placed = [self.device(device, origin) for device in stack]
+                self.check(item, placed)
+                terminals += [terminal for group in placed for terminal in group]
+            x = origin + max(device.strips()[-1][0] for device in stack)
         return terminals, free, x
+
+    def check(self, item, placed):
+        """Stops where two stacked devices would need one column for two nets."""
+        stubs = [(round(x, 3), *sorted((y, self.target(net))), net) for group in placed for x, y, net in group]
+        for x, low, high, net in stubs:
+            for other_x, other_low, other_high, other_net in stubs:
+                if x == other_x and net != other_net and low < other_high + 0.5 and other_low < high + 0.5:
+                    sys.exit(f"{item}: {net} and {other_net} meet at x = {x:.2f}, unstack them in the table")
 
     # ==== Wires ==============================================================
 
     def stub(self, x, y, net):
         """Metal3 from a terminal to its track or strap."""
-        target = self.strap_y(net) if net in ("vdd", "vss") else self.track_y[net]
+        target = self.target(net)
         self.riser(x, y, target)
-        via_stack(self.top, x, target, 2, 3, track=True)
+        self.land(x, net)
         self.reach(net, x)
+
+    def land(self, x, net):
+        """Via from a Metal3 riser down to a Metal2 track or strap, or up to a Metal4 track."""
+        y = self.target(net)
+        box(self.top, "m3", x - PAD / 2, y - 0.25, x + PAD / 2, y + 0.25)
+        square(self.top, "v2" if self.metal[net] == 2 else "v3", x, y, 0.19)
+
+    def target(self, net):
+        return self.strap_y(net) if net in ("vdd", "vss") else self.track_y[net]
 
     def riser(self, x, low, high):
         """Vertical Metal3; a short one is as wide as its pads, so no notch is left between them."""
@@ -299,7 +321,7 @@ class Line:
             if net in self.spans:
                 low, high = self.spans.pop(net)
                 y = self.track_y[net]
-                box(self.top, "m2", low - PAD / 2, y - TRACK / 2, high + PAD / 2, y + TRACK / 2)
+                box(self.top, f"m{self.metal[net]}", low - PAD / 2, y - TRACK / 2, high + PAD / 2, y + TRACK / 2)
 
     def pair(self, first, second):
         """Gives two nets the same span, so their tracks are equally long."""
@@ -314,7 +336,7 @@ class Line:
         if cap.bottom != strap:
             sys.exit(f"{cap.name}: bottom plate on {cap.bottom}, the table puts it on {strap}")
         if not left + 1.2 <= column <= left + cap.w - 1.2:
-            sys.exit(f"{cap.name}: its column lies outside its plate, move it in the table")
+            sys.exit(f"{cap.name}: its column at {column:.2f} lies outside its plate from {left:.2f} to {left + cap.w:.2f}, move it in the table")
         if strap == "vss":
             y = 0.6
             drop = y + cap.l + 0.6 + 0.21 + 0.31
@@ -341,28 +363,26 @@ class Line:
         self.slots = []
         self.reach("ina", 0.0)
         self.reach("inb", 0.0)
-        for index in range(len(CELLS)):
+        for index in range(SLOTS):
             start = x
-            terminals, free, x = self.block(CELL, self.cell_devices, x)
-            for column_x, y, net in terminals:
+
+            # cell, then its balun; the phantom cell has none but keeps the pitch
+            cell, free, x = self.block(CELL, self.cell_devices, x)
+            balun, more, x = self.block(BALUN, self.balun_devices, x, draw=index < OUTPUTS)
+            free.update(more)
+            for column_x, y, net in cell + balun:
                 self.stub(column_x, y, net)
+            self.pair("ina", "inb")
+            self.flush(["ina", "inb"])
+            if index < OUTPUTS:
+                self.exits(index, free)
+
+            # loads side by side over the slot
             left = start + 0.6
             for cap in self.caps.values():
                 self.cap(cap, left, free[CAPS[cap.name][0]])
                 left += cap.w + 1.8
-            x = max(x, left - 1.2 - COLUMN)
-            self.pair("ina", "inb")
-            self.flush(["ina", "inb", "loadn", "loadp"])
-
-            # balun, present beside every cell but the phantom
-            if index < OUTPUTS:
-                terminals, free, x = self.block(BALUN, self.balun_devices, x)
-                for column_x, y, net in terminals:
-                    self.stub(column_x, y, net)
-                self.exits(index, free)
-            else:
-                x += sum(COLUMN + GATE + device.strips()[-1][0] for device in self.balun_devices.values())
-                x += COLUMN * sum(item.startswith("@") for item in BALUN)
+            self.flush(["loadn", "loadp"])
 
             # rails swap on their way to the next cell
             for jog in JOGS:
@@ -373,9 +393,10 @@ class Line:
             self.flush(["outa", "outb"])
             for jog_x, low, high in ((joga, "outa", "inb"), (jogb, "outb", "ina")):
                 self.riser(jog_x, self.track_y[low], self.track_y[high])
-                via_stack(self.top, jog_x, self.track_y[low], 2, 3, track=True)
-                via_stack(self.top, jog_x, self.track_y[high], 2, 3, track=True)
+                self.land(jog_x, low)
+                self.land(jog_x, high)
                 self.reach(high, jog_x)
+            x = max(x, left - 1.2 - COLUMN)
             self.slots.append((start, x))
         self.pair("ina", "inb")
         self.flush(["ina", "inb"])
@@ -396,10 +417,8 @@ class Line:
         for net in ("e", "eb"):
             column_x = free["@" + net]
             box(self.top, "m3", column_x - PAD / 2, 0.0, column_x + PAD / 2, top + 0.25)
-            via_stack(self.top, column_x, self.track_y[net], 2, 3, track=True)
-            label = f"{net}{index}"
-            self.top.add(gdstk.Label(label, (snap(column_x), 0.1), layer=LAYERS["m3_label"][0],
-                                     texttype=LAYERS["m3_label"][1]))
+            self.land(column_x, net)
+            self.label(f"{net}{index}", 3, column_x, 0.1)
 
     def straps(self):
         """vdd and vss straps in Metal1 and Metal2 with their taps, NWell over the PMOS row."""
@@ -421,11 +440,12 @@ class Line:
         box(self.top, "nwell", 0.0, lowest, self.width, self.vdd[1] + 0.3)
 
     def labels(self):
-        left = 0.1
-        for net in ("ina", "inb", "rst", "vw", "vwp"):
-            self.top.add(gdstk.Label(net, (left, snap(self.track_y[net])), layer=10, texttype=25))
-        for net in ("vdd", "vss"):
-            self.top.add(gdstk.Label(net, (left, snap(self.strap_y(net))), layer=10, texttype=25))
+        for net in ("ina", "inb", "rst", "vw", "vwp", "vdd", "vss"):
+            self.label(net, self.metal[net], 0.1, self.target(net))
+
+    def label(self, text, metal, x, y):
+        number = {2: 10, 3: 30, 4: 50}[metal]
+        self.top.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=25))
 
 
 def main():
