@@ -216,8 +216,8 @@ class Line:
         nmos = max(device.finger for device in mos if not device.p)
         pmos = max(device.finger for device in mos if device.p)
         self.vss = (0.0, STRAP)
-        self.nmos_y = STRAP + 0.6
-        self.track_y = {net: self.nmos_y + nmos + 1.0 + PITCH * i for i, net in enumerate(TRACKS)}
+        self.nmos_top = STRAP + 0.6 + nmos
+        self.track_y = {net: self.nmos_top + 1.0 + PITCH * i for i, net in enumerate(TRACKS)}
         self.metal = {net: 2 for net in [*TRACKS, "vdd", "vss"]}
         self.pmos_y = self.track_y[TRACKS[-1]] + 1.0
         self.vdd = (self.pmos_y + pmos + 0.6, self.pmos_y + pmos + 0.6 + STRAP)
@@ -231,7 +231,8 @@ class Line:
 
     def device(self, device, x):
         """Places a MOS with its active's left edge at x; returns its terminals as (x, y, net)."""
-        y = self.pmos_y if device.p else self.nmos_y
+        # both rows line up on the channel side, which keeps the stubs short
+        y = self.pmos_y if device.p else self.nmos_top - device.finger
         self.top.add(gdstk.Reference(self.pcells[device.key], (snap(x), snap(y))))
         channel = y if device.p else y + device.finger
         side = -1 if device.p else 1
