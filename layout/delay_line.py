@@ -3,6 +3,7 @@
 # layout/delay_line.py    delay line drawn from the kit's PCells
 # ============================================================================
 
+import os
 import re
 import sys
 import tempfile
@@ -27,8 +28,7 @@ JOGS  = ["@jogb", "@joga"]
 # lie below vw and those that fall lie above it, to keep opposite edges apart.
 TRACKS = ["rst", "loadn", "ina", "outb", "e", "vw", "eb", "outa", "inb", "loadp", "vwp"]
 
-# Cell and balun nets to track names; the balun sits on its cell's outputs
-CELL_NETS = {}
+# Balun nets to track names, as it sits on its cell's outputs
 BALUN_NETS = {"ra": "outa", "rb": "outb"}
 
 # cap_cmim: free column of its top-plate drop, and the strap its bottom plate sits on
@@ -52,7 +52,7 @@ STRAP  = 1.20     # vdd and vss straps
 MARGIN = 1.00     # block edge to the first column
 TAP    = 3.00     # well and substrate taps, every 5 um
 
-LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
+LAYERS = {"poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
           "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0),
           "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0),
           "tv1": (125, 0), "tm1": (126, 0)}
@@ -121,7 +121,8 @@ def read_subckt(path, name):
 
 def make_pcells(requests):
     """Draws every requested PCell once with KLayout and reads it back into gdstk."""
-    import os
+    # The kit's library writes scratch modules to the temporary folder, so
+    # give this run a folder of its own.
     tempfile.tempdir = tempfile.mkdtemp(prefix="delay_line_")
     python = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
     sys.path[:0] = [python, os.path.join(python, "pycell4klayout-api/source/python")]
@@ -164,9 +165,6 @@ class Mos:
         """Source and drain strips from left to right, as (x, net)."""
         return [(0.15 + 0.51 * i, self.source if i % 2 == 0 else self.drain) for i in range(self.ng + 1)]
 
-    def width(self):
-        return 0.3 + 0.51 * self.ng
-
 
 class Cap:
     def __init__(self, name, nodes, parameters):
@@ -198,7 +196,7 @@ def load_block(path, name, order, nets):
 
 class Line:
     def __init__(self):
-        self.cell_devices, self.caps = load_block(ROOT / "circuits/delay_cell.sp", "delay_cell", CELL, CELL_NETS)
+        self.cell_devices, self.caps = load_block(ROOT / "circuits/delay_cell.sp", "delay_cell", CELL, {})
         self.balun_devices, _ = load_block(ROOT / "circuits/balun.sp", "balun", BALUN, BALUN_NETS)
         everything = [*self.cell_devices.values(), *self.balun_devices.values(), *self.caps.values()]
         requests = {item.key: item.request for item in everything}
@@ -218,7 +216,6 @@ class Line:
         self.vss = (0.0, STRAP)
         self.nmos_top = STRAP + 0.6 + nmos
         self.track_y = {net: self.nmos_top + 1.0 + PITCH * i for i, net in enumerate(TRACKS)}
-        self.metal = {net: 2 for net in [*TRACKS, "vdd", "vss"]}
         self.pmos_y = self.track_y[TRACKS[-1]] + 1.0
         self.vdd = (self.pmos_y + pmos + 0.6, self.pmos_y + pmos + 0.6 + STRAP)
         self.height = self.vdd[1]
@@ -298,13 +295,17 @@ class Line:
         self.reach(net, x)
 
     def land(self, x, net):
-        """Via from a Metal3 riser down to a Metal2 track or strap, or up to a Metal4 track."""
+        """Via from a Metal3 riser down to a Metal2 track or strap."""
         y = self.target(net)
         box(self.top, "m3", x - PAD / 2, y - 0.25, x + PAD / 2, y + 0.25)
-        square(self.top, "v2" if self.metal[net] == 2 else "v3", x, y, 0.19)
+        square(self.top, "v2", x, y, 0.19)
 
     def target(self, net):
-        return self.strap_y(net) if net in ("vdd", "vss") else self.track_y[net]
+        if net in ("vdd", "vss"):
+            return self.strap_y(net)
+        if net not in self.track_y:
+            sys.exit(f"net {net} has no track, add it to TRACKS")
+        return self.track_y[net]
 
     def riser(self, x, low, high):
         """Vertical Metal3; a short one is as wide as its pads, so no notch is left between them."""
@@ -322,7 +323,7 @@ class Line:
             if net in self.spans:
                 low, high = self.spans.pop(net)
                 y = self.track_y[net]
-                box(self.top, f"m{self.metal[net]}", low - PAD / 2, y - TRACK / 2, high + PAD / 2, y + TRACK / 2)
+                box(self.top, "m2", low - PAD / 2, y - TRACK / 2, high + PAD / 2, y + TRACK / 2)
 
     def pair(self, first, second):
         """Gives two nets the same span, so their tracks are equally long."""
@@ -337,7 +338,8 @@ class Line:
         if cap.bottom != strap:
             sys.exit(f"{cap.name}: bottom plate on {cap.bottom}, the table puts it on {strap}")
         if not left + 1.2 <= column <= left + cap.w - 1.2:
-            sys.exit(f"{cap.name}: its column at {column:.2f} lies outside its plate from {left:.2f} to {left + cap.w:.2f}, move it in the table")
+            sys.exit(f"{cap.name}: its column at {column:.2f} um lies outside its plate "
+                     f"({left:.2f} to {left + cap.w:.2f} um), move it in the table")
         if strap == "vss":
             y = 0.6
             drop = y + cap.l + 0.6 + 0.21 + 0.31
@@ -397,7 +399,8 @@ class Line:
                 self.land(jog_x, low)
                 self.land(jog_x, high)
                 self.reach(high, jog_x)
-            x = max(x, left - 1.2 - COLUMN)
+            # the next slot's first plate keeps 0.6 um from this slot's last one
+            x = max(x, left - 0.6)
             self.slots.append((start, x))
         self.pair("ina", "inb")
         self.flush(["ina", "inb"])
@@ -442,10 +445,10 @@ class Line:
 
     def labels(self):
         for net in ("ina", "inb", "rst", "vw", "vwp", "vdd", "vss"):
-            self.label(net, self.metal[net], 0.1, self.target(net))
+            self.label(net, 2, 0.1, self.target(net))
 
     def label(self, text, metal, x, y):
-        number = {2: 10, 3: 30, 4: 50}[metal]
+        number = {2: 10, 3: 30}[metal]
         self.top.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=25))
 
 
@@ -457,7 +460,8 @@ def main():
     library.add(line.top, *line.top.dependencies(True))
     output.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(output))
-    print(f"{output}: {line.width:.2f} x {line.height:.2f} um")
+    (left, bottom), (right, top) = line.top.bounding_box()
+    print(f"{output}: {right - left:.2f} x {top - bottom:.2f} um")
 
 
 if __name__ == "__main__":

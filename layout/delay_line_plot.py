@@ -20,7 +20,7 @@ LAYERS = [((31, 0), "#c8e6c9", 0.5),    # NWell
           ((10, 0), "#7b1fa2", 0.45),   # Metal2
           ((30, 0), "#ef6c00", 0.55),   # Metal3
           ((36, 0), "#616161", 0.15)]   # MIM
-PANELS = 4
+PANELS = 3
 
 
 def main():
@@ -31,7 +31,7 @@ def main():
 
     # the row is long and low, so it is cut into panels stacked from the top
     length = (right - left) / PANELS
-    figure, axes = plt.subplots(PANELS, 1, figsize=(10, 1.0 + 1.05 * PANELS))
+    figure, axes = plt.subplots(PANELS, 1, figsize=(9, 0.6 + 2.9 * PANELS))
     for panel, axis in enumerate(axes):
         start = left + panel * length
         for key, colour, alpha in LAYERS:
@@ -45,7 +45,7 @@ def main():
     axes[-1].set_xlabel("x (um)", fontsize=8)
     figure.suptitle(f"delay_line, {right - left:.1f} x {upper - bottom:.1f} um", fontsize=9)
     figure.tight_layout()
-    figure.savefig(output, dpi=110)
+    figure.savefig(output, dpi=100, bbox_inches="tight")
 
 
 if __name__ == "__main__":
