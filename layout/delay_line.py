@@ -24,9 +24,12 @@ CELL  = ["xna/xpa", "@loadn", "xnb/xpb", "xkna/xkpa", "xknb/xkpb", "xdummy/xsp",
 BALUN = ["xna/xpa", "@e", "xkna/xkpa", "xknb/xkpb", "@eb", "@loadp", "xnb/xpb"]
 JOGS  = ["@jogb", "@joga"]
 
-# Channel tracks in Metal2, bottom to top. Nets that rise on the forward wave
-# lie below vw and those that fall lie above it, to keep opposite edges apart.
-TRACKS = ["rst", "loadn", "ina", "outb", "e", "vw", "eb", "outa", "inb", "loadp", "vwp"]
+# Metal2 tracks, bottom to top: under the NMOS row, in the channel between
+# the rows, and over the PMOS row. A net that only NMOS reach runs under its
+# row, and one that only PMOS reach over it, so the channel stays narrow.
+BELOW   = ["rst", "vw", "loadn"]
+CHANNEL = ["ina", "outb", "e", "eb", "outa", "inb"]
+ABOVE   = ["loadp", "vwp"]
 
 # Balun nets to track names, as it sits on its cell's outputs
 BALUN_NETS = {"ra": "outa", "rb": "outb"}
@@ -214,11 +217,20 @@ class Line:
         nmos = max(device.finger for device in mos if not device.p)
         pmos = max(device.finger for device in mos if device.p)
         self.vss = (0.0, STRAP)
-        self.nmos_top = STRAP + 0.6 + nmos
-        self.track_y = {net: self.nmos_top + 1.0 + PITCH * i for i, net in enumerate(TRACKS)}
-        self.pmos_y = self.track_y[TRACKS[-1]] + 1.0
-        self.vdd = (self.pmos_y + pmos + 0.6, self.pmos_y + pmos + 0.6 + STRAP)
+        self.track_y = {}
+        y = self.tracks(BELOW, STRAP + 0.6)
+        self.nmos_top = y + 1.0 + nmos
+        y = self.tracks(CHANNEL, self.nmos_top + 1.0)
+        self.pmos_y = y + 1.0
+        y = self.tracks(ABOVE, self.pmos_y + pmos + 1.0)
+        self.vdd = (y + 0.6, y + 0.6 + STRAP)
         self.height = self.vdd[1]
+
+    def tracks(self, nets, y):
+        """Stacks some tracks from y up; returns the last one's y."""
+        for i, net in enumerate(nets):
+            self.track_y[net] = y + PITCH * i
+        return self.track_y[nets[-1]]
 
     def strap_y(self, net):
         low, high = {"vss": self.vss, "vdd": self.vdd}[net]
@@ -231,27 +243,31 @@ class Line:
         # both rows line up on the channel side, which keeps the stubs short
         y = self.pmos_y if device.p else self.nmos_top - device.finger
         self.top.add(gdstk.Reference(self.pcells[device.key], (snap(x), snap(y))))
-        channel = y if device.p else y + device.finger
-        side = -1 if device.p else 1
         supply = "vdd" if device.p else "vss"
-        terminals = []
+        outer = {supply, *(ABOVE if device.p else BELOW)}
 
-        # gate bar and contact on the channel side
+        # edge of the active that faces a net, and the way out of it
+        def edge(net):
+            inward = (net in outer) == device.p
+            return (y + device.finger, 1) if inward else (y, -1)
+
+        # gate bar and contact beside the active, on the side of the gate's net
+        channel, side = edge(device.gate)
         bar = (channel + side * 0.10, channel + side * 0.40)
         gate_x = x - GATE
         box(self.top, "poly", gate_x - 0.15, *bar[:1], x + 0.47 + 0.51 * (device.ng - 1), bar[1])
         gate_y = channel + side * 0.25
         square(self.top, "cont", gate_x, gate_y, 0.16)
         via_stack(self.top, gate_x, gate_y, 1, 3)
-        terminals.append((gate_x, gate_y, device.gate))
+        terminals = [(gate_x, gate_y, device.gate)]
 
         # strips: own supply straight to the strap in Metal1, others up to Metal3
         for offset, net in device.strips():
             strip_x = x + offset
+            channel, side = edge(net)
             if net == supply:
-                edge = y + device.finger if device.p else y
                 strap = self.vdd[0] + 0.1 if device.p else self.vss[1] - 0.1
-                box(self.top, "m1", strip_x - 0.08, edge, strip_x + 0.08, strap)
+                box(self.top, "m1", strip_x - 0.08, channel, strip_x + 0.08, strap)
             else:
                 pad_y = channel - side * PAD / 2
                 via_stack(self.top, strip_x, pad_y, 1, 3)
