@@ -52,6 +52,7 @@ STUB   = 0.20     # Metal3 stub
 TRACK  = 0.20     # Metal2 track
 PITCH  = 0.60     # track pitch
 STRAP  = 1.20     # vdd and vss straps
+ROW    = 0.85     # device row to the nearest track, past the gate pads
 MARGIN = 1.00     # block edge to the first column
 TAP    = 3.00     # well and substrate taps, every 5 um
 
@@ -219,10 +220,10 @@ class Line:
         self.vss = (0.0, STRAP)
         self.track_y = {}
         y = self.tracks(BELOW, STRAP + 0.6)
-        self.nmos_top = y + 1.0 + nmos
-        y = self.tracks(CHANNEL, self.nmos_top + 1.0)
-        self.pmos_y = y + 1.0
-        y = self.tracks(ABOVE, self.pmos_y + pmos + 1.0)
+        self.nmos_top = y + ROW + nmos
+        y = self.tracks(CHANNEL, self.nmos_top + ROW)
+        self.pmos_y = y + ROW
+        y = self.tracks(ABOVE, self.pmos_y + pmos + ROW)
         self.vdd = (y + 0.6, y + 0.6 + STRAP)
         self.height = self.vdd[1]
 
