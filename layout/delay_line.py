@@ -247,17 +247,16 @@ class Line:
         supply = "vdd" if device.p else "vss"
         outer = {supply, *(ABOVE if device.p else BELOW)}
 
-        # edge of the active that faces a net, and the way out of it
+        # edge of the active that faces a net's track, and the way out of it
         def edge(net):
-            inward = (net in outer) == device.p
-            return (y + device.finger, 1) if inward else (y, -1)
+            upward = (net in outer) == device.p
+            return (y + device.finger, 1) if upward else (y, -1)
 
         # gate bar and contact beside the active, on the side of the gate's net
-        channel, side = edge(device.gate)
-        bar = (channel + side * 0.10, channel + side * 0.40)
+        face, side = edge(device.gate)
         gate_x = x - GATE
-        box(self.top, "poly", gate_x - 0.15, *bar[:1], x + 0.47 + 0.51 * (device.ng - 1), bar[1])
-        gate_y = channel + side * 0.25
+        box(self.top, "poly", gate_x - 0.15, face + side * 0.10, x + 0.47 + 0.51 * (device.ng - 1), face + side * 0.40)
+        gate_y = face + side * 0.25
         square(self.top, "cont", gate_x, gate_y, 0.16)
         via_stack(self.top, gate_x, gate_y, 1, 3)
         terminals = [(gate_x, gate_y, device.gate)]
@@ -265,12 +264,12 @@ class Line:
         # strips: own supply straight to the strap in Metal1, others up to Metal3
         for offset, net in device.strips():
             strip_x = x + offset
-            channel, side = edge(net)
+            face, side = edge(net)
             if net == supply:
                 strap = self.vdd[0] + 0.1 if device.p else self.vss[1] - 0.1
-                box(self.top, "m1", strip_x - 0.08, channel, strip_x + 0.08, strap)
+                box(self.top, "m1", strip_x - 0.08, face, strip_x + 0.08, strap)
             else:
-                pad_y = channel - side * PAD / 2
+                pad_y = face - side * PAD / 2
                 via_stack(self.top, strip_x, pad_y, 1, 3)
                 terminals.append((strip_x, pad_y, net))
         return terminals
