@@ -380,8 +380,8 @@ class Line:
     def draw(self):
         x = MARGIN - COLUMN
         self.slots = []
-        self.reach("ina", 0.0)
-        self.reach("inb", 0.0)
+        self.reach("ina", PAD / 2)
+        self.reach("inb", PAD / 2)
         for index in range(SLOTS):
             start = x
 
@@ -422,7 +422,7 @@ class Line:
         self.flush(["ina", "inb"])
         self.width = x + MARGIN
         for net in ("rst", "vw", "vwp"):
-            self.spans[net] = (0.0, self.width)
+            self.spans[net] = (PAD / 2, self.width - PAD / 2)
         self.flush(["rst", "vw", "vwp"])
         self.straps()
         self.labels()
