@@ -22,7 +22,6 @@ ROOT = Path(__file__).resolve().parent.parent
 # different nets; "@name" keeps a column free over the whole height.
 CELL  = ["xna/xpa", "@loadn", "xnb/xpb", "xkna/xkpa", "xknb/xkpb", "xdummy/xsp", "xsn", "xrst"]
 BALUN = ["xna/xpa", "@e", "xkna/xkpa", "xknb/xkpb", "@eb", "@loadp", "xnb/xpb"]
-JOGS  = ["@jogb", "@joga"]
 
 # Metal2 tracks, bottom to top: under the NMOS row, in the channel between
 # the rows, and over the PMOS row. A net that only NMOS reach runs under its
@@ -404,11 +403,10 @@ class Line:
             self.flush(["loadn", "loadp"])
 
             # rails swap on their way to the next cell
-            for jog in JOGS:
-                x += COLUMN
-                self.reach("outa" if jog == "@joga" else "outb", x)
+            jogb, joga = x + COLUMN, x + 2 * COLUMN
+            x = joga
+            self.reach("outa", joga)
             self.pair("outa", "outb")
-            joga, jogb = x, x - COLUMN
             self.flush(["outa", "outb"])
             for jog_x, low, high in ((joga, "outa", "inb"), (jogb, "outb", "ina")):
                 self.riser(jog_x, self.track_y[low], self.track_y[high])
