@@ -10,7 +10,7 @@ REVIEW  := tau_line branch powerup trigger dac_step dac_dc trigger_input
 CROSSING_BENCHES := trigger_input dac_step line branch bridge
 CROSSING_CORNERS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
 
-.PHONY: deps tables taps pulse test review crossings clean
+.PHONY: deps tables taps layout layout-figure pulse test review crossings clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -23,13 +23,20 @@ tables: deps
 taps:
 	$(PYTHON) -m korlith.dac_taps --sweep tables/tau_vw_typical.csv --write circuits/trim_dac.sp
 
+# ==== Drawn delay line, built from source =====================================
+layout: deps
+	$(PYTHON) layout/delay_line.py build/gds/delay_line.gds
+
+layout-figure: layout
+	$(PYTHON) layout/delay_line_plot.py build/gds/delay_line.gds doc/figures/delay_line_layout.png
+
 # ==== Main job: the pulse at the typical corner ===============================
-pulse: deps
+pulse: layout
 	$(SIGNOFF) sim signoff/korlith.toml pulse --corner typical
 	$(PYTHON) -m korlith.plots $(PULSE)/antenna.txt doc/figures
 
 # ==== Tests: product code, then every sign-off configuration ==================
-test: deps
+test: layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "==== signoff/pending ===="; cat signoff/pending; exit $$status
