@@ -1,32 +1,27 @@
 * ============================================================================
-* circuits/edge_driver.sp    tapered four-stage buffer for one bridge edge
+* circuits/edge_driver.sp    three tapered inverters carrying one edge
 * ============================================================================
 *
-* An E output rises into about 0.9 pF of switch gates and an EB output falls
-* into about 0.4 pF, so the output stage carries four times its NMOS width in
-* PMOS. In the whole circuit E rises in 43 to 59 ps (10 to 90 %) and EB falls
-* in 39 to 45 ps.
-*
-* The first stage takes its input from the vdd domain but runs from vdd_drv,
-* so droop of vdd_drv delays the falling EB path more than the rising E path
-* (about 1.2 ps per 10 mV). A smaller first stage made this worse.
+* Every chain has the same first stage, so each balun output sees the same
+* load whatever the chain drives. Stages 2 and 3 are set per instance by
+* their widths in um. Stage 3 drives its pulse-gate input at a fan-out of
+* about 3.5 and stage 2 drives stage 3 the same way. The device of stage 2
+* that is idle on the forward edge only loads stage 1, and its width sets the
+* delay of the chain, so every window starts at the same time and every stop
+* lags by about one gate ramp. A stop chain has a weaker stage 2 as well.
 
-.subckt edge_driver in out vdd_drv vss
+.subckt edge_driver in out vdd_drv vss n_stage2=3 p_stage2=6 n_stage3=12 p_stage3=24
 
 * ==== Stage 1 ===============================================================
-xn1  n1     in     vss      vss      sg13_lv_nmos w=3u    l=0.13u ng=1  $ fan-out about 6 on the 1/1.5 um balun with done gate, keeper and wire
-xp1  n1     in     vdd_drv  vdd_drv  sg13_lv_pmos w=5.8u  l=0.13u ng=2  $ P/N 1.93 cancels the 13 to 15 ps lag of the balun's E behind EB
+xn1  n1     in     vss      vss      sg13_lv_nmos w=1.5u     l=0.13u ng=1     $ two chains per balun output, 3 um N and 6 um P in all
+xp1  n1     in     vdd_drv  vdd_drv  sg13_lv_pmos w=3u       l=0.13u ng=1     $ P/N 2 (inverter_typical)
 
 * ==== Stage 2 ===============================================================
-xn2  n2     n1     vss      vss      sg13_lv_nmos w=9u    l=0.13u ng=2  $ fan-out 3, about 35 ps per stage (inverter_typical)
-xp2  n2     n1     vdd_drv  vdd_drv  sg13_lv_pmos w=18u   l=0.13u ng=4  $ 0.17 against 0.35 mA/um at 1.2 V (gmid_typical)
+xn2  n2     n1     vss      vss      sg13_lv_nmos w={n_stage2*1u}  l=0.13u ng={max(1,floor(n_stage2/1+0.5))}  $ fan-out 3.5 into stage 3 when active, delay trim when idle (bridge runs)
+xp2  n2     n1     vdd_drv  vdd_drv  sg13_lv_pmos w={p_stage2*1u}  l=0.13u ng={max(1,floor(p_stage2/2+0.5))}  $ as xn2
 
 * ==== Stage 3 ===============================================================
-xn3  n3     n2     vss      vss      sg13_lv_nmos w=24u   l=0.13u ng=3  $ fan-out 2.7
-xp3  n3     n2     vdd_drv  vdd_drv  sg13_lv_pmos w=50u   l=0.13u ng=5  $ about twice the NMOS, as the stage before
-
-* ==== Output stage ==========================================================
-xn4  out    n3     vss      vss      sg13_lv_nmos w=46u   l=0.13u ng=5  $ 16 mA at 0.35 mA/um (gmid_typical) for the EB load
-xp4  out    n3     vdd_drv  vdd_drv  sg13_lv_pmos w=190u  l=0.13u ng=19 $ 32 mA at 0.17 mA/um for the E load
+xn3  out    n2     vss      vss      sg13_lv_nmos w={n_stage3*1u}  l=0.13u ng={max(1,floor(n_stage3/2+0.5))}  $ fan-out 3.5 into the pulse gate, 70 % in the active device
+xp3  out    n2     vdd_drv  vdd_drv  sg13_lv_pmos w={p_stage3*1u}  l=0.13u ng={max(1,floor(p_stage3/4+0.5))}  $ as xn3
 
 .ends edge_driver
