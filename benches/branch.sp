@@ -46,11 +46,11 @@ xbstopb_high  eb_b_high  src_stopb_high   vdd  0  sg13g2_buf_4
 
 * ==== Edge drivers and pulse gate ===========================================
 * Sizes as in the output stage, branch 3
-xdrive_ebs_high  e_a_high   eb_start_high  vdd_drv  0  edge_driver n_stage2=16.5  p_stage2=12    n_stage3=30    p_stage3=12.75
-xdrive_es_high   eb_a_high  e_start_high   vdd_drv  0  edge_driver n_stage2=6.5   p_stage2=19.25 n_stage3=8.25  p_stage3=29.25
-xdrive_ed_high   eb_b_high  e_stop_high    vdd_drv  0  edge_driver n_stage2=7.75  p_stage2=20.75 n_stage3=14.75 p_stage3=53
-xdrive_ebd_high  e_b_high   eb_stop_high   vdd_drv  0  edge_driver n_stage2=16    p_stage2=10.75 n_stage3=40.5  p_stage3=17.25
-xgate_high  e_start_high  eb_start_high  e_stop_high  eb_stop_high  ep_high  epn_high  vdd_drv  0  pulse_gate ep_up=37 ep_down=29 epn_down=55 epn_up=23
+xdrive_ebs_high  e_a_high   eb_start_high  vdd_drv  0  edge_driver n_stage2=16.25 p_stage2=12    n_stage3=30    p_stage3=12.75
+xdrive_es_high   eb_a_high  e_start_high   vdd_drv  0  edge_driver n_stage2=6.5   p_stage2=19    n_stage3=8.25  p_stage3=29.25
+xdrive_ed_high   eb_b_high  e_stop_high    vdd_drv  0  edge_driver n_stage2=8.75  p_stage2=21.75 n_stage3=16.5  p_stage3=59.25
+xdrive_ebd_high  e_b_high   eb_stop_high   vdd_drv  0  edge_driver n_stage2=16.75 p_stage2=12.75 n_stage3=47.5  p_stage3=20.5
+xgate_high  e_start_high  eb_start_high  e_stop_high  eb_stop_high  ep_high  epn_high  vdd_drv  0  pulse_gate ep_up=37 ep_down=41 epn_down=55 epn_up=32
 
 cwire_ebs_high  eb_start_high  0  20f  $ estimate, driver to pulse gate
 cwire_es_high   e_start_high   0  20f  $ estimate, driver to pulse gate
@@ -104,10 +104,10 @@ xbstopb_mid  eb_b_mid  src_stopb_mid   vdd  0  sg13g2_buf_4
 * ==== Edge drivers and pulse gate ===========================================
 * Sizes as in the output stage, branch 2
 xdrive_ebs_mid  e_a_mid   eb_start_mid  vdd_drv  0  edge_driver n_stage2=8     p_stage2=26.75 n_stage3=66.75 p_stage3=28.75
-xdrive_es_mid   eb_a_mid  e_start_mid   vdd_drv  0  edge_driver n_stage2=8.75  p_stage2=20.5  n_stage3=10.75 p_stage3=39
-xdrive_ed_mid   eb_b_mid  e_stop_mid    vdd_drv  0  edge_driver n_stage2=16    p_stage2=16.5  n_stage3=30    p_stage3=108
-xdrive_ebd_mid  e_b_mid   eb_stop_mid   vdd_drv  0  edge_driver n_stage2=16.25 p_stage2=15    n_stage3=56    p_stage3=24
-xgate_mid  e_start_mid  eb_start_mid  e_stop_mid  eb_stop_mid  ep_mid  epn_mid  vdd_drv  0  pulse_gate ep_up=83 ep_down=44 epn_down=74 epn_up=33
+xdrive_es_mid   eb_a_mid  e_start_mid   vdd_drv  0  edge_driver n_stage2=8.75  p_stage2=20.25 n_stage3=10.75 p_stage3=39
+xdrive_ed_mid   eb_b_mid  e_stop_mid    vdd_drv  0  edge_driver n_stage2=17.25 p_stage2=17.25 n_stage3=32.5  p_stage3=117.25
+xdrive_ebd_mid  e_b_mid   eb_stop_mid   vdd_drv  0  edge_driver n_stage2=16    p_stage2=17.75 n_stage3=66.5  p_stage3=28.5
+xgate_mid  e_start_mid  eb_start_mid  e_stop_mid  eb_stop_mid  ep_mid  epn_mid  vdd_drv  0  pulse_gate ep_up=83 ep_down=62 epn_down=74 epn_up=46
 
 cwire_ebs_mid  eb_start_mid  0  20f  $ estimate, driver to pulse gate
 cwire_es_mid   e_start_mid   0  20f  $ estimate, driver to pulse gate
@@ -160,11 +160,11 @@ xbstopb_low  eb_b_low  src_stopb_low   vdd  0  sg13g2_buf_4
 
 * ==== Edge drivers and pulse gate ===========================================
 * Sizes as in the output stage, branch 6
-xdrive_ebs_low  e_a_low   eb_start_low  vdd_drv  0  edge_driver n_stage2=15    p_stage2=9     n_stage3=22.75 p_stage3=9.75
+xdrive_ebs_low  e_a_low   eb_start_low  vdd_drv  0  edge_driver n_stage2=14.5  p_stage2=9     n_stage3=22.75 p_stage3=9.75
 xdrive_es_low   eb_a_low  e_start_low   vdd_drv  0  edge_driver n_stage2=0.5   p_stage2=0.5   n_stage3=0.5   p_stage3=1.5
-xdrive_ed_low   eb_b_low  e_stop_low    vdd_drv  0  edge_driver n_stage2=6     p_stage2=20    n_stage3=11.25 p_stage3=40
+xdrive_ed_low   eb_b_low  e_stop_low    vdd_drv  0  edge_driver n_stage2=6.75  p_stage2=20.75 n_stage3=12.5  p_stage3=44.75
 xdrive_ebd_low  e_b_low   eb_stop_low   vdd_drv  0  edge_driver n_stage2=0.5   p_stage2=0.5   n_stage3=1.25  p_stage3=0.5
-xgate_low  e_start_low  eb_start_low  e_stop_low  eb_stop_low  ep_low  epn_low  vdd_drv  0  pulse_gate ep_up=28 ep_down=22 epn_down=1 epn_up=1
+xgate_low  e_start_low  eb_start_low  e_stop_low  eb_stop_low  ep_low  epn_low  vdd_drv  0  pulse_gate ep_up=28 ep_down=31 epn_down=1 epn_up=1
 
 cwire_ebs_low  eb_start_low  0  20f  $ estimate, driver to pulse gate
 cwire_es_low   e_start_low   0  20f  $ estimate, driver to pulse gate
@@ -198,9 +198,9 @@ rant_low    boarda_low boardb_low 50
 .control
 set num_threads=1
 save v(drv_board) i(vvdd_drv) v(vm1_board) v(vm2_board) v(vm3_board) i(vrail1) i(vrail2) i(vrail3)
-+ v(ep_high) v(epn_high) v(boarda_high) v(boardb_high) v(rail_high) v(outa_high) v(outb_high) i(vsense_a_high) i(vsense_b_high)
-+ v(ep_mid) v(epn_mid) v(boarda_mid) v(boardb_mid) v(rail_mid) v(outa_mid) v(outb_mid) i(vsense_a_mid) i(vsense_b_mid)
-+ v(ep_low) v(epn_low) v(boarda_low) v(boardb_low) v(rail_low) v(outa_low) v(outb_low) i(vsense_a_low) i(vsense_b_low)
++ v(ep_high) v(epn_high) v(boarda_high) v(boardb_high) v(rail_high) v(outa_high) v(outb_high) i(vsense_a_high) i(vsense_b_high) v(e_a_high) v(eb_a_high)
++ v(ep_mid) v(epn_mid) v(boarda_mid) v(boardb_mid) v(rail_mid) v(outa_mid) v(outb_mid) i(vsense_a_mid) i(vsense_b_mid) v(e_a_mid) v(eb_a_mid)
++ v(ep_low) v(epn_low) v(boarda_low) v(boardb_low) v(rail_low) v(outa_low) v(outb_low) i(vsense_a_low) i(vsense_b_low) v(e_a_low) v(eb_a_low)
 
 * ==== Pulses ================================================================
 tran 0.5p 10.5n 0 1p
@@ -273,7 +273,11 @@ foreach b high mid low
     echo "epn_width_{$b}_ps = $&value"
     let value = 1e12 * (epn_r10_$b - epn_f10_$b)
     echo "epn_bottom_{$b}_ps = $&value"
-    let value = 1e12 * abs(ep_r50_$b - epn_f50_$b)
+    * the kit buffers raise E several ps after they drop EB, so the start is
+    * referred to its own edge
+    meas tran te_$b when v(e_a_$b)=$&half rise=1
+    meas tran teb_$b when v(eb_a_$b)=$&half fall=1
+    let value = 1e12 * abs(ep_r50_$b - te_$b - epn_f50_$b + teb_$b)
     echo "skew_start_{$b}_ps = $&value"
     let value = 1e12 * abs(ep_f50_$b - epn_r50_$b)
     echo "skew_stop_{$b}_ps = $&value"

@@ -187,21 +187,33 @@ end
 let value = 100 * back / vdrv
 echo "ep_return_pct = $&value"
 
-* EP and EPN of the branches with a PMOS switch
-let skew_worst = 0
+* EP and EPN of the branches with a PMOS switch. The kit buffers raise E
+* several ps after they drop EB, so each start is referred to its own edge.
+let skew_edges = 0
+foreach k 0 1 2 3 4 5
+  let skew = 1e12 * abs(te_$k - teb_$k)
+  if skew > skew_edges
+    let skew_edges = skew
+  end
+end
+echo "source_edge_skew_ps = $&skew_edges"
+let skew_start = 0
+let skew_stop = 0
 foreach n 2 3 4 5
   meas tran tepn_$n when v(xstage.epn$n)=$&half fall=1
   meas tran tepnr_$n when v(xstage.epn$n)=$&half rise=1
-  let skew = 1e12 * abs(tep_$n - tepn_$n)
-  if skew > skew_worst
-    let skew_worst = skew
+  let m = $n - 1
+  let skew = 1e12 * abs(tep_$n - te_{$&m} - tepn_$n + teb_{$&m})
+  if skew > skew_start
+    let skew_start = skew
   end
   let skew = 1e12 * abs(tepf_$n - tepnr_$n)
-  if skew > skew_worst
-    let skew_worst = skew
+  if skew > skew_stop
+    let skew_stop = skew
   end
 end
-echo "ep_epn_skew_ps = $&skew_worst"
+echo "ep_epn_skew_start_ps = $&skew_start"
+echo "ep_epn_skew_stop_ps = $&skew_stop"
 
 * ==== Lobes =================================================================
 * Each lobe is read inside its own window, shifted by the output network.

@@ -15,7 +15,7 @@
 * The NAND gets about 1.5 times the NOR's width in NMOS, which matches EPN
 * to EP within a few ps.
 
-.subckt pulse_gate e_start eb_start e_stop eb_stop ep epn vdd_drv vss ep_up=37 ep_down=29 epn_down=55 epn_up=23
+.subckt pulse_gate e_start eb_start e_stop eb_stop ep epn vdd_drv vss ep_up=37 ep_down=41 epn_down=55 epn_up=32
 
 * ==== NOR, EP for the NMOS switches =========================================
 xpns  ep_mid   e_stop    vdd_drv  vdd_drv  sg13_lv_pmos w={ep_up*4u}    l=0.13u ng={ep_up}     $ series pull-up, EP rise about 45 ps at slow_cold (bridge run)
