@@ -12,8 +12,6 @@ Korlith output stage with edges exactly 68 ps apart
 .param tback = 1.5n
 
 .csparam vdrv    = {vdd_drv}
-.csparam t_first = {t0}
-.csparam t_step  = {tau}
 
 * ==== Supply decoupling =====================================================
 xdecap1  vdd_drv  0  supply_decap
