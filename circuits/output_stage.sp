@@ -16,20 +16,20 @@
 * EB6 drives its E6 gates. The NAND chains of the 0.22 V branches and the
 * chains on open outputs are minimum size. They are kept so that every balun
 * output carries exactly two first stages.
-xstart_e0   e0   ebs0         vdd_drv  vss  edge_driver  n_stage2=17.5  p_stage2=11.5  n_stage3=28.75 p_stage3=12.25
+xstart_e0   e0   ebs0         vdd_drv  vss  edge_driver  n_stage2=17.25 p_stage2=11.5  n_stage3=28.75 p_stage3=12.25
 xstart_eb0  eb0  es0          vdd_drv  vss  edge_driver  n_stage2=0.5   p_stage2=0.5   n_stage3=0.5   p_stage3=1.5
 xstart_e1   e1   ebs1         vdd_drv  vss  edge_driver  n_stage2=8     p_stage2=26.75 n_stage3=66.75 p_stage3=28.75
-xstart_eb1  eb1  es1          vdd_drv  vss  edge_driver  n_stage2=8.75  p_stage2=20.25 n_stage3=10.75 p_stage3=39
-xstart_e2   e2   ebs2         vdd_drv  vss  edge_driver  n_stage2=16.25 p_stage2=12    n_stage3=30    p_stage3=12.75
-xstart_eb2  eb2  es2          vdd_drv  vss  edge_driver  n_stage2=6.5   p_stage2=19    n_stage3=8.25  p_stage3=29.25
+xstart_eb1  eb1  es1          vdd_drv  vss  edge_driver  n_stage2=8.75  p_stage2=20.5  n_stage3=10.75 p_stage3=39
+xstart_e2   e2   ebs2         vdd_drv  vss  edge_driver  n_stage2=16    p_stage2=12    n_stage3=30    p_stage3=12.75
+xstart_eb2  eb2  es2          vdd_drv  vss  edge_driver  n_stage2=6.5   p_stage2=18.75 n_stage3=8.25  p_stage3=29.25
 xstart_e3   e3   ebs3         vdd_drv  vss  edge_driver  n_stage2=15    p_stage2=12    n_stage3=30    p_stage3=12.75
 xstart_eb3  eb3  es3          vdd_drv  vss  edge_driver  n_stage2=6.5   p_stage2=16.5  n_stage3=8.25  p_stage3=29.25
-xstart_e4   e4   ebs4         vdd_drv  vss  edge_driver  n_stage2=4.75  p_stage2=26.75 n_stage3=66.75 p_stage3=28.75
-xstart_eb4  eb4  es4          vdd_drv  vss  edge_driver  n_stage2=8.75  p_stage2=13.5  n_stage3=10.75 p_stage3=39
+xstart_e4   e4   ebs4         vdd_drv  vss  edge_driver  n_stage2=5     p_stage2=26.75 n_stage3=66.75 p_stage3=28.75
+xstart_eb4  eb4  es4          vdd_drv  vss  edge_driver  n_stage2=8.75  p_stage2=13.75 n_stage3=10.75 p_stage3=39
 xstart_e5   e5   ebs5         vdd_drv  vss  edge_driver  n_stage2=14.5  p_stage2=9     n_stage3=22.75 p_stage3=9.75
 xstart_eb5  eb5  es5          vdd_drv  vss  edge_driver  n_stage2=0.5   p_stage2=0.5   n_stage3=0.5   p_stage3=1.5
 xstart_e6   e6   open_start6  vdd_drv  vss  edge_driver  n_stage2=1     p_stage2=2     n_stage3=2     p_stage3=4
-xstart_eb6  eb6  es6          vdd_drv  vss  edge_driver  n_stage2=1.75  p_stage2=17.25 n_stage3=2.25  p_stage3=7.75
+xstart_eb6  eb6  es6          vdd_drv  vss  edge_driver  n_stage2=1.75  p_stage2=17.75 n_stage3=2.25  p_stage3=7.75
 
 * ==== Stop chains =============================================================
 * The chain of EB(n) stops the NOR of branch n and the chain of E(n) its
@@ -37,17 +37,17 @@ xstart_eb6  eb6  es6          vdd_drv  vss  edge_driver  n_stage2=1.75  p_stage2
 * slow_cold and typical together).
 xstop_eb0  eb0  open_stop_eb0 vdd_drv  vss  edge_driver  n_stage2=1     p_stage2=2     n_stage3=2     p_stage3=4
 xstop_e0   e0   open_stop_e0  vdd_drv  vss  edge_driver  n_stage2=1     p_stage2=2     n_stage3=2     p_stage3=4
-xstop_eb1  eb1  ed1          vdd_drv  vss  edge_driver  n_stage2=6.75  p_stage2=27.75 n_stage3=12.5  p_stage3=44.75
+xstop_eb1  eb1  ed1          vdd_drv  vss  edge_driver  n_stage2=6.75  p_stage2=26.75 n_stage3=12.5  p_stage3=44.75
 xstop_e1   e1   ebd1         vdd_drv  vss  edge_driver  n_stage2=0.5   p_stage2=0.5   n_stage3=1.25  p_stage3=0.5
-xstop_eb2  eb2  ed2          vdd_drv  vss  edge_driver  n_stage2=17.25 p_stage2=17.25 n_stage3=32.5  p_stage3=117.25
-xstop_e2   e2   ebd2         vdd_drv  vss  edge_driver  n_stage2=16    p_stage2=17.75 n_stage3=66.5  p_stage3=28.5
-xstop_eb3  eb3  ed3          vdd_drv  vss  edge_driver  n_stage2=8.75  p_stage2=21.75 n_stage3=16.5  p_stage3=59.25
-xstop_e3   e3   ebd3         vdd_drv  vss  edge_driver  n_stage2=16.75 p_stage2=12.75 n_stage3=47.5  p_stage3=20.5
-xstop_eb4  eb4  ed4          vdd_drv  vss  edge_driver  n_stage2=8.75  p_stage2=19.75 n_stage3=16.5  p_stage3=59.25
-xstop_e4   e4   ebd4         vdd_drv  vss  edge_driver  n_stage2=16    p_stage2=12.75 n_stage3=47.5  p_stage3=20.5
-xstop_eb5  eb5  ed5          vdd_drv  vss  edge_driver  n_stage2=17.25 p_stage2=11    n_stage3=32.5  p_stage3=117.25
-xstop_e5   e5   ebd5         vdd_drv  vss  edge_driver  n_stage2=15.25 p_stage2=17.75 n_stage3=66.5  p_stage3=28.5
-xstop_eb6  eb6  ed6          vdd_drv  vss  edge_driver  n_stage2=6.75  p_stage2=20.75 n_stage3=12.5  p_stage3=44.75
+xstop_eb2  eb2  ed2          vdd_drv  vss  edge_driver  n_stage2=17.25 p_stage2=16.25 n_stage3=32.5  p_stage3=117.25
+xstop_e2   e2   ebd2         vdd_drv  vss  edge_driver  n_stage2=15.75 p_stage2=17.75 n_stage3=66.5  p_stage3=28.5
+xstop_eb3  eb3  ed3          vdd_drv  vss  edge_driver  n_stage2=8.75  p_stage2=20.75 n_stage3=16.5  p_stage3=59.25
+xstop_e3   e3   ebd3         vdd_drv  vss  edge_driver  n_stage2=16.25 p_stage2=12.75 n_stage3=47.5  p_stage3=20.5
+xstop_eb4  eb4  ed4          vdd_drv  vss  edge_driver  n_stage2=8.75  p_stage2=19    n_stage3=16.5  p_stage3=59.25
+xstop_e4   e4   ebd4         vdd_drv  vss  edge_driver  n_stage2=15.75 p_stage2=12.75 n_stage3=47.5  p_stage3=20.5
+xstop_eb5  eb5  ed5          vdd_drv  vss  edge_driver  n_stage2=17.25 p_stage2=10.25 n_stage3=32.5  p_stage3=117.25
+xstop_e5   e5   ebd5         vdd_drv  vss  edge_driver  n_stage2=14.5  p_stage2=17.75 n_stage3=66.5  p_stage3=28.5
+xstop_eb6  eb6  ed6          vdd_drv  vss  edge_driver  n_stage2=6.75  p_stage2=20    n_stage3=12.5  p_stage3=44.75
 xstop_e6   e6   ebd6         vdd_drv  vss  edge_driver  n_stage2=0.5   p_stage2=0.5   n_stage3=1.25  p_stage3=0.5
 
 * ==== Pulse gates =============================================================
