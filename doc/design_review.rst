@@ -6,17 +6,25 @@ Korlith design review findings
 =======
 
 The architecture of the macro was read against the specification by
-reviewers who had no part in it. Each finding below was shown with a concrete
-failing case, and the architecture was changed before design started. No
-limit of the specification was eased. Two findings (P1, P2) came from short
-runs of plain inverter chains on the kit before the review.
+reviewers who had no part in it, each with a concrete failing case for every
+finding. Two findings (P1, P2) came from short runs of plain inverter chains
+on the kit before the review. The first transistor-level cut was then
+simulated at the five corners and read against the plan (B1 to B8), three
+cases from a second reading of the plan were checked against it (C1 to C3),
+the revised plan was read once more (D1 to D8), and its hardest budgets were
+tried on copies of the first cut (E1 to E3). No limit of the specification
+was eased.
 
-2 Findings
-==========
+Every result below names the testbench or row that made it. All are
+schematic simulations unless the extracted delay line is named. Rows are
+those of ``signoff/korlith.toml`` and ``signoff/delay_line.toml``, and a row
+that misses stands in ``signoff/pending`` with its figure.
 
-The table lists each finding, its severity, the fix in the design and the
-testbench that covers it, with the result so far. Results name the run; all
-are schematic simulations at the typical corner unless stated.
+2 Findings before the first cut
+===============================
+
+The table lists each finding of the plan, the fix in the design and the
+testbench that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -26,135 +34,324 @@ are schematic simulations at the typical corner unless stated.
      - Failing case
      - Severity
      - Fix
-     - Test and result so far
+     - Test and result
    * - P1
      - Two inverters in series per delay cell cannot go below about 85 ps at
        ss and 1.08 V, even unloaded, against tau = 68 ps.
      - serious
      - One inverting pseudo-differential stage per tau.
-     - ``tau_line`` at code 0: 40 to 42 ps at typical. The line sweep
-       (``tables/tau_vw_slow_*.csv``) gives 61.6 ps at slow_cold and 62.6 ps
-       at slow_hot at the lowest ``vw``, so slow_hot misses 62 ps by 0.6 ps.
-       ``tau_line`` is not yet run at the slow corners.
+     - Row ``range_code0`` (``pulse``, f0 of the whole circuit at code 0,
+       every corner). @@P1@@
    * - P2
      - A 67 ps pulse fed through fan-out-of-three inverters vanishes after
        two stages at the slow corners.
      - serious
-     - Only edges are buffered. Pulses are formed by the series switch pairs
-       in the bridge (R3).
-     - ``branch`` at typical only so far. The whole circuit gives six lobes
-       at all five corners (``pulse``).
+     - Only edges are buffered. Pulses are formed in the last driver stage
+       at the switch gates (``pulse_gate``, B1).
+     - Rows ``branch_gate_swing_*`` at slow_cold (EP peak within its
+       window): 95.2, 93.7 and 97.2 %.
    * - R1
      - An NMOS switch loads rising nodes only, so tau alternates from cell to
        cell and the end-to-end mismatch reaches 30 to 118 %.
      - serious
      - NMOS-switched cap_cmim at ``vw`` on the rail that idles low,
-       PMOS-switched cap_cmim at ``vwp`` on the rail that idles high, ``vwp``
-       from a mirror tree on the same string. Rails swap between cells, so
-       every cell makes the same transition on the forward wave.
-     - ``tau_line`` at typical: tau1 to tau6 within 2 ps of each other at
-       codes 0, 16 and 31, rail skew 1.8, 1.0 and 5.1 ps, rise minus fall
-       1.8, 0.8 and 5.3 ps. Code 31 misses the 3 ps skew budget.
+       PMOS-switched cap_cmim at ``vwp`` on the rail that idles high, rails
+       swapped between cells, keepers that hold the rails together.
+     - ``tau_line`` rows on rail skew and rise minus fall at codes 0, 16
+       and 31, every corner. @@R1@@
    * - R2
      - Edges taken from one rail accumulate mismatch along the line
        (3 sigma of 16 % at slow).
      - serious
-     - Cross-coupled keepers lock the two rails. Each edge is the crossing of
-       the rails.
-     - Row ``tau_mismatch`` (``tau_mc``, 30 fixed-seed samples): 3 sigma of
-       20.3 % against 6 %. Open, see design note 6.1.
+     - Locked rails, each edge the crossing of the rails, baluns sized for
+       matching.
+     - Rows ``tau_mismatch`` and ``tau_pair_*`` (``tau_mc``, 30 fixed-seed
+       samples). @@R2@@
    * - R3
-     - A NOR combiner cannot form the pulse within tau at the slow corners and
-       gives the ground switch 0.15 V of overdrive.
+     - A NOR combiner cannot form the pulse within tau at the slow corners.
      - serious
-     - Per branch a series switch pair on each side of the load, the first
-       turned on by E(n-1), the second turned off by E(n). The short stage is
-       two parallel NMOS per output at EB0 and E6.
-     - ``branch`` at typical: one 1.0 V lobe of 0.41 V, window 75 ps. Row
-       ``vpp_differential``: 0.37 to 0.75 Vpp over the corners, missed.
+     - First fixed by series switch pairs in the bridge, which B1 showed to
+       fail. The pulse is now formed by a NOR and a NAND per branch whose
+       stop inputs lag by about one gate ramp (E1).
+     - ``branch`` and ``bridge`` at slow_cold: EP within 10 % of the rail
+       and 0.94 Vpp (row ``bridge_vpp``).
    * - R4
      - With vdd_drv and the rails up and vdd at 0, undriven edges turn every
-       branch on and the rails draw about 88 mA. Rails above vdd_drv forward
-       bias the PMOS wells.
+       branch on. Rails above vdd_drv forward bias the PMOS wells.
      - serious
-     - Supply order stated in the datasheet. ``en`` low holds the line in
-       reset without a latch.
-     - ``powerup`` at typical with ``trig`` high: the permitted order leaves
-       0.26 mV at the antenna and at most 0.5 mA on any supply. With the
-       rails up and vdd off, 2.7 mA flows from one rail into another and both
-       outputs sit at 0.78 V, so the stated order is needed.
+     - Supply order stated. ``en`` low holds the line in reset without a
+       latch.
+     - Rows ``powerup_output_quiet`` and ``powerup_idle_current`` at every
+       corner, permitted order with ``trig`` high. The forbidden order
+       (rails with vdd_drv, vdd off) is printed by ``powerup``. @@R4@@
    * - R5
      - ``trig`` high for 300 ps ends the window early and gives 4 or 5 lobes;
        a 300 ps low time shorts lobe 1.
      - serious
      - ``trigger_input`` is a one-shot. ``trig`` rising starts the line, E6
-       ends it, ``trig`` is ignored until the line is idle.
-     - ``trigger`` at typical: six lobes for 300 ps high and for 300 ps low,
-       at codes 16 and 31 (``runs/review_trigger_typical.txt``). Not yet run
-       at the slow corners.
+       ends it, and ``trig`` is ignored until the line is idle.
+     - Rows ``trigger_short_high`` and ``trigger_short_low`` at slow_hot and
+       fast_cold, code 31: six lobes each.
    * - R6
-     - Bisection keeps a neighbouring code instead of the nearer one. The step
-       is uneven over corners. Errors return code 0 or 31 silently.
+     - Bisection keeps a neighbouring code instead of the nearer one. Errors
+       return code 0 or 31 silently.
      - serious
      - Keep the nearer of the two codes around the target. Raise on a target
        out of range, a table that is not monotonic and a NaN or truncated
        capture.
-     - ``tests/test_trim.py`` and ``tests/test_spectrum.py`` pass. ``trim``
-       prints a local step of 1.3 to 2.9 % over the corners.
+     - ``tests/test_trim.py`` and ``tests/test_spectrum.py``.
    * - R7
      - ``vw`` is driven from about 100 kohm and settles in about 0.7 us, so a
        search on a real part reads stale codes.
      - serious
      - Settling time stated (2 us). The trim procedure waits after each
        write.
-     - ``dac_step`` (code 16 to 24, DAC with an estimated load of the line's
-       switch gates, no triggers yet): 0.60 us at typical with the retuned
-       taps, and 0.90 us at the slow corners with the first, even taps. ``tests/test_trim.py`` checks the wait after each write.
+     - Row ``dac_settling`` at slow_cold, code 16 to 24 with the idle line as
+       load. @@R7@@ Triggers at 200 MHz during the step are not simulated,
+       because 2 us of pulses is far beyond the run time of CI.
    * - R8
      - A load node that idles high keeps charging through the subthreshold
-       switch, so the first pulse after a long idle has tau about 80 ps.
+       switch, so the first pulse after a long idle is slow.
      - serious
-     - The loads of R1 rest with both plates at a full rail.
-     - ``tau_line`` at typical: tau within 0.39 % over 2.5 ns, 100 ns and
-       10 us of idle.
+     - Both plates of every load rest at a full rail while the line is idle.
+     - ``tau_line`` idle-time figure, bounded time step. @@R8@@
    * - R9
-     - The decoupling first planned does not fit the core, leaks 10 to 12 uA
-       at fast_hot and rings into the next pulse.
+     - The decoupling first planned does not fit the core, leaks at fast_hot
+       and rings into the next pulse.
      - serious
-     - 15 % rail droop with about 6 pF and damping per rail, supplies damped
-       by rppd, thick-oxide MOS with cap_cmim above, 400 kohm DAC string.
-     - Row ``idle_current``: 14.6 uA at fast_hot, met. ``energy``: 34.5 pJ,
-       5 mV of ``vdd_drv`` ringing at the next trigger, but 26 % droop on the
-       0.22 V rails at reset against 15 %.
+     - Damped thick-oxide MOS with cap_cmim above it, about 10 pF and an
+       rppd damping resistor per rail.
+     - Rows ``idle_current`` at fast_hot and ``rail_droop`` at every
+       corner. @@R9@@
    * - R10
-     - vdd_drv droop stretches the later windows by 2.9 %, which a table of
-       the line alone does not see.
+     - vdd_drv droop stretches the later windows, which a table of the line
+       alone does not see.
      - serious
-     - The width of every window is measured at the bridge with the drivers,
-       gate load and real supply network, per code.
-     - ``trim`` measures the windows at the driver outputs (65.5 to 73.8 ps
-       across one pulse at typical). Row ``model_agreement`` once the model
-       exists.
+     - Windows measured at the switch gates in the whole circuit, per code.
+     - Rows ``window_spread_code*`` (``pulse``) and the window run of
+       ``trim``. @@R10@@
    * - R11
-     - The short stage loads the end edges unlike the inner ones, giving about
-       15 ps of skew at slow.
+     - The short stage loads the end edges unlike the inner ones.
      - minor
-     - Every edge driver sees one start, one stop and one short-stage gate,
-       with idle branches and idle short stages as dummies.
-     - ``pulse`` prints the worst skew between E and EB at the drivers:
-       5.7 ps at typical, 9.2 ps at slow_cold.
+     - Every balun output drives the same first driver stage and one kit
+       inverter. Each driver chain is sized to its own load after that.
+     - Row ``ep_epn_skew``. @@R11@@
    * - R12
      - 32 codes at 20 s each make the trim testbench 13 minutes per corner.
      - minor
      - One transient with ``vw`` stepped between triggers at 12 codes, plus
        a DC table of the DAC.
-     - Trim testbench with 12 window codes. CI wall time in
-       ``runs/ci_wall_time.txt``.
+     - CI wall time in ``runs/ci_wall_time.txt``.
 
-3 Open items
-============
+3 Findings on the first cut
+===========================
 
-The corners and the mismatch run are not closed yet. R2, R3 and R9 miss
-their budgets in the first cut, as do the slow-corner end of P1 and the
-code-31 skew of R1. The results of the review testbenches at the typical
-corner are kept in ``runs/``.
+The first cut was simulated at the five corners and read against the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test and result
+   * - B1
+     - Series switch pairs put the middle node of every finished branch on
+       the outputs, so the output capacitance grows from 0.6 to 2.5 pF
+       during the pulse. Vpp 0.58 V typical, 0.37 V at slow_cold.
+     - serious
+     - One gate per side, driven by EP and EPN from the last driver stage,
+       branches sized per rail value from a trade curve
+       (``runs/branch_trade.txt``).
+     - ``bridge`` 0.94 Vpp at slow_cold (row ``bridge_vpp``), whole circuit
+       in row ``vpp_differential``. @@B1@@
+   * - B2
+     - The outputs' low-pass lowers f0 by 7 to 23 % and distorts the
+       weights, so the trim cannot reach 7.0 GHz at slow_hot.
+     - serious
+     - B1, with the amplitude of each branch linear in its rail.
+     - Row ``bridge_f0`` (6.60 to 6.92 GHz over the corners against 6.83 at
+       typical) and ``branch_lobe_per_volt``. @@B2@@
+   * - B3
+     - Per-cell tau mismatch is 5 % sigma, dominated by the baluns.
+     - serious
+     - Skewed balun, each edge timed by one strong device split into two
+       separately drawn devices; main inverters sized for matching.
+     - Rows ``tau_mismatch`` and ``tau_pair_*``. @@B3@@
+   * - B4
+     - The windows at the driver outputs run from 56 to 72 ps in one pulse
+       at slow_cold.
+     - serious
+     - Windows budgeted at the switch gates, chains sized to their own
+       loads and trimmed at three corners.
+     - Rows ``window_spread_code0``, ``_code16``, ``_code31`` and
+       ``bridge_window_spread``. @@B4@@
+   * - B5
+     - The code range misses at both ends: 62.2 to 63.1 ps at slow_hot code
+       0, 73.3 to 74.0 ps at fast_cold code 31.
+     - serious
+     - Range widened at both ends by the loads and the DAC span.
+     - Rows ``range_code0`` and ``range_code31``. @@B5@@
+   * - B6
+     - ``rst`` follows ``en`` through a delay chain, so ``en`` falling just
+       after an accepted trigger resets the line during the return wave.
+     - serious
+     - ``rst`` asserts only while the line is idle (busy flag from the flop
+       output and E6).
+     - Rows ``trigger_partial_pulses``, ``trigger_en_after_100ps`` and
+       ``trigger_en_after_1ns`` at slow_hot and fast_cold. With the first
+       cut's trigger input restored, ``trigger`` at slow_hot gave 2 lobes at
+       code 0 and none at code 31 for ``en`` falling 100 ps after the edge,
+       so these rows fail when the case returns.
+   * - B7
+     - The testbenches of the first review carried no row, so CI did not
+       run them.
+     - serious
+     - Every testbench carries rows at the corners where its failing case
+       lives.
+     - The CI output notes no testbench as not run.
+   * - B8
+     - The idle-time figure was a multiple of the maximum time step.
+     - minor
+     - Time step bounded so the figure resolves 0.2 %.
+     - ``tau_line``. @@B8@@
+
+4 Cases from a second reading of the plan
+=========================================
+
+Three cases were raised by reading the plan and the specification. Each was
+checked on the circuit as it now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 60
+
+   * - No.
+     - Case
+     - Finding and test
+   * - C1
+     - The return edges at reset could reopen branches and emit a second
+       pulse, and the one-shot could take the line as idle while earlier
+       cells are still high.
+     - The return is an ordered wave from the one-shot, E0 first and E6
+       last, and the pulse gates are wired by polarity so that no EP rises
+       on it. Rows ``repeat_lobes_fewest``, ``repeat_lobes_most`` and
+       ``repeat_tail`` count lobes in every 5 ns period of five pulses at
+       200 MHz until the next trigger, every corner. @@C1@@
+   * - C2
+     - The locked mismatch figure compares only the end cells, so an error
+       shared by the end cells cancels.
+     - Held. Rows ``tau_pair_*`` hold every one of the fifteen pairs of
+       cells to 6 % at mean plus three sigma from the same samples.
+   * - C3
+     - Energy read at the ideal sources could miss charge supplied by the
+       100 nF capacitors.
+     - Does not hold for the testbenches as built. The 100 nF sit directly
+       on the ideal sources (Section 5 of the architecture), so the sources
+       supply every coulomb. ``energy`` also integrates power on the chip
+       side of the bond wires. @@C3@@
+
+5 Findings on the revised plan
+==============================
+
+The plan as revised after the first cut was read once more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test and result
+   * - D1
+     - ``en`` falling 150 ps after an accepted trigger, with ``rst`` gated by
+       E6 alone, resets the cells after two lobes, and the held wave later
+       fires a pulse with no trigger.
+     - serious
+     - Busy flag set by an accepted ``trig`` and cleared when E6 falls.
+     - Rows ``trigger_no_late_pulse``, ``trigger_idle_after``,
+       ``trigger_input_busy_reset`` and ``trigger_input_no_late_pulse``.
+   * - D2
+     - The matching budget did not add up for neighbouring cells.
+     - serious
+     - Budget split into cell delay, balun edge error and systematic part,
+       with separately drawn devices where the schematic splits one.
+     - ``tau_mc`` on the extracted line. @@D2@@
+   * - D3
+     - 31 steps of 2.5 % cannot span the corners' spread of tau.
+     - serious
+     - Step budget 3.5 %, taps equal in log tau.
+     - @@D3@@
+   * - D4
+     - A 40 ps gate ramp at slow_cold costs about 18 pJ of drivers.
+     - serious
+     - Branch sized from a measured trade curve of Vpp at slow_cold against
+       energy at typical.
+     - ``runs/branch_trade.txt``: 0.941 Vpp at slow_cold for 24.66 pJ of
+       drive at the chosen point. Row ``energy_per_pulse``. @@D4@@
+   * - D5
+     - The 0.69 V transmission gate is weakest at slow_cold, so its lobes
+       lose about a fifth.
+     - serious
+     - Rail gates sized at slow_cold.
+     - Rows ``branch_resistance_mid`` and ``branch_lobe_per_volt``. @@D5@@
+   * - D6
+     - A stronger branch droops a 6 pF rail by about 23 %.
+     - minor
+     - About 10 pF per rail.
+     - Row ``rail_droop`` at every corner. @@D6@@
+   * - D7
+     - Three inverters invert, so a pulse gate wired by block names could
+       form its pulse on the return wave.
+     - minor
+     - Pulse-gate ports named by the polarity they carry.
+     - Rows ``repeat_lobes_most`` and ``bridge_after_pulse``.
+   * - D8
+     - A crossing balun still moves its edge by half a rail's skew.
+     - minor
+     - The skewed balun times each edge from one rail, so the rail skew of
+       R1 enters the edge directly and is held by the rail-skew rows.
+     - ``tau_line``.
+
+6 Feasibility findings
+======================
+
+The hardest budgets of the revised plan were tried on copies of the first
+cut before the rebuild.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test and result
+   * - E1
+     - With real NOR and NAND gates the 68 ps gate pulses at slow_cold are
+       triangles, and the bridge gives 0.48 Vpp.
+     - serious
+     - Make-before-break: each stop edge delayed by about one gate ramp.
+     - ``bridge`` 0.94 Vpp at slow_cold (row ``bridge_vpp``), EP peaks of
+       90 % or more (rows ``branch_gate_swing_*``).
+   * - E2
+     - Doubling the cell and a skewed balun still leave 14.6 % on the worst
+       pair.
+     - serious
+     - The trade of worst pair against line energy and slow_hot range is
+       recorded for each attempt (``runs/line_trade.txt``).
+     - @@E2@@
+   * - E3
+     - With the cheapest drive the 0.69 V lobes come out at 30 to 60 % of
+       their weight at slow_cold, and f0 with 68 ps windows falls to
+       4.83 GHz against 6.51 GHz at typical.
+     - serious
+     - Rail gates sized at slow_cold; the ``bridge`` testbench holds f0 at
+       every corner.
+     - Rows ``bridge_f0`` (6.60 to 6.92 GHz, within 5 % of 6.83 GHz) and
+       ``bridge_lower_edge`` (4.24 GHz or more), met at every corner.
