@@ -26,10 +26,11 @@ xbuf4     code4   in4  vbuf 0 sg13g2_buf_1
 * ==== DAC and load ==========================================================
 xdac      code0 code1 code2 code3 code4 vw vwp vdd 0 trim_dac
 
-* estimate: gates of the line's eight NMOS (5 um) and eight PMOS (7.5 um) load
-* switches, 9 fF and 12 fF each when on, plus wire
-cloadw    vw      0    80f
-cloadp    vwp     vdd  100f
+* estimate: gates of the line's eight NMOS load switches (9 um) and kick
+* cancellers (1.9 x 0.7 um), about 22 fF a cell when on, plus wire; vwp the
+* same with the PMOS devices (16 um, 2.9 x 0.9 um), about 40 fF a cell
+cloadw    vw      0    200f
+cloadp    vwp     vdd  340f
 
 .control
 set num_threads=1

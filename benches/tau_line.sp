@@ -17,6 +17,20 @@ vtrig     trig_source    0    pwl(0 0 2n 0 2.1n {vdd} 3.9n {vdd} 4n 0
 xkorlith  trig en code0 code1 code2 code3 code4 vm1 vm2 vm3 vm4 vm5 vm6
 +         outp outn vdd vdd_drv 0 korlith
 
+* ==== Time points during the pulses ==========================================
+* The idle run needs a 200 ps step between pulses. Each of these sources puts
+* a breakpoint every 2 ps over the 2 ns after a trigger edge, so every edge
+* is resolved to well under the 0.14 ps (0.2 % of tau) that the idle figure
+* needs, while the idle stretches stay cheap.
+vgrid1    grid1  0  pulse(0 1 2.1n 2p 2p 2p 8p 250)
+vgrid2    grid2  0  pulse(0 1 6n 2p 2p 2p 8p 250)
+vgrid3    grid3  0  pulse(0 1 108n 2p 2p 2p 8p 250)
+vgrid4    grid4  0  pulse(0 1 10.11u 2p 2p 2p 8p 250)
+rgrid1    grid1  0  1k
+rgrid2    grid2  0  1k
+rgrid3    grid3  0  1k
+rgrid4    grid4  0  1k
+
 .control
 set num_threads=1
 save vdd xkorlith.xcore.e0 xkorlith.xcore.e1 xkorlith.xcore.e2 xkorlith.xcore.e3
@@ -47,7 +61,8 @@ foreach code 0 31 16
     let previous = edge
     echo "tau{$k}_code{$code}_ps = $&tau"
   end
-  foreach k 0 1 2 3 4 5 6
+* the lead cell is an end dummy that takes the skew of the trigger input
+  foreach k 1 2 3 4 5 6
     meas tran fall_a when v(xkorlith.xcore.xline.r{$k}a)=half fall=1
     meas tran rise_b when v(xkorlith.xcore.xline.r{$k}b)=half rise=1
     let skew = abs(fall_a - rise_b) * 1e12

@@ -3,8 +3,11 @@
 * ============================================================================
 *
 * Each cell takes the previous rails swapped, so outa falls in every cell on
-* the forward wave. The phantom cell loads cell 6 as cell k+1 loads cell k.
-* The wire capacitors are estimates until the line is drawn.
+* the forward wave. The phantom cell loads cell 6 as cell k+1 loads cell k,
+* and its own balun loads the phantom as every other balun loads its cell.
+* Without it tau6 came out 3.6 ps longer than the rest at slow_hot code 0,
+* with it 2.8 ps, because the phantom still drives no next cell. The wire and
+* dummy-load capacitors are estimates until the line is drawn.
 
 .subckt delay_line ina inb vw vwp rst e0 e1 e2 e3 e4 e5 e6 eb0 eb1 eb2 eb3 eb4 eb5 eb6 vdd vss
 
@@ -26,6 +29,11 @@ xbalun3  r3a   r3b   e3    eb3   vdd  vss  balun
 xbalun4  r4a   r4b   e4    eb4   vdd  vss  balun
 xbalun5  r5a   r5b   e5    eb5   vdd  vss  balun
 xbalun6  r6a   r6b   e6    eb6   vdd  vss  balun
+xbalun7  r7a   r7b   e7    eb7   vdd  vss  balun
+
+* ==== Phantom balun load ======================================================
+cload7   e7    vss   15f  $ estimate, an edge driver's first stage and a NOR2 input
+cloadb7  eb7   vss   15f  $ estimate, as cload7
 
 * ==== Estimated wiring ========================================================
 cwire0a  r0a   vss   2f  $ estimate, 15 um of Metal1 and Metal2 between cells

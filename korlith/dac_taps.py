@@ -23,6 +23,17 @@ COLD_BODY = 1 - 170e-6 * 47 + 0.4e-6 * 47 ** 2
 COLD_END = 1 + 950e-6 * 47
 
 TITLE = "* ==== String, vss end first"
+LEVELS_TITLE = "* ==== DAC levels, from korlith/dac_taps.py"
+LINE_BENCH = Path(__file__).resolve().parent.parent / "benches" / "line.sp"
+
+# Code 0 must stay under the slow corners' limit of about 58 ps and code 31
+# above the fast corners' 76 ps, each with 0.5 ps for the table's
+# interpolation.
+SLOW_CORNERS = ("slow_cold", "slow_hot")
+FAST_CORNERS = ("fast_cold", "fast_hot")
+TAU_CODE0_MAX_PS = 57.5
+TAU_CODE31_MIN_PS = 76.5
+RANGE_GRID = 0.005
 
 
 def linear_taps(low=0.34, span=0.50):
@@ -30,29 +41,98 @@ def linear_taps(low=0.34, span=0.50):
     return [low + span * code / (CODES - 1) for code in range(CODES)]
 
 
-def geometric_taps(sweep_csv, low=0.38, high=0.99):
-    """vw fractions that step tau by one ratio from code to code, from a sweep table."""
+def read_sweep(sweep_csv):
+    """vw fractions and log tau of one tau-vw table."""
     with open(sweep_csv) as handle:
         rows = [row for row in csv.reader(line for line in handle if not line.startswith("#"))][1:]
     fractions = [float(row[0]) for row in rows]
     log_tau = [math.log(float(row[2])) for row in rows]
     if any(b <= a for a, b in zip(log_tau, log_tau[1:])):
         raise ValueError(f"{sweep_csv}: tau does not rise with vw")
+    return fractions, log_tau
 
-    def tau_at(fraction):
-        for (f_a, t_a), (f_b, t_b) in zip(zip(fractions, log_tau), zip(fractions[1:], log_tau[1:])):
-            if f_a <= fraction <= f_b:
-                return t_a + (t_b - t_a) * (fraction - f_a) / (f_b - f_a)
-        raise ValueError(f"fraction {fraction} outside the sweep")
 
-    def fraction_at(target):
-        for (f_a, t_a), (f_b, t_b) in zip(zip(fractions, log_tau), zip(fractions[1:], log_tau[1:])):
-            if t_a <= target <= t_b:
-                return f_a + (f_b - f_a) * (target - t_a) / (t_b - t_a)
-        raise ValueError("target outside the sweep")
+def corner_sweeps(sweep_csv):
+    """The given table and the tables of the other corners beside it."""
+    paths = sorted(Path(sweep_csv).parent.glob("tau_vw_*.csv"))
+    sweeps = {path.stem[len("tau_vw_"):]: read_sweep(path) for path in paths}
+    grids = {tuple(fractions) for fractions, _ in sweeps.values()}
+    if len(grids) != 1:
+        raise ValueError("the corner sweeps do not share one vw grid")
+    return sweeps
 
-    first, last = tau_at(low), tau_at(high)
-    return [fraction_at(first + (last - first) * code / (CODES - 1)) for code in range(CODES)]
+
+def interpolate(xs, ys, x):
+    for x_a, x_b, y_a, y_b in zip(xs, xs[1:], ys, ys[1:]):
+        if x_a <= x <= x_b:
+            return y_a + (y_b - y_a) * (x - x_a) / (x_b - x_a)
+    raise ValueError(f"{x} outside the sweep")
+
+
+def mean_log_taps(sweeps, low, high):
+    """vw fractions equal in the mean of log tau over every corner's table."""
+    fractions = next(iter(sweeps.values()))[0]
+    mean_log = [sum(column) / len(column) for column in zip(*(logs for _, logs in sweeps.values()))]
+    if any(b <= a for a, b in zip(mean_log, mean_log[1:])):
+        raise ValueError("mean tau does not rise with vw")
+    first = interpolate(fractions, mean_log, low)
+    last = interpolate(fractions, mean_log, high)
+    targets = [first + (last - first) * code / (CODES - 1) for code in range(CODES)]
+    return [interpolate(mean_log, fractions, target) for target in targets]
+
+
+def corner_taus(sweeps, vw_fractions):
+    """log tau at every tap, per corner, from the tables."""
+    return {name: [interpolate(fractions, log_tau, x) for x in vw_fractions]
+            for name, (fractions, log_tau) in sweeps.items()}
+
+
+def largest_step(logs):
+    return max(b - a for a, b in zip(logs, logs[1:]))
+
+
+def geometric_taps(sweep_csv):
+    """vw fractions that step tau by one ratio from code to code.
+
+    The ratio is taken on the mean of log tau over every corner's table, so
+    the uneven steps that the switch threshold causes are shared between the
+    slow and the fast corners instead of falling on one of them. The ends are
+    the pair that meets both range limits with the smallest largest step.
+    Code 0 goes to the lowest tap of the tables when the slow corners miss
+    their limit even there, and step_report shows the miss.
+    """
+    sweeps = corner_sweeps(sweep_csv)
+    grid = next(iter(sweeps.values()))[0]
+    points = [round(grid[0] + RANGE_GRID * index, 6)
+              for index in range(int(round((grid[-1] - grid[0]) / RANGE_GRID)) + 1)]
+    best = None
+    for low in points:
+        slow = [math.exp(interpolate(*sweeps[name], low)) for name in SLOW_CORNERS]
+        if max(slow) > TAU_CODE0_MAX_PS and low != points[0]:
+            break
+        for high in points:
+            if high <= low:
+                continue
+            fast = [math.exp(interpolate(*sweeps[name], high)) for name in FAST_CORNERS]
+            if min(fast) < TAU_CODE31_MIN_PS:
+                continue
+            taps = mean_log_taps(sweeps, low, high)
+            step = max(largest_step(logs) for logs in corner_taus(sweeps, taps).values())
+            if best is None or step < best[0]:
+                best = (step, taps)
+            break
+    if best is None:
+        raise ValueError("no tap range meets both range limits in the tables")
+    return best[1]
+
+
+def step_report(sweep_csv, vw_fractions):
+    """tau at codes 0 and 31 and the largest step, per corner, from the tables."""
+    lines = [f"* code 0 at {vw_fractions[0]:.3f} vdd, code 31 at {vw_fractions[-1]:.3f} vdd"]
+    for name, logs in corner_taus(corner_sweeps(sweep_csv), vw_fractions).items():
+        lines.append(f"* {name:<10} tau {math.exp(logs[0]):6.1f} to {math.exp(logs[-1]):6.1f} ps, "
+                     f"largest step {100 * (math.exp(largest_step(logs)) - 1):.2f} %")
+    return lines
 
 
 def string_nodes(vw_fractions):
@@ -144,6 +224,30 @@ def table(rows):
     return lines
 
 
+def tap_levels(rows):
+    """Fraction of vdd at every node of the string as drawn, from the typical sheet."""
+    end_ohm = 2 * END_OHM_UM / WIDTH_UM
+    pieces_ohm = [pieces * (length * body_ohm_per_um(SHEET_OHM["typical"]) + end_ohm)
+                  for _, _, pieces, length in rows]
+    total = sum(pieces_ohm)
+    levels, running = {}, 0.0
+    for (_, high, _, _), ohm in zip(rows, pieces_ohm):
+        running += ohm
+        levels[high] = running / total
+    return levels
+
+
+def write_levels(path, levels):
+    """Set the code 0, 16 and 31 levels of the line testbench."""
+    text = Path(path).read_text()
+    for code in (0, 16, 31):
+        text, count = re.subn(rf"^(\.param level_code{code}\s+= )\S+$",
+                              rf"\g<1>{levels[f'w{code:02d}']:.4f}", text, flags=re.M)
+        if count != 1:
+            raise ValueError(f"{path}: no level line for code {code}")
+    Path(path).write_text(text)
+
+
 def write(path, lines):
     """Replace the string section of the block file in place."""
     text = Path(path).read_text().splitlines()
@@ -172,8 +276,11 @@ def main():
     lines = table(rows)
     if args.write:
         write(args.write, lines)
+        write_levels(LINE_BENCH, tap_levels(rows))
     else:
         print("\n".join(lines))
+    if args.sweep:
+        print("\n".join(step_report(args.sweep, fractions)))
     for code, (asked, placed) in enumerate(zip(fractions, spread(fractions, total))):
         if abs(placed - asked) > 1e-9:
             print(f"* w{code:02d} moved by {(placed - asked) * 1.2e3:+.2f} mV at 1.2 V to keep a segment")
