@@ -141,6 +141,14 @@ def widths_by_code(windows):
     return widths
 
 
+def largest_step(windows):
+    """Largest step of mean tau from one code to the next over the window codes,
+    with the taps equal in log tau between them."""
+    mean = np.log(windows.mean(axis=1))
+    per_code = np.diff(mean) / np.diff(WINDOW_CODES)
+    return 100 * (np.exp(np.max(np.abs(per_code))) - 1)
+
+
 def predicted_f0(widths, weights):
     """f0 of the rectangle sum with the measured widths and lobe amplitudes."""
     step = 0.25e-12
@@ -187,6 +195,7 @@ def main():
     figures, signs = whole_circuit(folder, result.code)
     print(f"code = {result.code}")
     print(f"step_pct = {result.step_pct:.4g}")
+    print(f"step_largest_pct = {largest_step(np.diff(edges, axis=1)):.4g}")
     print(f"predicted_f0_ghz = {result.f0_ghz:.5g}")
     print(f"tau_code0_ps = {widths[0].mean() * 1e12:.4g}")
     print(f"tau_code31_ps = {widths[-1].mean() * 1e12:.4g}")

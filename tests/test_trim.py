@@ -127,3 +127,17 @@ def test_part_with_nan_capture_fails():
     part = trim.Part(fake.write, broken, wait=fake.wait)
     with pytest.raises(Exception, match="NaN"):
         trim.trim_part(part)
+
+
+def test_largest_step_of_the_window_table():
+    import numpy as np
+
+    from korlith import trimbench
+    codes = np.array(trimbench.WINDOW_CODES, dtype=float)
+    steep_last = 40e-12 * 1.03 ** codes
+    steep_last[-1] = steep_last[-2] * 1.05 ** (codes[-1] - codes[-2])
+    steep_first = 40e-12 * 1.03 ** codes
+    steep_first[0] = steep_first[1] / 1.05 ** (codes[1] - codes[0])
+    for taus in (steep_last, steep_first):
+        windows = np.repeat(taus[:, None], 6, axis=1)
+        assert trimbench.largest_step(windows) == pytest.approx(5.0, rel=1e-6)
