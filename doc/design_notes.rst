@@ -138,6 +138,55 @@ damping also let ``vdd_drv`` droop by 7 % under the drivers, so two of the
 four MIM plates now sit on the supply without the resistor, at a Q of about
 2 and 5 mV of ringing left at the next trigger.
 
+3.8 Pulse-gate bridge: chains sized by formula
+----------------------------------------------
+
+The first pulse-gate bridge sized every edge-driver chain from its load by a
+fan-out rule. In ``bridge`` (edges exactly 68 ps apart) the window spacings
+at the switch gates ran from 35 to 104 ps and f0 fell to 2.4 GHz, because the
+chains into the 0.69 V gates were about 30 ps slower than the rest. Each
+chain's delay is now trimmed, with stage 3 sized for its load and an idle
+stage-2 device setting the delay. Trimming by starving stage 3 instead gave
+the NOR slow input edges and EP ramps of about 70 ps.
+
+3.9 Stop lag trimmed at one corner
+----------------------------------
+
+Chains trimmed at typical alone gave 0.93 Vpp at typical but 0.41 to 0.61 V
+at slow_cold, because the stop lag did not grow with the gate ramp and EP
+peaked at 71 to 93 % of the rail. The chains are now trimmed at slow_cold,
+typical and fast_cold together.
+
+3.10 Crowbar current through narrow stop devices
+------------------------------------------------
+
+With narrow stop devices in the pulse gates, the slow EP fall and EPN rise
+turned the make-before-break overlap into current between neighbouring
+branches, and ``bridge`` gave 0.59 to 0.66 Vpp at slow_cold. Doubling the stop
+devices, and then widening them 1.4 times more, gained more than any switch
+size did. The trade curve of switch size against drive energy is in
+``runs/branch_trade.txt``. The chosen point gives 0.941 Vpp at slow_cold for
+24.66 pJ of drive at typical.
+
+3.11 Equal chains with trimmed gates
+------------------------------------
+
+Equal chain delays, with the NOR and NAND widths trimmed to equalise the gate
+delays, raised the drive energy to 30.3 pJ and the window spread to 14 to
+26 %, so the chains stay unequal and are trimmed one by one. A weaker active
+stage 2 in place of the idle trim load did not settle in eleven runs and was
+dropped.
+
+3.12 Window spread in the whole circuit (open)
+----------------------------------------------
+
+The chains are trimmed in absolute time against 68 ps windows, so their
+residual errors of a few picoseconds weigh more at short windows. In the whole
+circuit (``pulse``, schematic) the spread of the six spacings at the switch
+gates is 10 to 16 % at code 16 and 35 to 42 % at code 0 at slow_hot and
+fast_cold, against 6 %. The balun's E and EB do not arrive together either,
+so EP and EPN are 9.5 to 17 ps apart against 5 ps. Both rows stay pending.
+
 4 Trigger input
 ===============
 
@@ -248,10 +297,36 @@ too weak to hold the rails together under mismatch. This is open. Stronger
 locking of the rails, or a balun that takes the crossing of both rails, is
 the next step.
 
-7 Power-up
-==========
+7 Layout
+========
 
-7.1 Forbidden order first missed
+7.1 Wiring capacitance of the drawn line
+----------------------------------------
+
+The first drawn line (``layout/delay_line.py``) had 18 to 26 fF on each rail
+with one column per device and an 11-track channel, against the 2 fF that the
+schematic assumed. Stacking each NMOS under its PMOS on shared columns,
+moving nets that only one row reaches out of the channel and narrowing the
+Metal2 tracks brought it to 12.8 and 11.8 fF, the same in every cell. That
+line was still 6 to 15 ps slower than its schematic, and slow_hot missed the
+code range at code 0 (71.8 ps). The reworked cell carries loads of about
+0.8 pF, so the wiring weighs less there.
+
+7.2 DRC on the first drawn line
+-------------------------------
+
+The kit deck refused via pads under the minimum metal area, NWell notches
+above the well taps, nBuLay spacing between taps, Metal3 notches between close
+pads and dangling rail stubs at the phantom cell. Pads were enlarged, the
+NWell extended over the vdd strap, the taps spaced 2 um apart, short risers
+drawn at pad width and the phantom's tracks drawn to the same length as every
+other cell's. LVS first found neighbouring cells' inputs shorted, because
+input tracks were drawn before their stubs.
+
+8 Power-up
+===========
+
+8.1 Forbidden order first missed
 --------------------------------
 
 The first forbidden case of ``powerup`` raised the rails 1.4 us after
