@@ -23,7 +23,6 @@ COLD_BODY = 1 - 170e-6 * 47 + 0.4e-6 * 47 ** 2
 COLD_END = 1 + 950e-6 * 47
 
 TITLE = "* ==== String, vss end first"
-LEVELS_TITLE = "* ==== DAC levels, from korlith/dac_taps.py"
 LINE_BENCH = Path(__file__).resolve().parent.parent / "benches" / "line.sp"
 
 # Code 0 must stay under the slow corners' limit of about 58 ps and code 31
