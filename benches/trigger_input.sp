@@ -42,8 +42,8 @@ xen    en      ensrc   vbench  0  sg13g2_buf_1
 
 * ==== Device under test =====================================================
 xdut   trig  en  done  ina  inb  rst  vdd  0  trigger_input
-cina   ina     0       10f                              $ estimate: lead-cell input inverters and wire
-cinb   inb     0       10f                              $ estimate: lead-cell input inverters and wire
+cina   ina     0       40f                              $ estimate: lead-cell input, 28.5 um of gate, and wire
+cinb   inb     0       40f                              $ estimate: lead-cell input, 28.5 um of gate, and wire
 crst   rst     0       10f                              $ estimate: eight reset gates and wire
 
 * ==== Delay line stand-in ===================================================

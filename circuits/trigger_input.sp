@@ -29,22 +29,22 @@ xff      q       qb      trig  en  clearb  vdd  vss  sg13g2_dfrbp_1
 * ==== Matched output pair ===================================================
 * Q_N of the flop leads Q by one inverter, so the qb side of the first stage
 * is made weaker and cross-coupled keepers lock both stages.
-xm1    a1   q    vss  vss  sg13_lv_nmos  w=1u    l=0.13u         $ 1/1.5 um at fan-out 2 switches in 32 ps (inverter_typical)
-xm2    a1   q    vdd  vdd  sg13_lv_pmos  w=1.5u  l=0.13u
-xm3    b1   qb   vss  vss  sg13_lv_nmos  w=0.8u  l=0.13u         $ 0.8/1.2 um delays b1 by the lead of Q_N, skew 0.1 ps typical
-xm4    b1   qb   vdd  vdd  sg13_lv_pmos  w=1.2u  l=0.13u
-xm5    b1   a1   vss  vss  sg13_lv_nmos  w=1u    l=0.13u         $ keeper as strong as the 1/1.5 um driver
-xm6    b1   a1   vdd  vdd  sg13_lv_pmos  w=1.5u  l=0.13u
-xm7    a1   b1   vss  vss  sg13_lv_nmos  w=1u    l=0.13u
-xm8    a1   b1   vdd  vdd  sg13_lv_pmos  w=1.5u  l=0.13u
+xm1    a1   q    vss  vss  sg13_lv_nmos  w=2u    l=0.13u         $ 2/3 um at fan-out 3 into the output stage (inverter_typical)
+xm2    a1   q    vdd  vdd  sg13_lv_pmos  w=3u    l=0.13u
+xm3    b1   qb   vss  vss  sg13_lv_nmos  w=1.6u  l=0.13u         $ 0.8 of xm1, delays b1 by the lead of Q_N
+xm4    b1   qb   vdd  vdd  sg13_lv_pmos  w=2.4u  l=0.13u
+xm5    b1   a1   vss  vss  sg13_lv_nmos  w=2u    l=0.13u         $ keeper as strong as the 2/3 um driver
+xm6    b1   a1   vdd  vdd  sg13_lv_pmos  w=3u    l=0.13u
+xm7    a1   b1   vss  vss  sg13_lv_nmos  w=2u    l=0.13u
+xm8    a1   b1   vdd  vdd  sg13_lv_pmos  w=3u    l=0.13u
 
-xm9    ina  a1   vss  vss  sg13_lv_nmos  w=2u    l=0.13u  ng=2   $ 2/3 um rises in 28 ps at fan-out 2 (inverter_typical), 10 fF cell input
-xm10   ina  a1   vdd  vdd  sg13_lv_pmos  w=3.2u  l=0.13u  ng=2   $ 3.2 um equalises rise and fall against the keeper
-xm11   inb  b1   vss  vss  sg13_lv_nmos  w=2u    l=0.13u  ng=2
-xm12   inb  b1   vdd  vdd  sg13_lv_pmos  w=3.2u  l=0.13u  ng=2
-xm13   inb  ina  vss  vss  sg13_lv_nmos  w=1u    l=0.13u          $ keepers at half the output stage lock ina and inb
-xm14   inb  ina  vdd  vdd  sg13_lv_pmos  w=1.5u  l=0.13u
-xm15   ina  inb  vss  vss  sg13_lv_nmos  w=1u    l=0.13u
-xm16   ina  inb  vdd  vdd  sg13_lv_pmos  w=1.5u  l=0.13u
+xm9    ina  a1   vss  vss  sg13_lv_nmos  w=6u    l=0.13u  ng=4   $ the lead cell input is 28.5 um of gate (three 3/6.5 um pairs), fan-out about 3
+xm10   ina  a1   vdd  vdd  sg13_lv_pmos  w=9.6u  l=0.13u  ng=4   $ 1.6 times the NMOS equalises rise and fall against the keeper
+xm11   inb  b1   vss  vss  sg13_lv_nmos  w=6u    l=0.13u  ng=4
+xm12   inb  b1   vdd  vdd  sg13_lv_pmos  w=9.6u  l=0.13u  ng=4
+xm13   inb  ina  vss  vss  sg13_lv_nmos  w=3u    l=0.13u  ng=2   $ keepers at half the output stage lock ina and inb
+xm14   inb  ina  vdd  vdd  sg13_lv_pmos  w=4.8u  l=0.13u  ng=2
+xm15   ina  inb  vss  vss  sg13_lv_nmos  w=3u    l=0.13u  ng=2
+xm16   ina  inb  vdd  vdd  sg13_lv_pmos  w=4.8u  l=0.13u  ng=2
 
 .ends trigger_input
