@@ -32,25 +32,9 @@ xbalun6  r6a   r6b   e6    eb6   vdd  vss  balun
 xbalun7  r7a   r7b   e7    eb7   vdd  vss  balun
 
 * ==== Phantom balun load ======================================================
-cload7   e7    vss   15f  $ estimate, an edge driver's first stage and a NOR2 input
-cloadb7  eb7   vss   15f  $ estimate, as cload7
-
-* ==== Estimated wiring ========================================================
-cwire0a  r0a   vss   2f  $ estimate, 15 um of Metal1 and Metal2 between cells
-cwire0b  r0b   vss   2f  $ estimate, as cwire0a
-cwire1a  r1a   vss   2f  $ estimate, 15 um of Metal1 and Metal2 between cells
-cwire1b  r1b   vss   2f  $ estimate, as cwire1a
-cwire2a  r2a   vss   2f  $ estimate, 15 um of Metal1 and Metal2 between cells
-cwire2b  r2b   vss   2f  $ estimate, as cwire2a
-cwire3a  r3a   vss   2f  $ estimate, 15 um of Metal1 and Metal2 between cells
-cwire3b  r3b   vss   2f  $ estimate, as cwire3a
-cwire4a  r4a   vss   2f  $ estimate, 15 um of Metal1 and Metal2 between cells
-cwire4b  r4b   vss   2f  $ estimate, as cwire4a
-cwire5a  r5a   vss   2f  $ estimate, 15 um of Metal1 and Metal2 between cells
-cwire5b  r5b   vss   2f  $ estimate, as cwire5a
-cwire6a  r6a   vss   2f  $ estimate, 15 um of Metal1 and Metal2 between cells
-cwire6b  r6b   vss   2f  $ estimate, as cwire6a
-cwire7a  r7a   vss   2f  $ estimate, 15 um of Metal1 and Metal2 between cells
-cwire7b  r7b   vss   2f  $ estimate, as cwire7a
+xload7n   drv7   e7    vss   vss  sg13_lv_nmos  w=3.5u  l=0.13u  ng=1  $ two edge-driver first stages and an inv_1 input, as e0 to e6 drive; output open
+xload7p   drv7   e7    vdd   vdd  sg13_lv_pmos  w=7u    l=0.13u  ng=1  $ as xload7n, 2 x 3 um and the inv_1's PMOS
+xloadb7n  drvb7  eb7   vss   vss  sg13_lv_nmos  w=3.5u  l=0.13u  ng=1  $ as xload7n, on eb7
+xloadb7p  drvb7  eb7   vdd   vdd  sg13_lv_pmos  w=7u    l=0.13u  ng=1  $ as xload7p, on eb7
 
 .ends delay_line

@@ -20,8 +20,12 @@ ROOT = Path(__file__).resolve().parent.parent
 # Devices from left to right. "n/p" stacks an NMOS under a PMOS on the same
 # columns, which works where their stubs to the channel never meet on
 # different nets; "@name" keeps a column free over the whole height.
-CELL  = ["xna/xpa", "@loadn", "xnb/xpb", "xkna/xkpa", "xknb/xkpb", "xdummy/xsp", "xsn", "xrst"]
-BALUN = ["xna/xpa", "@e", "xkna/xkpa", "xknb/xkpb", "@eb", "@loadp", "xnb/xpb"]
+CELL  = ["xna1/xpa1", "xna2/xpa2", "xna3/xpa3", "@loadn", "xnb1/xpb1", "xnb2/xpb2", "xnb3/xpb3",
+         "xkna/xkpa", "xknb/xkpb", "xkickn", "xkickp", "xdummy/xsp", "xsn", "xrst"]
+BALUN = ["xne/xpe1", "xpe2", "@e", "xneb1/xpeb", "xneb2", "@eb", "@loadp"]
+
+# Next-stage inverters on the phantom balun's outputs, after its balun
+LOAD  = ["xload7n/xload7p", "xloadb7n/xloadb7p"]
 
 # Metal2 tracks, bottom to top: under the NMOS row, in the channel between
 # the rows, and over the PMOS row. A net that only NMOS reach runs under its
@@ -32,12 +36,13 @@ ABOVE   = ["loadp", "vwp"]
 
 # Balun nets to track names, as it sits on its cell's outputs
 BALUN_NETS = {"ra": "outa", "rb": "outb"}
+LOAD_NETS  = {"e7": "e", "eb7": "eb"}
 
 # cap_cmim: free column of its top-plate drop, and the strap its bottom plate sits on
 CAPS = {"xcn": ("@loadn", "vss"), "xcp": ("@loadp", "vdd")}
 
 SLOTS   = 8      # lead cell, six delay cells, phantom cell
-OUTPUTS = 7      # baluns, beside all but the phantom cell
+OUTPUTS = 7      # labelled E and EB ports, all but the phantom's
 
 # ============================================================================
 # Rules, in um
@@ -157,6 +162,7 @@ class Mos:
         self.w, self.l = value_um(parameters["w"]), value_um(parameters["l"])
         self.ng = int(parameters.get("ng", 1))
         self.finger = self.w / self.ng
+        self.pitch = self.l + 0.38
         # The kit's PCells leave out the contacts of such a finger.
         if self.finger < 0.3 and abs(self.finger * 100 - round(self.finger * 100)) > 1e-6:
             sys.exit(f"{name}: finger of {self.finger:.4f} um is under 0.3 um and off the 10 nm grid")
@@ -166,7 +172,7 @@ class Mos:
 
     def strips(self):
         """Source and drain strips from left to right, as (x, net)."""
-        return [(0.15 + 0.51 * i, self.source if i % 2 == 0 else self.drain) for i in range(self.ng + 1)]
+        return [(0.15 + self.pitch * i, self.source if i % 2 == 0 else self.drain) for i in range(self.ng + 1)]
 
 
 class Cap:
@@ -182,6 +188,8 @@ def load_block(path, name, order, nets):
     devices, caps = {}, {}
     for instance, (nodes, model, parameters) in read_subckt(path, name).items():
         nodes = [nets.get(node, node) for node in nodes]
+        if not model.startswith(("sg13_lv_", "cap_cmim")):
+            continue
         if model == "cap_cmim":
             caps[instance] = Cap(instance, nodes, parameters)
         else:
@@ -201,7 +209,9 @@ class Line:
     def __init__(self):
         self.cell_devices, self.caps = load_block(ROOT / "circuits/delay_cell.sp", "delay_cell", CELL, {})
         self.balun_devices, _ = load_block(ROOT / "circuits/balun.sp", "balun", BALUN, BALUN_NETS)
-        everything = [*self.cell_devices.values(), *self.balun_devices.values(), *self.caps.values()]
+        self.load_devices, _ = load_block(ROOT / "circuits/delay_line.sp", "delay_line", LOAD, LOAD_NETS)
+        everything = [*self.cell_devices.values(), *self.balun_devices.values(),
+                      *self.load_devices.values(), *self.caps.values()]
         requests = {item.key: item.request for item in everything}
         requests["ptap"] = ("ptap1", {"w": f"{TAP:g}u", "l": "1u"})
         requests["ntap"] = ("ntap1", {"w": f"{TAP:g}u", "l": "1u"})
@@ -213,7 +223,7 @@ class Line:
     # ==== Rows ===============================================================
 
     def rows(self):
-        mos = [*self.cell_devices.values(), *self.balun_devices.values()]
+        mos = [*self.cell_devices.values(), *self.balun_devices.values(), *self.load_devices.values()]
         nmos = max(device.finger for device in mos if not device.p)
         pmos = max(device.finger for device in mos if device.p)
         self.vss = (0.0, STRAP)
@@ -254,7 +264,7 @@ class Line:
         # gate bar and contact beside the active, on the side of the gate's net
         face, side = edge(device.gate)
         gate_x = x - GATE
-        box(self.top, "poly", gate_x - 0.15, face + side * 0.10, x + 0.47 + 0.51 * (device.ng - 1), face + side * 0.40)
+        box(self.top, "poly", gate_x - 0.15, face + side * 0.10, x + 0.34 + device.l + device.pitch * (device.ng - 1), face + side * 0.40)
         gate_y = face + side * 0.25
         square(self.top, "cont", gate_x, gate_y, 0.16)
         via_stack(self.top, gate_x, gate_y, 1, 3)
@@ -294,7 +304,8 @@ class Line:
 
     def check(self, item, placed):
         """Stops where two stacked devices would need one column for two nets."""
-        stubs = [(round(x, 3), *sorted((y, self.target(net))), net) for group in placed for x, y, net in group]
+        ends = [(x, y, net, self.target(net) if self.tracked(net) else y) for group in placed for x, y, net in group]
+        stubs = [(round(x, 3), *sorted((y, end)), net) for x, y, net, end in ends]
         for x, low, high, net in stubs:
             for other_x, other_low, other_high, other_net in stubs:
                 if x == other_x and net != other_net and low < other_high + 0.5 and other_low < high + 0.5:
@@ -304,16 +315,30 @@ class Line:
 
     def stub(self, x, y, net):
         """Metal3 from a terminal to its track or strap."""
+        if not self.tracked(net):
+            return
         target = self.target(net)
         self.riser(x, y, target)
         self.land(x, net)
         self.reach(net, x)
+
+    def join(self, terminals):
+        """Metal3 between the drains of a stacked pair whose net has no track."""
+        ends = {}
+        for x, y, net in terminals:
+            if not self.tracked(net):
+                ends.setdefault((round(x, 3), net), []).append(y)
+        for (x, net), heights in ends.items():
+            self.riser(x, min(heights), max(heights))
 
     def land(self, x, net):
         """Via from a Metal3 riser down to a Metal2 track or strap."""
         y = self.target(net)
         box(self.top, "m3", x - PAD / 2, y - 0.25, x + PAD / 2, y + 0.25)
         square(self.top, "v2", x, y, 0.19)
+
+    def tracked(self, net):
+        return net in self.track_y or net in ("vdd", "vss")
 
     def target(self, net):
         if net in ("vdd", "vss"):
@@ -384,16 +409,19 @@ class Line:
         for index in range(SLOTS):
             start = x
 
-            # cell, then its balun; the phantom cell has none but keeps the pitch
+            # cell, its balun, and on the phantom the next stage's inverters
             cell, free, x = self.block(CELL, self.cell_devices, x)
-            balun, more, x = self.block(BALUN, self.balun_devices, x, draw=index < OUTPUTS)
+            balun, more, x = self.block(BALUN, self.balun_devices, x)
             free.update(more)
-            for column_x, y, net in cell + balun:
+            load = []
+            if index == SLOTS - 1:
+                load, _, x = self.block(LOAD, self.load_devices, x)
+            for column_x, y, net in cell + balun + load:
                 self.stub(column_x, y, net)
+            self.join(load)
             self.pair("ina", "inb")
             self.flush(["ina", "inb"])
-            if index < OUTPUTS:
-                self.exits(index, free)
+            self.exits(index, free)
 
             # loads side by side over the slot
             left = start + 0.6
@@ -436,7 +464,8 @@ class Line:
             column_x = free["@" + net]
             box(self.top, "m3", column_x - PAD / 2, 0.0, column_x + PAD / 2, top + 0.25)
             self.land(column_x, net)
-            self.label(f"{net}{index}", 3, column_x, 0.1)
+            if index < OUTPUTS:
+                self.label(f"{net}{index}", 3, column_x, 0.1)
 
     def straps(self):
         """vdd and vss straps in Metal1 and Metal2 with their taps, NWell over the PMOS row."""
