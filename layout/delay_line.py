@@ -162,6 +162,7 @@ class Mos:
         self.w, self.l = value_um(parameters["w"]), value_um(parameters["l"])
         self.ng = int(parameters.get("ng", 1))
         self.finger = self.w / self.ng
+        # contacted strips sit l + 0.38 um apart in the kit's PCells
         self.pitch = self.l + 0.38
         # The kit's PCells leave out the contacts of such a finger.
         if self.finger < 0.3 and abs(self.finger * 100 - round(self.finger * 100)) > 1e-6:
@@ -264,7 +265,8 @@ class Line:
         # gate bar and contact beside the active, on the side of the gate's net
         face, side = edge(device.gate)
         gate_x = x - GATE
-        box(self.top, "poly", gate_x - 0.15, face + side * 0.10, x + 0.34 + device.l + device.pitch * (device.ng - 1), face + side * 0.40)
+        right = x + 0.34 + device.l + device.pitch * (device.ng - 1)
+        box(self.top, "poly", gate_x - 0.15, face + side * 0.10, right, face + side * 0.40)
         gate_y = face + side * 0.25
         square(self.top, "cont", gate_x, gate_y, 0.16)
         via_stack(self.top, gate_x, gate_y, 1, 3)
@@ -285,7 +287,7 @@ class Line:
 
     # ==== One block ==========================================================
 
-    def block(self, order, devices, x, draw=True):
+    def block(self, order, devices, x):
         """Places one cell or balun from column x; returns (terminals, free columns, last column)."""
         terminals, free = [], {}
         for item in order:
@@ -295,10 +297,9 @@ class Line:
                 continue
             stack = [devices[name] for name in item.split("/")]
             origin = x + GATE
-            if draw:
-                placed = [self.device(device, origin) for device in stack]
-                self.check(item, placed)
-                terminals += [terminal for group in placed for terminal in group]
+            placed = [self.device(device, origin) for device in stack]
+            self.check(item, placed)
+            terminals += [terminal for group in placed for terminal in group]
             x = origin + max(device.strips()[-1][0] for device in stack)
         return terminals, free, x
 
@@ -455,6 +456,8 @@ class Line:
 
     def exits(self, index, free):
         """E and EB wires from their tracks down to the block's bottom edge, equally long."""
+        # The phantom's wires are drawn too but left without a port, so that
+        # its balun carries the same wire load as every other.
         self.reach("e", free["@e"])
         self.reach("eb", free["@eb"])
         self.pair("e", "eb")
