@@ -6,8 +6,9 @@
 * the forward wave. The phantom cell loads cell 6 as cell k+1 loads cell k,
 * and its own balun loads the phantom as every other balun loads its cell.
 * Without it tau6 came out 3.6 ps longer than the rest at slow_hot code 0,
-* with it 2.8 ps, because the phantom still drives no next cell. The wire and
-* dummy-load capacitors are estimates until the line is drawn.
+* with it 2.8 ps, because the phantom still drives no next cell. The wiring
+* is not estimated here, because every testbench of the macro simulates the
+* extracted layout of this block.
 
 .subckt delay_line ina inb vw vwp rst e0 e1 e2 e3 e4 e5 e6 eb0 eb1 eb2 eb3 eb4 eb5 eb6 vdd vss
 
