@@ -45,6 +45,62 @@ E6 also drives the ``done`` input of the trigger input, so balun 6 was about
 4 ps slower than the others and tau6 came out longest. Every other balun
 output now carries the same kit gate (``circuits/korlith.sp``).
 
+1.5 Rail skew alternating from cell to cell
+-------------------------------------------
+
+A skew left by one cell comes back with the opposite sign in the next,
+because the rails swap. With keepers of about a tenth of the main stage the
+reworked cell left 20 ps of alternating skew at the heaviest load. Keepers of
+a quarter of the main stage damp it by about 0.6 per cell. The rail skew
+still swung with ``vw`` until the PMOS switch was made 1.78 times the NMOS
+switch and the main PMOS 2.2 times the main NMOS.
+
+1.6 Switch charge kicked vw along the pulse
+-------------------------------------------
+
+As the wave passes, the channel charge of each load switch leaves its gate.
+It lifted ``vw`` by 15 mV and pulled ``vwp`` down by 21 mV behind the DAC's
+3 pF, so every later cell was slower and tau6 came out 5 % above tau1 at
+typical code 16. Each cell now carries a long, narrow gate of about the
+switch's area on the opposite rail (``xkickn``, ``xkickp``), which takes the
+same charge back, and ``vw`` moves 0.3 mV over a pulse. Full-length
+cancellers cost 8 % of the shortest tau through their drain capacitance.
+
+1.7 One-rail balun let tau alternate
+------------------------------------
+
+A skewed balun, each output pulled from one rail by one strong device, read
+only one rail of each cell. At slow_hot code 0 tau alternated between 40 and
+67 ps and pair 1-2 carried a systematic -8.8 %. The balun now passes each
+output from one rail through a device gated by the other, so it switches
+where the rails have crossed by one threshold.
+
+1.8 Unloaded phantom cell
+-------------------------
+
+With no balun on the phantom cell, tau6 came out 3.6 ps longer than the rest
+at slow_hot code 0. The phantom now carries its own balun, loaded by drawn
+inverters of the size that the real next stage presents, and the excess is
+2.8 ps.
+
+1.9 Operating point of the mismatch samples
+-------------------------------------------
+
+Two of thirty mismatch samples failed their operating point, because the
+keepers make each cell bistable. The line testbenches now point the
+operating point at the reset state with ``.nodeset``.
+
+1.10 Range lost to the drawn wiring
+-----------------------------------
+
+The reworked cell was sized for 2 fF of wiring per rail. The drawn line
+carries 31 fF per rail, equal in every cell, and tau at code 0 rose by 17 %
+at typical and 21 % at slow_hot (``line`` on the extracted line against the
+schematic). At code 0 the switches are open and the rails carry only the
+devices and the wiring, so the wiring weighs most there. Slow_hot gives
+68.9 ps at code 0 against about 58 ps, and the row ``range_code0`` misses.
+The main inverters must be resized against the extracted load. This is open.
+
 2 Trim DAC
 ==========
 
@@ -289,6 +345,8 @@ against the peak of the whole capture.
 6.1 End-to-end mismatch far over budget
 ---------------------------------------
 
+This entry describes the first cut.
+
 The first mismatch run (``tau_mc``, 30 fixed-seed samples at typical, code
 16) gave a sigma of 7.6 % for (tau6 - tau1)/mean tau, against 2 % that the
 6 % row allows. The baluns take E from one rail of each cell, so the random
@@ -296,6 +354,25 @@ skew between the two rails of a cell enters tau directly, and the keepers are
 too weak to hold the rails together under mismatch. This is open. Stronger
 locking of the rails, or a balun that takes the crossing of both rails, is
 the next step.
+
+6.2 Three matching attempts on the reworked line
+-------------------------------------------------
+
+The trade of each attempt is recorded in ``runs/line_trade.txt`` (30
+fixed-seed samples of ``tau_mc`` at typical, code 16, schematic). Two main
+devices per side with a skewed balun gave 15.4 % on the worst pair for 6.1 pJ
+of line energy, three devices per side 21.8 % for 10.3 pJ, and three devices
+with the crossing balun 14.9 % (locked figure 12.1 % at three sigma) for
+10.2 pJ. A sensitivity run on the first attempt put the largest
+contributions in the main NMOS threshold, the balun PMOS length and threshold,
+the main PMOS length and the PMOS switch length. Neighbouring pairs sit at
+3.5 to 4.6 % sigma against about 1.9 % that 6 % at three sigma allows, so
+the variance is about five times too high. Five times the devices would cost
+about 50 pJ of line energy against a budget of 10 pJ, so the specification's
+6 % is out of reach within the energy row on this process. The first
+sensitivity run set ``delvto`` and ``factuo``, which the typical models ignore
+without a message, and was repeated with gate offset sources and a 2 nm
+length change.
 
 7 Layout
 ========
