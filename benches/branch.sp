@@ -23,6 +23,8 @@ Korlith bridge branch with its edge drivers and pulse gate
 xdecap1  vdd_drv  0  supply_decap
 xdecap2  vdd_drv  0  supply_decap
 xdecap3  vdd_drv  0  supply_decap
+xdecap4  vdd_drv  0  supply_decap
+xdecap5  vdd_drv  0  supply_decap
 
 * ============================================================================
 * Branch on the 1.0 V rail
@@ -46,11 +48,11 @@ xbstopb_high  eb_b_high  src_stopb_high   vdd  0  sg13g2_buf_4
 
 * ==== Edge drivers and pulse gate ===========================================
 * Sizes as in the output stage, branch 3
-xdrive_ebs_high  e_a_high   eb_start_high  vdd_drv  0  edge_driver n_stage2=16    p_stage2=12    n_stage3=30    p_stage3=12.75
-xdrive_es_high   eb_a_high  e_start_high   vdd_drv  0  edge_driver n_stage2=6.5   p_stage2=18.75 n_stage3=8.25  p_stage3=29.25
-xdrive_ed_high   eb_b_high  e_stop_high    vdd_drv  0  edge_driver n_stage2=8.75  p_stage2=20.75 n_stage3=16.5  p_stage3=59.25
-xdrive_ebd_high  e_b_high   eb_stop_high   vdd_drv  0  edge_driver n_stage2=16.25 p_stage2=12.75 n_stage3=47.5  p_stage3=20.5
-xgate_high  e_start_high  eb_start_high  e_stop_high  eb_stop_high  ep_high  epn_high  vdd_drv  0  pulse_gate ep_up=37 ep_down=41 epn_down=55 epn_up=32
+xdrive_ebs_high  e_a_high   eb_start_high  vdd_drv  0  edge_driver n_stage2=15.25 p_stage2=5.5   n_stage3=22.75 p_stage3=9.75
+xdrive_es_high   eb_a_high  e_start_high   vdd_drv  0  edge_driver n_stage2=6.5   p_stage2=23.25 n_stage3=8.25  p_stage3=29.25
+xdrive_ed_high   eb_b_high  e_stop_high    vdd_drv  0  edge_driver n_stage2=8.75  p_stage2=29    n_stage3=14    p_stage3=50
+xdrive_ebd_high  e_b_high   eb_stop_high   vdd_drv  0  edge_driver n_stage2=20    p_stage2=12.75 n_stage3=47.5  p_stage3=20.5
+xgate_high  e_start_high  eb_start_high  e_stop_high  eb_stop_high  ep_high  epn_high  vdd_drv  0  pulse_gate ep_up=28 ep_down=41 epn_down=55 epn_up=32
 
 cwire_ebs_high  eb_start_high  0  20f  $ estimate, driver to pulse gate
 cwire_es_high   e_start_high   0  20f  $ estimate, driver to pulse gate
@@ -103,10 +105,10 @@ xbstopb_mid  eb_b_mid  src_stopb_mid   vdd  0  sg13g2_buf_4
 
 * ==== Edge drivers and pulse gate ===========================================
 * Sizes as in the output stage, branch 2
-xdrive_ebs_mid  e_a_mid   eb_start_mid  vdd_drv  0  edge_driver n_stage2=8     p_stage2=26.75 n_stage3=66.75 p_stage3=28.75
-xdrive_es_mid   eb_a_mid  e_start_mid   vdd_drv  0  edge_driver n_stage2=8.75  p_stage2=20.5  n_stage3=10.75 p_stage3=39
-xdrive_ed_mid   eb_b_mid  e_stop_mid    vdd_drv  0  edge_driver n_stage2=17.25 p_stage2=16.25 n_stage3=32.5  p_stage3=117.25
-xdrive_ebd_mid  e_b_mid   eb_stop_mid   vdd_drv  0  edge_driver n_stage2=15.75 p_stage2=17.75 n_stage3=66.5  p_stage3=28.5
+xdrive_ebs_mid  e_a_mid   eb_start_mid  vdd_drv  0  edge_driver n_stage2=12.4  p_stage2=20    n_stage3=66.75 p_stage3=28.75
+xdrive_es_mid   eb_a_mid  e_start_mid   vdd_drv  0  edge_driver n_stage2=8.75  p_stage2=24    n_stage3=10.75 p_stage3=39
+xdrive_ed_mid   eb_b_mid  e_stop_mid    vdd_drv  0  edge_driver n_stage2=17.25 p_stage2=21    n_stage3=32.5  p_stage3=117.25
+xdrive_ebd_mid  e_b_mid   eb_stop_mid   vdd_drv  0  edge_driver n_stage2=18.75 p_stage2=17.75 n_stage3=66.5  p_stage3=28.5
 xgate_mid  e_start_mid  eb_start_mid  e_stop_mid  eb_stop_mid  ep_mid  epn_mid  vdd_drv  0  pulse_gate ep_up=83 ep_down=62 epn_down=74 epn_up=46
 
 cwire_ebs_mid  eb_start_mid  0  20f  $ estimate, driver to pulse gate
@@ -160,11 +162,11 @@ xbstopb_low  eb_b_low  src_stopb_low   vdd  0  sg13g2_buf_4
 
 * ==== Edge drivers and pulse gate ===========================================
 * Sizes as in the output stage, branch 6
-xdrive_ebs_low  e_a_low   eb_start_low  vdd_drv  0  edge_driver n_stage2=14.5  p_stage2=9     n_stage3=22.75 p_stage3=9.75
+xdrive_ebs_low  e_a_low   eb_start_low  vdd_drv  0  edge_driver n_stage2=10.55 p_stage2=4     n_stage3=17.25 p_stage3=7.5
 xdrive_es_low   eb_a_low  e_start_low   vdd_drv  0  edge_driver n_stage2=0.5   p_stage2=0.5   n_stage3=0.5   p_stage3=1.5
-xdrive_ed_low   eb_b_low  e_stop_low    vdd_drv  0  edge_driver n_stage2=6.75  p_stage2=20    n_stage3=12.5  p_stage3=44.75
+xdrive_ed_low   eb_b_low  e_stop_low    vdd_drv  0  edge_driver n_stage2=6.75  p_stage2=26.5  n_stage3=10.5  p_stage3=37.5
 xdrive_ebd_low  e_b_low   eb_stop_low   vdd_drv  0  edge_driver n_stage2=0.5   p_stage2=0.5   n_stage3=1.25  p_stage3=0.5
-xgate_low  e_start_low  eb_start_low  e_stop_low  eb_stop_low  ep_low  epn_low  vdd_drv  0  pulse_gate ep_up=28 ep_down=31 epn_down=1 epn_up=1
+xgate_low  e_start_low  eb_start_low  e_stop_low  eb_stop_low  ep_low  epn_low  vdd_drv  0  pulse_gate ep_up=21 ep_down=31 epn_down=1 epn_up=1
 
 cwire_ebs_low  eb_start_low  0  20f  $ estimate, driver to pulse gate
 cwire_es_low   e_start_low   0  20f  $ estimate, driver to pulse gate

@@ -17,6 +17,8 @@ Korlith output stage with edges exactly 68 ps apart
 xdecap1  vdd_drv  0  supply_decap
 xdecap2  vdd_drv  0  supply_decap
 xdecap3  vdd_drv  0  supply_decap
+xdecap4  vdd_drv  0  supply_decap
+xdecap5  vdd_drv  0  supply_decap
 
 * ==== Rails =================================================================
 xfilter1  vm1  rail1  0  rail_filter

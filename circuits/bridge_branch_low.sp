@@ -6,9 +6,9 @@
 
 * ==== Rail gate =============================================================
 * A PMOS never turns on at 0.22 V, so epn is left unused here.
-xnr  rail   ep     outa   vss      sg13_lv_nmos w=30u  l=0.13u ng=3   $ 1.2 to 1.8 kohm um near 0.1 V, slow_cold (switch_slow_cold); lobe share as the other rails in bridge
+xnr  rail   ep     outa   vss      sg13_lv_nmos w=42u  l=0.13u ng=5   $ 1.2 to 1.8 kohm um near 0.1 V (switch_slow_cold), 1.4 times the first size for the lobe share at slow_cold (branch run)
 
 * ==== Ground switch =========================================================
-xng  outb   ep     vss    vss      sg13_lv_nmos w=40u  l=0.13u ng=4   $ 872 ohm um at 0 V, slow_cold (switch_slow_cold), about 22 ohm
+xng  outb   ep     vss    vss      sg13_lv_nmos w=56u  l=0.13u ng=6   $ 872 ohm um at 0 V, slow_cold (switch_slow_cold), about 16 ohm
 
 .ends bridge_branch_low

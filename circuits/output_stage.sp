@@ -12,52 +12,65 @@
 
 * ==== Start chains ============================================================
 * The chain of E(k) feeds the NOR of branch k+1, the chain of EB(k) its NAND.
-* The chain of E0 also drives the short stage's EB0 gates, and the chain of
-* EB6 drives its E6 gates. The NAND chains of the 0.22 V branches and the
+* The chain of E0 also drives the short stage's EB0 gates. The chain of E6
+* feeds a seventh NOR whose output es6 drives the short stage's E6 gates, so
+* that the sixth window ends through the same edge and the same two stage
+* types as the others do. The NAND chains of the 0.22 V branches and the
 * chains on open outputs are minimum size. They are kept so that every balun
 * output carries exactly two first stages.
-xstart_e0   e0   ebs0         vdd_drv  vss  edge_driver  n_stage2=17.25 p_stage2=11.5  n_stage3=28.75 p_stage3=12.25
+*
+* Idle stage-2 widths are trimmed in bridge runs at all five corners. They
+* were first trimmed at slow_cold and typical alone, and the windows then
+* spread by 10 % at the other corners, because the stage-2 load delay tracks
+* the corners unlike the rest of the path. The 0.69 V chains keep the largest
+* active stage 2 and the other chains a weak one, which holds the spread
+* under 5.1 % at every corner.
+xstart_e0   e0   ebs0         vdd_drv  vss  edge_driver  n_stage2=13.25 p_stage2=5.25  n_stage3=23.25 p_stage3=9.75
 xstart_eb0  eb0  es0          vdd_drv  vss  edge_driver  n_stage2=0.5   p_stage2=0.5   n_stage3=0.5   p_stage3=1.5
-xstart_e1   e1   ebs1         vdd_drv  vss  edge_driver  n_stage2=8     p_stage2=26.75 n_stage3=66.75 p_stage3=28.75
-xstart_eb1  eb1  es1          vdd_drv  vss  edge_driver  n_stage2=8.75  p_stage2=20.5  n_stage3=10.75 p_stage3=39
-xstart_e2   e2   ebs2         vdd_drv  vss  edge_driver  n_stage2=16    p_stage2=12    n_stage3=30    p_stage3=12.75
-xstart_eb2  eb2  es2          vdd_drv  vss  edge_driver  n_stage2=6.5   p_stage2=18.75 n_stage3=8.25  p_stage3=29.25
-xstart_e3   e3   ebs3         vdd_drv  vss  edge_driver  n_stage2=15    p_stage2=12    n_stage3=30    p_stage3=12.75
-xstart_eb3  eb3  es3          vdd_drv  vss  edge_driver  n_stage2=6.5   p_stage2=16.5  n_stage3=8.25  p_stage3=29.25
-xstart_e4   e4   ebs4         vdd_drv  vss  edge_driver  n_stage2=5     p_stage2=26.75 n_stage3=66.75 p_stage3=28.75
-xstart_eb4  eb4  es4          vdd_drv  vss  edge_driver  n_stage2=8.75  p_stage2=13.75 n_stage3=10.75 p_stage3=39
-xstart_e5   e5   ebs5         vdd_drv  vss  edge_driver  n_stage2=14.5  p_stage2=9     n_stage3=22.75 p_stage3=9.75
+xstart_e1   e1   ebs1         vdd_drv  vss  edge_driver  n_stage2=12.4  p_stage2=20    n_stage3=66.75 p_stage3=28.75
+xstart_eb1  eb1  es1          vdd_drv  vss  edge_driver  n_stage2=8.75  p_stage2=24    n_stage3=10.75 p_stage3=39
+xstart_e2   e2   ebs2         vdd_drv  vss  edge_driver  n_stage2=15.25 p_stage2=5.5   n_stage3=22.75 p_stage3=9.75
+xstart_eb2  eb2  es2          vdd_drv  vss  edge_driver  n_stage2=6.5   p_stage2=23.25 n_stage3=8.25  p_stage3=29.25
+xstart_e3   e3   ebs3         vdd_drv  vss  edge_driver  n_stage2=14.5  p_stage2=5.5   n_stage3=22.75 p_stage3=9.75
+xstart_eb3  eb3  es3          vdd_drv  vss  edge_driver  n_stage2=6.5   p_stage2=21.5  n_stage3=8.25  p_stage3=29.25
+xstart_e4   e4   ebs4         vdd_drv  vss  edge_driver  n_stage2=10.6  p_stage2=20    n_stage3=66.75 p_stage3=28.75
+xstart_eb4  eb4  es4          vdd_drv  vss  edge_driver  n_stage2=8.75  p_stage2=19.25 n_stage3=10.75 p_stage3=39
+xstart_e5   e5   ebs5         vdd_drv  vss  edge_driver  n_stage2=10.55 p_stage2=4     n_stage3=17.25 p_stage3=7.5
 xstart_eb5  eb5  es5          vdd_drv  vss  edge_driver  n_stage2=0.5   p_stage2=0.5   n_stage3=0.5   p_stage3=1.5
-xstart_e6   e6   open_start6  vdd_drv  vss  edge_driver  n_stage2=1     p_stage2=2     n_stage3=2     p_stage3=4
-xstart_eb6  eb6  es6          vdd_drv  vss  edge_driver  n_stage2=1.75  p_stage2=17.75 n_stage3=2.25  p_stage3=7.75
+xstart_e6   e6   ebs6         vdd_drv  vss  edge_driver  n_stage2=7     p_stage2=2     n_stage3=8     p_stage3=3.5
+xstart_eb6  eb6  open_start6  vdd_drv  vss  edge_driver  n_stage2=1     p_stage2=2     n_stage3=2     p_stage3=4
 
 * ==== Stop chains =============================================================
 * The chain of EB(n) stops the NOR of branch n and the chain of E(n) its
-* NAND. Stage-2 widths set the delay of every chain (bridge runs at
-* slow_cold and typical together).
+* NAND. Idle stage-2 widths set each stop about one gate ramp after the next
+* window opens (bridge runs, least squares over four corners).
 xstop_eb0  eb0  open_stop_eb0 vdd_drv  vss  edge_driver  n_stage2=1     p_stage2=2     n_stage3=2     p_stage3=4
 xstop_e0   e0   open_stop_e0  vdd_drv  vss  edge_driver  n_stage2=1     p_stage2=2     n_stage3=2     p_stage3=4
-xstop_eb1  eb1  ed1          vdd_drv  vss  edge_driver  n_stage2=6.75  p_stage2=26.75 n_stage3=12.5  p_stage3=44.75
+xstop_eb1  eb1  ed1          vdd_drv  vss  edge_driver  n_stage2=6.75  p_stage2=32.5  n_stage3=10.5  p_stage3=37.5
 xstop_e1   e1   ebd1         vdd_drv  vss  edge_driver  n_stage2=0.5   p_stage2=0.5   n_stage3=1.25  p_stage3=0.5
-xstop_eb2  eb2  ed2          vdd_drv  vss  edge_driver  n_stage2=17.25 p_stage2=16.25 n_stage3=32.5  p_stage3=117.25
-xstop_e2   e2   ebd2         vdd_drv  vss  edge_driver  n_stage2=15.75 p_stage2=17.75 n_stage3=66.5  p_stage3=28.5
-xstop_eb3  eb3  ed3          vdd_drv  vss  edge_driver  n_stage2=8.75  p_stage2=20.75 n_stage3=16.5  p_stage3=59.25
-xstop_e3   e3   ebd3         vdd_drv  vss  edge_driver  n_stage2=16.25 p_stage2=12.75 n_stage3=47.5  p_stage3=20.5
-xstop_eb4  eb4  ed4          vdd_drv  vss  edge_driver  n_stage2=8.75  p_stage2=19    n_stage3=16.5  p_stage3=59.25
-xstop_e4   e4   ebd4         vdd_drv  vss  edge_driver  n_stage2=15.75 p_stage2=12.75 n_stage3=47.5  p_stage3=20.5
-xstop_eb5  eb5  ed5          vdd_drv  vss  edge_driver  n_stage2=17.25 p_stage2=10.25 n_stage3=32.5  p_stage3=117.25
-xstop_e5   e5   ebd5         vdd_drv  vss  edge_driver  n_stage2=14.5  p_stage2=17.75 n_stage3=66.5  p_stage3=28.5
-xstop_eb6  eb6  ed6          vdd_drv  vss  edge_driver  n_stage2=6.75  p_stage2=20    n_stage3=12.5  p_stage3=44.75
+xstop_eb2  eb2  ed2          vdd_drv  vss  edge_driver  n_stage2=17.25 p_stage2=21    n_stage3=32.5  p_stage3=117.25
+xstop_e2   e2   ebd2         vdd_drv  vss  edge_driver  n_stage2=18.75 p_stage2=17.75 n_stage3=66.5  p_stage3=28.5
+xstop_eb3  eb3  ed3          vdd_drv  vss  edge_driver  n_stage2=8.75  p_stage2=29    n_stage3=14    p_stage3=50
+xstop_e3   e3   ebd3         vdd_drv  vss  edge_driver  n_stage2=20    p_stage2=12.75 n_stage3=47.5  p_stage3=20.5
+xstop_eb4  eb4  ed4          vdd_drv  vss  edge_driver  n_stage2=8.75  p_stage2=27.5  n_stage3=14    p_stage3=50
+xstop_e4   e4   ebd4         vdd_drv  vss  edge_driver  n_stage2=19.5  p_stage2=12.75 n_stage3=47.5  p_stage3=20.5
+xstop_eb5  eb5  ed5          vdd_drv  vss  edge_driver  n_stage2=17.25 p_stage2=16.25 n_stage3=32.5  p_stage3=117.25
+xstop_e5   e5   ebd5         vdd_drv  vss  edge_driver  n_stage2=17.75 p_stage2=17.75 n_stage3=66.5  p_stage3=28.5
+xstop_eb6  eb6  ed6          vdd_drv  vss  edge_driver  n_stage2=6.75  p_stage2=26.5  n_stage3=10.5  p_stage3=37.5
 xstop_e6   e6   ebd6         vdd_drv  vss  edge_driver  n_stage2=0.5   p_stage2=0.5   n_stage3=1.25  p_stage3=0.5
 
 * ==== Pulse gates =============================================================
-* Finger counts of the NOR and NAND per rail value (bridge runs)
-xgate1  es0  ebs0  ed1  ebd1  ep1  epn1  vdd_drv  vss  pulse_gate  ep_up=28 ep_down=31 epn_down=1 epn_up=1
+* Finger counts of the NOR and NAND per rail value (bridge runs). The NORs
+* of the 0.22 V and 1.0 V branches were cut by a quarter, which saved about 1 pJ
+* at typical with no loss of Vpp at slow_cold. The seventh NOR only forms
+* the gate edge of the short stage, and its NAND half is idle.
+xgate1  es0  ebs0  ed1  ebd1  ep1  epn1  vdd_drv  vss  pulse_gate  ep_up=21 ep_down=31 epn_down=1 epn_up=1
 xgate2  es1  ebs1  ed2  ebd2  ep2  epn2  vdd_drv  vss  pulse_gate  ep_up=83 ep_down=62 epn_down=74 epn_up=46
-xgate3  es2  ebs2  ed3  ebd3  ep3  epn3  vdd_drv  vss  pulse_gate  ep_up=37 ep_down=41 epn_down=55 epn_up=32
-xgate4  es3  ebs3  ed4  ebd4  ep4  epn4  vdd_drv  vss  pulse_gate  ep_up=37 ep_down=41 epn_down=55 epn_up=32
+xgate3  es2  ebs2  ed3  ebd3  ep3  epn3  vdd_drv  vss  pulse_gate  ep_up=28 ep_down=41 epn_down=55 epn_up=32
+xgate4  es3  ebs3  ed4  ebd4  ep4  epn4  vdd_drv  vss  pulse_gate  ep_up=28 ep_down=41 epn_down=55 epn_up=32
 xgate5  es4  ebs4  ed5  ebd5  ep5  epn5  vdd_drv  vss  pulse_gate  ep_up=83 ep_down=62 epn_down=74 epn_up=46
-xgate6  es5  ebs5  ed6  ebd6  ep6  epn6  vdd_drv  vss  pulse_gate  ep_up=28 ep_down=31 epn_down=1 epn_up=1
+xgate6  es5  ebs5  ed6  ebd6  ep6  epn6  vdd_drv  vss  pulse_gate  ep_up=21 ep_down=31 epn_down=1 epn_up=1
+xgate7  vss  ebs6  vss  vdd_drv  es6  open_epn7  vdd_drv  vss  pulse_gate  ep_up=9  ep_down=10 epn_down=1 epn_up=1
 
 * ==== Bridge ==================================================================
 * The short stage holds both outputs at ground before the pulse (EB0 high)
@@ -83,7 +96,8 @@ cw_ebs4   ebs4   vss  20f  $ estimate, driver to pulse gate
 cw_es4    es4    vss  20f  $ estimate, driver to pulse gate
 cw_ebs5   ebs5   vss  20f  $ estimate, driver to pulse gate
 cw_es5    es5    vss  20f  $ estimate, driver to pulse gate
-cw_es6    es6    vss  20f  $ estimate, driver to pulse gate
+cw_ebs6   ebs6   vss  20f  $ estimate, driver to pulse gate
+cw_es6    es6    vss  20f  $ estimate, gate to short stage
 cw_ed1    ed1    vss  20f  $ estimate, driver to pulse gate
 cw_ebd1   ebd1   vss  20f  $ estimate, driver to pulse gate
 cw_ed2    ed2    vss  20f  $ estimate, driver to pulse gate
