@@ -14,8 +14,8 @@
 * 4.7 ohm near 350 MHz against 2.2 ohm characteristic impedance, so Q is
 * about 2. With three instances and every plate behind the resistor the peak
 * fell to 4.2 ohm, but the late edges rose more slowly and the pulse lost 2 %
-* of its amplitude.
-* With all four plates undamped the droop fell only from 6.5 to 6.3 %.
+* of its amplitude. With all four plates undamped the droop fell only from
+* 6.5 to 6.3 %.
 
 .subckt supply_decap vsup vss
 
