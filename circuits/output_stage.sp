@@ -21,8 +21,10 @@
 *
 * Idle stage-2 widths are trimmed in bridge runs at all five corners. They
 * were first trimmed at slow_cold and typical alone, and the windows then
-* spread by 10 % at the other corners, because the stage-2 load delay tracks
-* the corners unlike the rest of the path. The 0.69 V chains keep the largest
+* spread by 10 % at the other corners. The delay that vdd_drv droop adds
+* grows 3.7 times from fast_hot to slow_cold against 2.1 times for the path
+* itself, and the 0.69 V chains, whose stage 1 carries the largest load, slow
+* down more at slow_cold than the others. These chains keep the largest
 * active stage 2 and the other chains a weak one, which holds the spread
 * under 5.1 % at every corner.
 xstart_e0   e0   ebs0         vdd_drv  vss  edge_driver  n_stage2=13.25 p_stage2=5.25  n_stage3=23.25 p_stage3=9.75
