@@ -48,9 +48,13 @@ xout      e0 e1 e2 e3 e4 e5 e6  eb0 eb1 eb2 eb3 eb4 eb5 eb6
 * ==== Decoupling ===============================================================
 xdecap1   vdd      vss  supply_decap
 xdecap2   vdd      vss  supply_decap
+* Five units on vdd_drv hold its droop to about 6 % during a pulse, which
+* keeps the later windows from stretching at the slow corners.
 xdecap3   vdd_drv  vss  supply_decap
 xdecap4   vdd_drv  vss  supply_decap
 xdecap5   vdd_drv  vss  supply_decap
+xdecap6   vdd_drv  vss  supply_decap
+xdecap7   vdd_drv  vss  supply_decap
 
 * ==== Estimated wiring =========================================================
 cwe0      e0    vss  5f   $ estimate, balun to driver
