@@ -233,15 +233,33 @@ delays, raised the drive energy to 30.3 pJ and the window spread to 14 to
 stage 2 in place of the idle trim load did not settle in eleven runs and was
 dropped.
 
-3.12 Window spread in the whole circuit (open)
-----------------------------------------------
+3.12 Windows stretched by vdd_drv droop
+---------------------------------------
 
-The chains are trimmed in absolute time against 68 ps windows, so their
-residual errors of a few picoseconds weigh more at short windows. In the whole
-circuit (``pulse``, schematic) the spread of the six spacings at the switch
-gates is 10 to 16 % at code 16 and 35 to 42 % at code 0 at slow_hot and
-fast_cold, against 6 %. The balun's E and EB do not arrive together either,
-so EP and EPN are 9.5 to 17 ps apart against 5 ps. Both rows stay pending.
+With edges exactly 68 ps apart, ``bridge`` gave a window spread of 10 to
+11 % at slow_cold, slow_hot and fast_hot. A diagnostic run on a copy with an
+ideal vdd_drv (never in a committed testbench) showed that droop added
+25.7 ps to the NOR delay by the end of the pulse at slow_cold but only 7.0 ps
+at fast_hot, a ratio of 3.7 against 2.1 for the path delay itself, so chains
+trimmed at two corners drifted at the others. The 0.69 V chains also tracked
+the corners unlike the rest, because their first stage carries the largest
+load. More decoupling alone did not help (eight units gave 3.3 % droop and
+still 8 % spread). Five decoupling units on vdd_drv, a weak active stage 2 in
+every chain other than the 0.69 V ones, the short stage's gate taken from the
+E6 chain through a seventh NOR, and every chain trimmed over all five corners
+brought the spread to 3.9 to 5.1 %. Trimming both stage-2 widths together
+diverged, because the two widths move the delay alike at every corner.
+
+3.13 The 0.69 V gate at slow_cold (open)
+----------------------------------------
+
+At slow_cold both devices of the 0.69 V gate have less than 0.4 V of
+overdrive, and the branch measures 50 ohm against 45. Widening it by a fifth
+gained 4 ohm and pushed the rail energy past its 3 pJ budget, so the lobe per
+rail volt spreads by 15 % at slow_cold against 10 % (``branch``). The stop
+edge of EP and EPN swings by about 16 ps between slow_cold and fast_hot in
+every branch alike, so no shift of the stop chains holds it within 5 ps at
+both. The trades are in ``runs/branch_trade.txt``.
 
 4 Trigger input
 ===============
