@@ -17,6 +17,14 @@ class TrimError(ValueError):
     pass
 
 
+class OutOfRange(TrimError):
+    """The target lies beyond one end of the code range; nearest is that end's code."""
+
+    def __init__(self, message, nearest):
+        super().__init__(message)
+        self.nearest = nearest
+
+
 @dataclass(frozen=True)
 class TrimResult:
     code: int
@@ -51,9 +59,10 @@ def search(measure_f0, target_ghz=TARGET_GHZ, codes=CODES):
 
     lowest, highest = 0, codes - 1
     if f0(lowest) < target_ghz:
-        raise TrimError(f"target {target_ghz} GHz above the range: {measured[lowest]:.4f} GHz at code 0")
+        raise OutOfRange(f"target {target_ghz} GHz above the range: {measured[lowest]:.4f} GHz at code 0", lowest)
     if f0(highest) > target_ghz:
-        raise TrimError(f"target {target_ghz} GHz below the range: {measured[highest]:.4f} GHz at code {highest}")
+        raise OutOfRange(f"target {target_ghz} GHz below the range: {measured[highest]:.4f} GHz at code {highest}",
+                         highest)
 
     # bracket: f0(lowest) >= target > f0(highest) once they are neighbours
     while highest - lowest > 1:

@@ -191,12 +191,22 @@ def main():
         for code in range(trim.CODES):
             taus = " ".join(f"{value * 1e12:.2f}" for value in widths[code])
             handle.write(f"{code} {table[code][0]:.4f} {table[code][1]:.4f} {taus} {f0_table[code]:.4f}\n")
-    result = trim.search_table(f0_table)
-    figures, signs = whole_circuit(folder, result.code)
-    print(f"code = {result.code}")
-    print(f"step_pct = {result.step_pct:.4g}")
+    # A part whose range misses the target fails its trim. The testbench
+    # still simulates the end code nearest the target, so the pulse figures
+    # of that corner are known, and says plainly that the target was missed.
+    try:
+        result = trim.search_table(f0_table)
+        code, step_pct, predicted, in_range = result.code, result.step_pct, result.f0_ghz, 1
+    except trim.OutOfRange as error:
+        print(f"trim search: {error}", file=sys.stderr)
+        code, step_pct, predicted, in_range = error.nearest, float("nan"), f0_table[error.nearest], 0
+    figures, signs = whole_circuit(folder, code)
+    print(f"code = {code}")
+    print(f"target_in_range = {in_range}")
+    if in_range:
+        print(f"step_pct = {step_pct:.4g}")
     print(f"step_largest_pct = {largest_step(np.diff(edges, axis=1)):.4g}")
-    print(f"predicted_f0_ghz = {result.f0_ghz:.5g}")
+    print(f"predicted_f0_ghz = {predicted:.5g}")
     print(f"tau_code0_ps = {widths[0].mean() * 1e12:.4g}")
     print(f"tau_code31_ps = {widths[-1].mean() * 1e12:.4g}")
     print(f"f0_ghz = {figures.f0_ghz:.5g}")

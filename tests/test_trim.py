@@ -141,3 +141,11 @@ def test_largest_step_of_the_window_table():
     for taus in (steep_last, steep_first):
         windows = np.repeat(taus[:, None], 6, axis=1)
         assert trimbench.largest_step(windows) == pytest.approx(5.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("table, nearest", [([6.9, 6.8, 6.7, 6.6], 0), ([7.4, 7.3, 7.2, 7.1], 3)])
+def test_out_of_range_names_the_nearest_end(table, nearest):
+    with pytest.raises(trim.OutOfRange) as raised:
+        trim.search_table(table)
+    assert raised.value.nearest == nearest
+    assert isinstance(raised.value, trim.TrimError)
