@@ -32,7 +32,9 @@ layout-figure: layout
 
 # ==== Main job: the pulse at the typical corner ===============================
 pulse: layout
-	$(SIGNOFF) sim signoff/korlith.toml pulse --corner typical
+	@# rows still in signoff/pending miss at typical, so a miss does not stop
+	@# the plots; a run that wrote no capture still fails in korlith.plots
+	-$(SIGNOFF) sim signoff/korlith.toml pulse --corner typical
 	$(PYTHON) -m korlith.plots $(PULSE)/antenna.txt doc/figures
 
 # ==== Tests: product code, then every sign-off configuration ==================

@@ -3,7 +3,9 @@ Korlith design notes
 ==========================
 
 Each entry is a design failure that was met, with its cause and the fix that
-was made. All runs are schematic simulations.
+was made. Runs are schematic simulations unless the extracted delay line is
+named, and every whole-circuit testbench has simulated the extracted line
+since it was drawn.
 
 1 Delay line
 ============
@@ -433,3 +435,12 @@ outputs at 0.78 V. This is the failure of review finding R4, at a lower
 current than its estimate because the rail filters limit it. The testbench
 now raises the rails with ``vdd_drv`` and reports the largest current of a
 single rail.
+
+8.2 Power-up run stops at slow_cold
+-----------------------------------
+
+At slow_cold the ``powerup`` testbench stops during the vdd ramp with
+"timestep too small" at node ``vdd_bond``, at 551 ns with the 10 ns maximum
+step and at 735 ns with a 2 ns maximum step and also with ``rshunt`` set.
+The other four corners pass. The cause is not found yet, so both power-up
+rows stand pending at that corner.

@@ -41,7 +41,7 @@ testbench that covers it.
      - serious
      - One inverting pseudo-differential stage per tau.
      - Row ``range_code0`` (``pulse``, f0 of the whole circuit at code 0,
-       every corner). @@P1@@
+       every corner). Met at the fast end (``range_code31``), missed at the slow end: 6.65 GHz at slow_hot and 6.68 GHz at slow_cold against 7.3 on the extracted line, because the drawn wiring adds 17 to 21 % to tau at code 0 (design note 1.10).
    * - P2
      - A 67 ps pulse fed through fan-out-of-three inverters vanishes after
        two stages at the slow corners.
@@ -49,7 +49,7 @@ testbench that covers it.
      - Only edges are buffered. Pulses are formed in the last driver stage
        at the switch gates (``pulse_gate``, B1).
      - Rows ``branch_gate_swing_*`` at slow_cold (EP peak within its
-       window): 95.2, 93.7 and 97.2 %.
+       window): 96.0, 97.0 and 94.3 %, met.
    * - R1
      - An NMOS switch loads rising nodes only, so tau alternates from cell to
        cell and the end-to-end mismatch reaches 30 to 118 %.
@@ -58,7 +58,7 @@ testbench that covers it.
        PMOS-switched cap_cmim at ``vwp`` on the rail that idles high, rails
        swapped between cells, keepers that hold the rails together.
      - ``tau_line`` rows on rail skew and rise minus fall at codes 0, 16
-       and 31, every corner. @@R1@@
+       and 31, every corner. Missed on the extracted line: rail skew up to 4.7, 8.6 and 14.2 ps and rise minus fall up to 8.6, 13.1 and 9.9 ps at codes 0, 16 and 31, worst at slow_cold.
    * - R2
      - Edges taken from one rail accumulate mismatch along the line
        (3 sigma of 16 % at slow).
@@ -66,7 +66,7 @@ testbench that covers it.
      - Locked rails, each edge the crossing of the rails, baluns sized for
        matching.
      - Rows ``tau_mismatch`` and ``tau_pair_*`` (``tau_mc``, 30 fixed-seed
-       samples). @@R2@@
+       samples). Missed: 11.9 % at three sigma on the extracted line, worst pair 15.0 %.
    * - R3
      - A NOR combiner cannot form the pulse within tau at the slow corners.
      - serious
@@ -74,7 +74,7 @@ testbench that covers it.
        fail. The pulse is now formed by a NOR and a NAND per branch whose
        stop inputs lag by about one gate ramp (E1).
      - ``branch`` and ``bridge`` at slow_cold: EP within 10 % of the rail
-       and 0.94 Vpp (row ``bridge_vpp``).
+       and 0.92 Vpp (row ``bridge_vpp``).
    * - R4
      - With vdd_drv and the rails up and vdd at 0, undriven edges turn every
        branch on. Rails above vdd_drv forward bias the PMOS wells.
@@ -83,7 +83,7 @@ testbench that covers it.
        latch.
      - Rows ``powerup_output_quiet`` and ``powerup_idle_current`` at every
        corner, permitted order with ``trig`` high. The forbidden order
-       (rails with vdd_drv, vdd off) is printed by ``powerup``. @@R4@@
+       (rails with vdd_drv, vdd off) is printed by ``powerup``. Met at four corners. At slow_cold ngspice stops with "timestep too small" during the vdd ramp, so both rows stand pending there.
    * - R5
      - ``trig`` high for 300 ps ends the window early and gives 4 or 5 lobes;
        a 300 ps low time shorts lobe 1.
@@ -107,14 +107,14 @@ testbench that covers it.
      - Settling time stated (2 us). The trim procedure waits after each
        write.
      - Row ``dac_settling`` at slow_cold, code 16 to 24 with the idle line as
-       load. @@R7@@ Triggers at 200 MHz during the step are not simulated,
+       load. 0.73 us at slow_cold, met. Triggers at 200 MHz during the step are not simulated,
        because 2 us of pulses is far beyond the run time of CI.
    * - R8
      - A load node that idles high keeps charging through the subthreshold
        switch, so the first pulse after a long idle is slow.
      - serious
      - Both plates of every load rest at a full rail while the line is idle.
-     - ``tau_line`` idle-time figure, bounded time step. @@R8@@
+     - ``tau_line`` idle-time figure, bounded time step. Row ``idle_time`` on the line alone: 0.83 % at typical, met at typical and fast_hot.
    * - R9
      - The decoupling first planned does not fit the core, leaks at fast_hot
        and rings into the next pulse.
@@ -122,20 +122,20 @@ testbench that covers it.
      - Damped thick-oxide MOS with cap_cmim above it, about 10 pF and an
        rppd damping resistor per rail.
      - Rows ``idle_current`` at fast_hot and ``rail_droop`` at every
-       corner. @@R9@@
+       corner. 14.9 uA at fast_hot, met. Rail droop 10.2 to 14.7 %, met.
    * - R10
      - vdd_drv droop stretches the later windows, which a table of the line
        alone does not see.
      - serious
      - Windows measured at the switch gates in the whole circuit, per code.
      - Rows ``window_spread_code*`` (``pulse``) and the window run of
-       ``trim``. @@R10@@
+       ``trim``. Missed: 21 to 23 % at code 16 in the whole circuit, against 3.8 to 5.0 % in ``bridge`` with edges exactly 68 ps apart.
    * - R11
      - The short stage loads the end edges unlike the inner ones.
      - minor
      - Every balun output drives the same first driver stage and one kit
        inverter. Each driver chain is sized to its own load after that.
-     - Row ``ep_epn_skew``. @@R11@@
+     - Row ``ep_epn_skew``. Missed: 4.9 to 8.9 ps over the corners.
    * - R12
      - 32 codes at 20 s each make the trim testbench 13 minutes per corner.
      - minor
@@ -165,35 +165,36 @@ The first cut was simulated at the five corners and read against the plan.
      - One gate per side, driven by EP and EPN from the last driver stage,
        branches sized per rail value from a trade curve
        (``runs/branch_trade.txt``).
-     - ``bridge`` 0.94 Vpp at slow_cold (row ``bridge_vpp``), whole circuit
-       in row ``vpp_differential``. @@B1@@
+     - ``bridge`` 0.92 Vpp at slow_cold (row ``bridge_vpp``), whole circuit
+       in row ``vpp_differential``. Met in ``bridge`` at every corner. In the whole circuit 0.64 and 0.65 V at slow_cold and slow_hot, where the trim stays at code 0, and 1.06 to 1.19 V elsewhere.
    * - B2
      - The outputs' low-pass lowers f0 by 7 to 23 % and distorts the
        weights, so the trim cannot reach 7.0 GHz at slow_hot.
      - serious
      - B1, with the amplitude of each branch linear in its rail.
-     - Row ``bridge_f0`` (6.60 to 6.92 GHz over the corners against 6.83 at
-       typical) and ``branch_lobe_per_volt``. @@B2@@
+     - Row ``bridge_f0`` (6.72 to 6.93 GHz over the corners against 6.87 at
+       typical) and ``branch_lobe_per_volt``. The lobe per rail volt spreads by 16.1 % at slow_cold against 10 %, missed, set by the 0.69 V gate (D5).
    * - B3
      - Per-cell tau mismatch is 5 % sigma, dominated by the baluns.
      - serious
      - Skewed balun, each edge timed by one strong device split into two
        separately drawn devices; main inverters sized for matching.
-     - Rows ``tau_mismatch`` and ``tau_pair_*``. @@B3@@
+     - Rows ``tau_mismatch`` and ``tau_pair_*``. Missed: 11.9 % at three sigma, worst pair 15.0 %, after three attempts (``runs/line_trade.txt``).
    * - B4
      - The windows at the driver outputs run from 56 to 72 ps in one pulse
        at slow_cold.
      - serious
      - Windows budgeted at the switch gates, chains sized to their own
-       loads and trimmed at three corners.
+       loads and trimmed over the five corners, five decoupling units on
+       vdd_drv.
      - Rows ``window_spread_code0``, ``_code16``, ``_code31`` and
-       ``bridge_window_spread``. @@B4@@
+       ``bridge_window_spread``. The last is met at every corner (3.8 to 5.0 %). The whole-circuit rows miss, 21 to 23 % at code 16.
    * - B5
      - The code range misses at both ends: 62.2 to 63.1 ps at slow_hot code
        0, 73.3 to 74.0 ps at fast_cold code 31.
      - serious
      - Range widened at both ends by the loads and the DAC span.
-     - Rows ``range_code0`` and ``range_code31``. @@B5@@
+     - Rows ``range_code0`` and ``range_code31``. ``range_code31`` met (5.08 GHz or less at code 31), ``range_code0`` missed at the slow corners (see P1).
    * - B6
      - ``rst`` follows ``en`` through a delay chain, so ``en`` falling just
        after an accepted trigger resets the line during the return wave.
@@ -216,7 +217,7 @@ The first cut was simulated at the five corners and read against the plan.
      - The idle-time figure was a multiple of the maximum time step.
      - minor
      - Time step bounded so the figure resolves 0.2 %.
-     - ``tau_line``. @@B8@@
+     - ``tau_line``. The idle figure moved to ``idle_time`` with a 2 ps grid during every forward wave.
 
 4 Cases from a second reading of the plan
 =========================================
@@ -239,7 +240,7 @@ checked on the circuit as it now stands.
        last, and the pulse gates are wired by polarity so that no EP rises
        on it. Rows ``repeat_lobes_fewest``, ``repeat_lobes_most`` and
        ``repeat_tail`` count lobes in every 5 ns period of five pulses at
-       200 MHz until the next trigger, every corner. @@C1@@
+       200 MHz until the next trigger, every corner. Met at every corner: six lobes in every period, at most 0.17 % of the peak from 2.4 ns after each trigger until the next.
    * - C2
      - The locked mismatch figure compares only the end cells, so an error
        shared by the end cells cancels.
@@ -251,7 +252,7 @@ checked on the circuit as it now stands.
      - Does not hold for the testbenches as built. The 100 nF sit directly
        on the ideal sources (Section 5 of the architecture), so the sources
        supply every coulomb. ``energy`` also integrates power on the chip
-       side of the bond wires. @@C3@@
+       side of the bond wires. At typical the ideal sources give 38.95 pJ per pulse and the chip side of the bond wires 38.90 pJ.
 
 5 Findings on the revised plan
 ==============================
@@ -280,30 +281,30 @@ The plan as revised after the first cut was read once more.
      - serious
      - Budget split into cell delay, balun edge error and systematic part,
        with separately drawn devices where the schematic splits one.
-     - ``tau_mc`` on the extracted line. @@D2@@
+     - ``tau_mc`` on the extracted line. Missed, as B3.
    * - D3
      - 31 steps of 2.5 % cannot span the corners' spread of tau.
      - serious
      - Step budget 3.5 %, taps equal in log tau.
-     - @@D3@@
+     - Row ``trim_step``: 3.69 to 7.77 % over the corners on the extracted line, missed.
    * - D4
      - A 40 ps gate ramp at slow_cold costs about 18 pJ of drivers.
      - serious
      - Branch sized from a measured trade curve of Vpp at slow_cold against
        energy at typical.
-     - ``runs/branch_trade.txt``: 0.941 Vpp at slow_cold for 24.66 pJ of
-       drive at the chosen point. Row ``energy_per_pulse``. @@D4@@
+     - ``runs/branch_trade.txt``: 0.92 Vpp at slow_cold for 24.4 pJ of
+       drive at the chosen point (``bridge``). Row ``energy_per_pulse``. 38.9 pJ at typical, met.
    * - D5
      - The 0.69 V transmission gate is weakest at slow_cold, so its lobes
        lose about a fifth.
      - serious
      - Rail gates sized at slow_cold.
-     - Rows ``branch_resistance_mid`` and ``branch_lobe_per_volt``. @@D5@@
+     - Rows ``branch_resistance_mid`` and ``branch_lobe_per_volt``. Missed: 50.1 ohm and 16.1 % at slow_cold.
    * - D6
      - A stronger branch droops a 6 pF rail by about 23 %.
      - minor
      - About 10 pF per rail.
-     - Row ``rail_droop`` at every corner. @@D6@@
+     - Row ``rail_droop`` at every corner. Five 41 um plates (12.6 pF) per rail, 10.2 to 14.7 % over the corners, met.
    * - D7
      - Three inverters invert, so a pulse gate wired by block names could
        form its pulse on the return wave.
@@ -337,15 +338,15 @@ cut before the rebuild.
        triangles, and the bridge gives 0.48 Vpp.
      - serious
      - Make-before-break: each stop edge delayed by about one gate ramp.
-     - ``bridge`` 0.94 Vpp at slow_cold (row ``bridge_vpp``), EP peaks of
-       90 % or more (rows ``branch_gate_swing_*``).
+     - ``bridge`` 0.92 Vpp at slow_cold (row ``bridge_vpp``), EP peaks of
+       94 % or more (rows ``branch_gate_swing_*``).
    * - E2
      - Doubling the cell and a skewed balun still leave 14.6 % on the worst
        pair.
      - serious
      - The trade of worst pair against line energy and slow_hot range is
        recorded for each attempt (``runs/line_trade.txt``).
-     - @@E2@@
+     - Three attempts gave 15.4, 21.8 and 14.9 % on the worst pair for 6.1, 10.3 and 10.2 pJ of line energy. Five times the devices would be needed, about 50 pJ, so 6 % is out of reach within the energy row (design note 6.2).
    * - E3
      - With the cheapest drive the 0.69 V lobes come out at 30 to 60 % of
        their weight at slow_cold, and f0 with 68 ps windows falls to
@@ -353,5 +354,5 @@ cut before the rebuild.
      - serious
      - Rail gates sized at slow_cold; the ``bridge`` testbench holds f0 at
        every corner.
-     - Rows ``bridge_f0`` (6.60 to 6.92 GHz, within 5 % of 6.83 GHz) and
-       ``bridge_lower_edge`` (4.24 GHz or more), met at every corner.
+     - Rows ``bridge_f0`` (6.72 to 6.93 GHz, within 5 % of 6.87 GHz) and
+       ``bridge_lower_edge`` (4.41 GHz or more), met at every corner.
