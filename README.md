@@ -28,10 +28,10 @@ was simulated as its schematic or as the extracted layout. Rows that are not
 met stand in `signoff/pending` with their reason.
 
 The figures below come from `signoff run signoff/korlith.toml` and
-`signoff run signoff/delay_line.toml` on 2026-12-22, on the commit that
-also passed `.ci/run` (`runs/ci_wall_time.txt`). Every whole-circuit
-testbench simulates the extracted delay line and the schematics of the other
-blocks.
+`signoff run signoff/delay_line.toml` in `.ci/run` on a clean clone on
+2026-12-22 (commit a0b4e1f, output in `runs/ci_2026-12-22.txt`, 1554 s on 8
+cores). Every whole-circuit testbench simulates the extracted delay line and
+the schematics of the other blocks.
 
 | specification row | limit | result | worst corner | status |
 |---|---|---|---|---|
