@@ -263,6 +263,13 @@ edge of EP and EPN swings by about 16 ps between slow_cold and fast_hot in
 every branch alike, so no shift of the stop chains holds it within 5 ps at
 both. The trades are in ``runs/branch_trade.txt``.
 
+3.14 Rail droop at fast_hot
+---------------------------
+
+With the stronger 0.69 V branches the 0.69 V rails drooped 17.6 % at
+fast_hot behind 10.1 pF, against 15 %. A fifth 41 um plate per rail filter
+(12.6 pF) brings the worst droop to 14.7 %, with the damping Q at 0.45.
+
 4 Trigger input
 ===============
 
@@ -293,6 +300,16 @@ alone, so ``rst`` and the flop's clear were released only about 1.5 ns after
 ``trigger`` testbench counted no lobes where six were due. The undelayed
 ``en`` now enters the NOR as well, so ``en`` rising releases ``rst`` within
 one gate.
+
+4.4 Output pair too weak for the reworked lead cell
+---------------------------------------------------
+
+The trigger input's output pair (2/3.2 um) was sized for a lead-cell input
+of about 10 fF. The reworked lead cell presents 28.5 um of gate on each
+input, and with the first balun form the resulting input skew showed up as
+-8.8 % on pair 1-2. The output pair is now 6/9.6 um with keepers and first
+stage scaled to match, and ``trigger_input`` gives 1.4 ps between ``ina`` and
+``inb`` at typical with a 40 fF load.
 
 5 Testbenches
 =============
@@ -358,6 +375,42 @@ parses intermixed arguments.
 Lobes were counted against the peak of their own window, so a window with
 no pulse would have counted its ripple as lobes. Every window now counts
 against the peak of the whole capture.
+
+5.9 Tail window inside the slowest pulse
+----------------------------------------
+
+The first tail window of ``energy`` started 2.0 ns after each trigger. With
+the extracted line at slow_hot the last lobe ends 2.1 ns after the trigger,
+so the row ``repeat_tail`` read 23 % of the peak from the pulse itself. The
+window now starts at 2.4 ns, after the last lobe at every corner and before
+the return wave reaches the bridge at slow_hot.
+
+5.10 Trim testbench stopped at an unreachable target
+----------------------------------------------------
+
+At slow_cold and slow_hot code 0 no longer reaches 7.0 GHz, and the trim
+search raised its out-of-range error as it must, so the testbench printed no
+figure and the rows on Vpp and bandwidth could not be judged there. The
+search now raises ``OutOfRange``, which names the nearest end code. The
+testbench simulates that code and prints ``target_in_range = 0``, and the
+production search still raises.
+
+5.11 Main job stopped by a missed row
+-------------------------------------
+
+``make pulse`` stopped before its plots, because ``signoff sim`` exits
+non-zero while rows of ``pulse`` stand pending. The simulation step may now
+fail without stopping make, and the plot step still fails if no capture was
+written.
+
+5.12 Band of the drawn line's own row
+-------------------------------------
+
+The first row of ``signoff/delay_line.toml`` held tau of cell 3 at code 16
+to 55 to 85 ps at every corner. tau at a fixed code moves by a factor of
+about 2.25 from fast_cold to slow_hot, so no line could meet that band at all
+five corners. The band is now 45 to 125 ps, which the extracted line meets
+from 50.1 to 112.7 ps. The row had not landed before it was widened.
 
 6 Matching
 ==========

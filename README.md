@@ -57,7 +57,7 @@ The rows of the project's own that still miss are listed in
 windows at the switch gates in the whole circuit (21 to 23 % at code 16
 against 6 %), the code range at the slow corners (6.65 GHz at code 0 at
 slow_hot against 7.3 GHz) and the rail skew of the line (up to 14.2 ps
-against 3 ps). With edges exactly 68 ps apart (`bridge`) the output stage
+against 3 ps). With edges exactly 68 ps apart (`bridge`, schematic) the output stage
 gives 0.92 Vpp at slow_cold and f0 within 2.2 % of its typical 6.87 GHz at
 every corner.
 
