@@ -196,15 +196,16 @@ def main():
     # of that corner are known, and says plainly that the target was missed.
     try:
         result = trim.search_table(f0_table)
-        code, step_pct, predicted, in_range = result.code, result.step_pct, result.f0_ghz, 1
+        code = result.code
     except trim.OutOfRange as error:
         print(f"trim search: {error}", file=sys.stderr)
-        code, step_pct, predicted, in_range = error.nearest, float("nan"), f0_table[error.nearest], 0
+        result, code = None, error.nearest
+    predicted = f0_table[code]
     figures, signs = whole_circuit(folder, code)
     print(f"code = {code}")
-    print(f"target_in_range = {in_range}")
-    if in_range:
-        print(f"step_pct = {step_pct:.4g}")
+    print(f"target_in_range = {int(result is not None)}")
+    if result:
+        print(f"step_pct = {result.step_pct:.4g}")
     print(f"step_largest_pct = {largest_step(np.diff(edges, axis=1)):.4g}")
     print(f"predicted_f0_ghz = {predicted:.5g}")
     print(f"tau_code0_ps = {widths[0].mean() * 1e12:.4g}")
