@@ -51,6 +51,14 @@ xenbuf2   en_late        en_ramp        vdd  0  sg13g2_buf_1
 xkorlith  trig en_late code0 code1 code2 code3 code4 vm1 vm2 vm3 vm4 vm5 vm6
 +         outp outn vdd vdd_drv 0 korlith
 
+* ==== Step control ============================================================
+* While vdd passes 0.45 to 0.7 V at slow_cold the trigger flop regenerates
+* into its state, and under the default truncation tolerance the step ran
+* nanoseconds into that and collapsed ("timestep too small"). The tighter
+* tolerance shrinks the step ahead of it and gives the figures of a 0.2 ns
+* maximum step.
+.options trtol=1
+
 .control
 set num_threads=1
 save vdd vdd_drv antp antn outp i(vvdd) i(vvdd_drv) i(vrail1) i(vrail2) i(vrail3) i(vrail4) i(vrail5) i(vrail6)
