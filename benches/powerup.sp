@@ -52,11 +52,10 @@ xkorlith  trig en_late code0 code1 code2 code3 code4 vm1 vm2 vm3 vm4 vm5 vm6
 +         outp outn vdd vdd_drv 0 korlith
 
 * ==== Step control ============================================================
-* While vdd passes 0.45 to 0.7 V at slow_cold the trigger flop regenerates
-* into its state, and under the default truncation tolerance the step ran
-* nanoseconds into that and collapsed ("timestep too small"). The tighter
-* tolerance shrinks the step ahead of it and gives the figures of a 0.2 ns
-* maximum step.
+* The trigger flop regenerates into its state while vdd passes 0.45 to 0.7 V
+* at slow_cold, and under the default truncation tolerance the step ran
+* nanoseconds into it and collapsed. The tighter tolerance gives the figures
+* of a 0.2 ns maximum step.
 .options trtol=1
 
 .control
