@@ -51,6 +51,13 @@ xenbuf2   en_late        en_ramp        vdd  0  sg13g2_buf_1
 xkorlith  trig en_late code0 code1 code2 code3 code4 vm1 vm2 vm3 vm4 vm5 vm6
 +         outp outn vdd vdd_drv 0 korlith
 
+* ==== Step control ============================================================
+* The trigger flop regenerates into its state while vdd passes 0.45 to 0.7 V
+* at slow_cold, and under the default truncation tolerance the step ran
+* nanoseconds into it and collapsed. The tighter tolerance gives the figures
+* of a 0.2 ns maximum step.
+.options trtol=1
+
 .control
 set num_threads=1
 save vdd vdd_drv antp antn outp i(vvdd) i(vvdd_drv) i(vrail1) i(vrail2) i(vrail3) i(vrail4) i(vrail5) i(vrail6)
