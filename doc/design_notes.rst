@@ -263,6 +263,19 @@ edge of EP and EPN swings by about 16 ps between slow_cold and fast_hot in
 every branch alike, so no shift of the stop chains holds it within 5 ps at
 both. The trades are in ``runs/branch_trade.txt``.
 
+Per um of gate at slow_cold the NMOS carries about 3.3 times the conductance
+of the PMOS, so width was moved from the PMOS into the NMOS and the ground
+switch (second attempt). With the drive unchanged this costs no energy and
+gives 44.4 ohm, but EP then carries 70 % more gate and rises in 68 ps instead
+of 52, so the lobe falls from 47.3 to 43.2 % of the rail. With the drive
+scaled to the new loads (third attempt) the lobe rises to 49.7 % at
+47.8 ohm, for 0.38 pJ more per branch, and the chains would need retrimming.
+Over 125 sizings the gate's resistance at slow_cold stays 2.17 to 2.43 times
+its typical value, while a 0.69 V lobe within 10 % of the others at both
+corners needs at most 2.04. The 0.22 V lobe alone lies 14.2 % under the
+1.0 V lobe at slow_cold, so the lobe row needs the 0.22 V branch changed as
+well. Both rows stay pending with the merged sizes.
+
 3.14 Rail droop at fast_hot
 ---------------------------
 
@@ -489,11 +502,17 @@ current than its estimate because the rail filters limit it. The testbench
 now raises the rails with ``vdd_drv`` and reports the largest current of a
 single rail.
 
-8.2 Power-up run stops at slow_cold
------------------------------------
+8.2 Power-up run stopped at slow_cold
+-------------------------------------
 
-At slow_cold the ``powerup`` testbench stops during the vdd ramp with
-"timestep too small" at node ``vdd_bond``, at 551 ns with the 10 ns maximum
-step and at 735 ns with a 2 ns maximum step and also with ``rshunt`` set.
-The other four corners pass. The cause is not found yet, so both power-up
-rows stand pending at that corner.
+At slow_cold the ``powerup`` testbench stopped with "timestep too small" at
+node ``vdd_bond`` during the vdd ramp, at 551 ns with a 10 ns maximum step
+and at 735 ns with 2 or 1 ns. The circuit does nothing unusual there. The
+vdd current rises smoothly from 57 to 93 uA with no ringing, and both stop
+times fall where the trigger input's flip-flop settles into its state as vdd
+passes 0.49 and 0.69 V. With ``trig`` held low the ramp ran through, and
+neither removing the bond-wire inductor nor more Newton iterations per step
+helped. Under the default truncation tolerance the step ran nanoseconds into
+that settling and the retries collapsed. The testbench now sets trtol=1,
+which gives 2.209 uA and 0.495 mV at slow_cold in about two minutes, the same
+figures as a 0.5 ns and a 0.2 ns maximum step.
