@@ -17,9 +17,7 @@ FRACTIONS = [0.05 * index for index in range(1, 21)]
 DECK = """
 .options method=gear reltol=1e-4
 .param vw_level = 0.6
-.include {root}/circuits/delay_cell.sp
-.include {root}/circuits/balun.sp
-.include {root}/circuits/delay_line.sp
+{line}
 .include {stdcells}
 vsupply vdd 0 {{vdd}}
 vbuffer vbuf 0 {{vdd}}
@@ -67,9 +65,16 @@ def loads():
     return "\n".join(lines)
 
 
-def sweep(name, corner, work):
+def line_includes(netlist):
+    """The drawn line's extracted netlist if one is given, else the schematic."""
+    if netlist:
+        return f".include {Path(netlist).resolve()}"
+    return "\n".join(f".include {spice.ROOT}/circuits/{name}.sp" for name in ("delay_cell", "balun", "delay_line"))
+
+
+def sweep(name, corner, work, netlist=None):
     levels = " ".join(f"{fraction * corner['vdd']:.4f}" for fraction in FRACTIONS)
-    deck = spice.header(corner) + DECK.format(root=spice.ROOT, levels=levels,
+    deck = spice.header(corner) + DECK.format(line=line_includes(netlist), levels=levels,
                                               stdcells=spice.stdcells(),
                                               loads=loads())
     log = spice.run(deck, work / name)
@@ -86,10 +91,13 @@ def main():
     parser.add_argument("--out", default=str(spice.ROOT / "tables"))
     parser.add_argument("--work", default=str(spice.ROOT / "build" / "line_sweep"))
     parser.add_argument("--jobs", type=int, default=2)
+    # signoff extract writes the drawn line's netlist, which bends the curves
+    # at the low codes through its wiring
+    parser.add_argument("--netlist", help="extracted delay_line netlist (build/extracted/delay_line.spice)")
     options = parser.parse_args()
     corners = spice.corners()
     with concurrent.futures.ThreadPoolExecutor(options.jobs) as pool:
-        futures = [pool.submit(sweep, name, corner, Path(options.work)) for name, corner in corners.items()]
+        futures = [pool.submit(sweep, name, corner, Path(options.work), options.netlist) for name, corner in corners.items()]
         for future in futures:
             name, rows = future.result()
             tables.write_csv(Path(options.out) / f"tau_vw_{name}.csv",

@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # columns, which works where their stubs to the channel never meet on
 # different nets; "@name" keeps a column free over the whole height.
 CELL  = ["xna1/xpa1", "xna2/xpa2", "xna3/xpa3", "@loadn", "xnb1/xpb1", "xnb2/xpb2", "xnb3/xpb3",
-         "xkna/xkpa", "xknb/xkpb", "xkickn", "xkickp", "xdummy/xsp", "xsn", "xrst"]
+         "xkna/xkpa", "xknb/xkpb", "xdummy/xkickn", "xkickp", "xrestn/xsp", "xsn/xrestp", "xrst"]
 BALUN = ["xne/xpe1", "xpe2", "@e", "xneb1/xpeb", "xneb2", "@eb", "@loadp"]
 
 # Next-stage inverters on the phantom balun's outputs, after its balun
@@ -235,7 +235,12 @@ class Line:
         self.pmos_y = y + ROW
         y = self.tracks(ABOVE, self.pmos_y + pmos + ROW)
         self.vdd = (y + 0.6, y + 0.6 + STRAP)
-        self.height = self.vdd[1]
+
+        # Tall loads keep the slot as narrow as the devices, so the rails
+        # cross no empty gap; they overhang the straps and take their
+        # top-plate drops outside them.
+        tallest = max(cap.l for cap in self.caps.values())
+        self.height = max(self.vdd[1], tallest + 2.8)
 
     def tracks(self, nets, y):
         """Stacks some tracks from y up; returns the last one's y."""
