@@ -98,10 +98,48 @@ operating point at the reset state with ``.nodeset``.
 The reworked cell was sized for 2 fF of wiring per rail. The drawn line
 carries 31 fF per rail, equal in every cell, and tau at code 0 rose by 17 %
 at typical and 21 % at slow_hot (``line`` on the extracted line against the
-schematic). At code 0 the switches are open and the rails carry only the
-devices and the wiring, so the wiring weighs most there. Slow_hot gives
-68.9 ps at code 0 against about 58 ps, and the row ``range_code0`` misses.
-The main inverters must be resized against the extracted load. This is open.
+schematic), so slow_hot gave 67.9 ps at code 0 and the whole circuit's f0 at
+code 0 missed 7.3 GHz at both slow corners. The main inverters were widened
+to 3.75 um NMOS and 6.8 um PMOS, three of each per side. With the cancellers
+of 1.11, slow_hot code 0 on the extracted line fell to 60.6 ps. The faster
+stage lowered tau at code 31, so the NMOS switch was widened to 10.5 um and
+the PMOS switch to 24 um, and the loads raised to about 830 and 760 fF,
+which keeps fast_cold code 31 at 77.5 ps. The line with its baluns takes
+11.47 pJ at typical code 16, against 10.77 pJ before. Fourteen attempts are
+in ``runs/line_trade.txt``.
+
+1.11 Junction counted twice under the kick cancellers
+-----------------------------------------------------
+
+Magic gives a MOS whose source and drain are one net a second copy of that
+net's whole diffusion. Each canceller had both terminals on its rail, so each
+rail carried 7.4 pm2 and 92 um of junction twice in the extracted netlist,
+and slow_hot code 0 came out 8 % slower. The cancellers now have the gate on
+the rail and the channel on vw or vwp. They take the same charge as the rail
+crosses the switch's gate line, and the double count lands on the 3 pF lines.
+A canceller with its far terminal left open, or held by a small tie, made the
+whole circuit's operating point fail at slow_cold.
+
+1.12 Load plates floating at code 0
+-----------------------------------
+
+With both switches off, each load plate is held only by leakage. At
+slow_cold the operating point of ``tau_line`` and ``pulse`` failed at code 0
+for several sizings, while the line testbenches, which set their nodes with
+``.nodeset``, converged. A ``.nodeset`` on the plates alone was enough. Each
+plate now has a small, long rest device to its rail, gated by the opposite
+switch line, which is on at the low codes and off at the high ones.
+
+1.13 Rail skew and rise minus fall at the high codes (open)
+-----------------------------------------------------------
+
+At slow_cold the rail skew is 8.7 and 17.9 ps at codes 16 and 31 with the
+line of 1.10. It is largest in cells 1 and 2, where the skew that the lead
+cell passes on from the trigger input is damped only about half per cell
+under the heavier loads. Rise minus fall changes sign across the range. The
+falling rail is about 6 ps late at code 16, where the PMOS switch dominates,
+and the rising rail about 12 ps late at code 31. Code 0 meets both rows, at
+1.5 and 2.5 ps.
 
 2 Trim DAC
 ==========
@@ -485,6 +523,15 @@ NWell extended over the vdd strap, the taps spaced 2 um apart, short risers
 drawn at pad width and the phantom's tracks drawn to the same length as every
 other cell's. LVS first found neighbouring cells' inputs shorted, because
 input tracks were drawn before their stubs.
+
+7.3 Slot as wide as its devices
+-------------------------------
+
+The loads sat side by side, so the slot was 48.6 um wide for 36.5 um of
+devices, and both rails crossed a 12.6 um gap to the next cell. The loads are
+now 17.4 and 18.2 um wide and 32 and 28 um long, overhanging the straps, and
+the slot is 39.6 um. This took only about 1 fF off each rail, because most of
+the wiring capacitance is in the risers and the coupling inside the cell.
 
 8 Power-up
 ===========
