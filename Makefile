@@ -10,7 +10,7 @@ REVIEW  := tau_line branch powerup trigger dac_step dac_dc trigger_input
 CROSSING_BENCHES := trigger_input dac_step line branch bridge
 CROSSING_CORNERS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
 
-.PHONY: deps tables taps layout layout-figure pulse test review crossings clean
+.PHONY: deps tables taps layout layout-figure pulse test review crossings chain-trim clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -61,6 +61,10 @@ crossings:
 	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner -j 2 --out build/crossings/$$bench.$$corner 2>&1; \
 	  done; \
 	done | tee runs/crossings.txt
+
+# ==== Chain trim in the whole circuit, results kept in runs/ ==================
+chain-trim: layout
+	$(PYTHON) -m korlith.chain_trim --rounds 4
 
 clean:
 	rm -rf build

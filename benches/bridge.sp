@@ -29,37 +29,58 @@ xfilter5  vm5  rail5  0  rail_filter
 xfilter6  vm6  rail6  0  rail_filter
 
 * ==== Edges =================================================================
-* Kit buffers stand in for the balun outputs. The forward wave raises E0 to
-* E6 one tau apart, and the return wave takes them low in the same order.
-vsrc_e0   src_e0   0  pwl(0 0      {t0} 0      {t0+tedge} {vdd} {t0+tback} {vdd} {t0+tback+tedge} 0)
-vsrc_eb0  src_eb0  0  pwl(0 {vdd} {t0} {vdd} {t0+tedge} 0      {t0+tback} 0      {t0+tback+tedge} {vdd})
-vsrc_e1   src_e1   0  pwl(0 0      {t0+1*tau} 0      {t0+1*tau+tedge} {vdd} {t0+1*tau+tback} {vdd} {t0+1*tau+tback+tedge} 0)
-vsrc_eb1  src_eb1  0  pwl(0 {vdd} {t0+1*tau} {vdd} {t0+1*tau+tedge} 0      {t0+1*tau+tback} 0      {t0+1*tau+tback+tedge} {vdd})
-vsrc_e2   src_e2   0  pwl(0 0      {t0+2*tau} 0      {t0+2*tau+tedge} {vdd} {t0+2*tau+tback} {vdd} {t0+2*tau+tback+tedge} 0)
-vsrc_eb2  src_eb2  0  pwl(0 {vdd} {t0+2*tau} {vdd} {t0+2*tau+tedge} 0      {t0+2*tau+tback} 0      {t0+2*tau+tback+tedge} {vdd})
-vsrc_e3   src_e3   0  pwl(0 0      {t0+3*tau} 0      {t0+3*tau+tedge} {vdd} {t0+3*tau+tback} {vdd} {t0+3*tau+tback+tedge} 0)
-vsrc_eb3  src_eb3  0  pwl(0 {vdd} {t0+3*tau} {vdd} {t0+3*tau+tedge} 0      {t0+3*tau+tback} 0      {t0+3*tau+tback+tedge} {vdd})
-vsrc_e4   src_e4   0  pwl(0 0      {t0+4*tau} 0      {t0+4*tau+tedge} {vdd} {t0+4*tau+tback} {vdd} {t0+4*tau+tback+tedge} 0)
-vsrc_eb4  src_eb4  0  pwl(0 {vdd} {t0+4*tau} {vdd} {t0+4*tau+tedge} 0      {t0+4*tau+tback} 0      {t0+4*tau+tback+tedge} {vdd})
-vsrc_e5   src_e5   0  pwl(0 0      {t0+5*tau} 0      {t0+5*tau+tedge} {vdd} {t0+5*tau+tback} {vdd} {t0+5*tau+tback+tedge} 0)
-vsrc_eb5  src_eb5  0  pwl(0 {vdd} {t0+5*tau} {vdd} {t0+5*tau+tedge} 0      {t0+5*tau+tback} 0      {t0+5*tau+tback+tedge} {vdd})
+* Kit buffers with bench capacitors stand in for the balun outputs. A buf_1
+* alone rises and falls faster than the balun and varies more with the load
+* of each net, so each net carries the capacitor that gives the balun's
+* 20-80 % edge on that net at typical in the whole circuit. Each source
+* leads by the delay its buffer and capacitor add, so that E crosses 0.6 V
+* exactly tau apart and EB crosses with it, as the balun's do. The forward
+* wave raises E0 to E6 one tau apart, and the return wave takes them low in
+* the same order.
+vsrc_e0   src_e0   0  pwl(0 0      {t0-4.1p} 0      {t0-4.1p+tedge} {vdd} {t0-4.1p+tback} {vdd} {t0-4.1p+tback+tedge} 0)
+vsrc_eb0  src_eb0  0  pwl(0 {vdd} {t0-10.4p} {vdd} {t0-10.4p+tedge} 0      {t0-10.4p+tback} 0      {t0-10.4p+tback+tedge} {vdd})
+vsrc_e1   src_e1   0  pwl(0 0      {t0+1*tau-5.2p} 0      {t0+1*tau-5.2p+tedge} {vdd} {t0+1*tau-5.2p+tback} {vdd} {t0+1*tau-5.2p+tback+tedge} 0)
+vsrc_eb1  src_eb1  0  pwl(0 {vdd} {t0+1*tau-15.1p} {vdd} {t0+1*tau-15.1p+tedge} 0      {t0+1*tau-15.1p+tback} 0      {t0+1*tau-15.1p+tback+tedge} {vdd})
+vsrc_e2   src_e2   0  pwl(0 0      {t0+2*tau-10.6p} 0      {t0+2*tau-10.6p+tedge} {vdd} {t0+2*tau-10.6p+tback} {vdd} {t0+2*tau-10.6p+tback+tedge} 0)
+vsrc_eb2  src_eb2  0  pwl(0 {vdd} {t0+2*tau-15.1p} {vdd} {t0+2*tau-15.1p+tedge} 0      {t0+2*tau-15.1p+tback} 0      {t0+2*tau-15.1p+tback+tedge} {vdd})
+vsrc_e3   src_e3   0  pwl(0 0      {t0+3*tau-9.9p} 0      {t0+3*tau-9.9p+tedge} {vdd} {t0+3*tau-9.9p+tback} {vdd} {t0+3*tau-9.9p+tback+tedge} 0)
+vsrc_eb3  src_eb3  0  pwl(0 {vdd} {t0+3*tau-14.7p} {vdd} {t0+3*tau-14.7p+tedge} 0      {t0+3*tau-14.7p+tback} 0      {t0+3*tau-14.7p+tback+tedge} {vdd})
+vsrc_e4   src_e4   0  pwl(0 0      {t0+4*tau-9.6p} 0      {t0+4*tau-9.6p+tedge} {vdd} {t0+4*tau-9.6p+tback} {vdd} {t0+4*tau-9.6p+tback+tedge} 0)
+vsrc_eb4  src_eb4  0  pwl(0 {vdd} {t0+4*tau-14.5p} {vdd} {t0+4*tau-14.5p+tedge} 0      {t0+4*tau-14.5p+tback} 0      {t0+4*tau-14.5p+tback+tedge} {vdd})
+vsrc_e5   src_e5   0  pwl(0 0      {t0+5*tau-9.3p} 0      {t0+5*tau-9.3p+tedge} {vdd} {t0+5*tau-9.3p+tback} {vdd} {t0+5*tau-9.3p+tback+tedge} 0)
+vsrc_eb5  src_eb5  0  pwl(0 {vdd} {t0+5*tau-11.8p} {vdd} {t0+5*tau-11.8p+tedge} 0      {t0+5*tau-11.8p+tback} 0      {t0+5*tau-11.8p+tback+tedge} {vdd})
 vsrc_e6   src_e6   0  pwl(0 0      {t0+6*tau} 0      {t0+6*tau+tedge} {vdd} {t0+6*tau+tback} {vdd} {t0+6*tau+tback+tedge} 0)
-vsrc_eb6  src_eb6  0  pwl(0 {vdd} {t0+6*tau} {vdd} {t0+6*tau+tedge} 0      {t0+6*tau+tback} 0      {t0+6*tau+tback+tedge} {vdd})
+vsrc_eb6  src_eb6  0  pwl(0 {vdd} {t0+6*tau-10.8p} {vdd} {t0+6*tau-10.8p+tedge} 0      {t0+6*tau-10.8p+tback} 0      {t0+6*tau-10.8p+tback+tedge} {vdd})
 
-xbuf_e0   e0   src_e0   vdd  0  sg13g2_buf_4
-xbuf_eb0  eb0  src_eb0  vdd  0  sg13g2_buf_4
-xbuf_e1   e1   src_e1   vdd  0  sg13g2_buf_4
-xbuf_eb1  eb1  src_eb1  vdd  0  sg13g2_buf_4
-xbuf_e2   e2   src_e2   vdd  0  sg13g2_buf_4
-xbuf_eb2  eb2  src_eb2  vdd  0  sg13g2_buf_4
-xbuf_e3   e3   src_e3   vdd  0  sg13g2_buf_4
-xbuf_eb3  eb3  src_eb3  vdd  0  sg13g2_buf_4
-xbuf_e4   e4   src_e4   vdd  0  sg13g2_buf_4
-xbuf_eb4  eb4  src_eb4  vdd  0  sg13g2_buf_4
-xbuf_e5   e5   src_e5   vdd  0  sg13g2_buf_4
-xbuf_eb5  eb5  src_eb5  vdd  0  sg13g2_buf_4
-xbuf_e6   e6   src_e6   vdd  0  sg13g2_buf_4
-xbuf_eb6  eb6  src_eb6  vdd  0  sg13g2_buf_4
+xbuf_e0   e0   src_e0   vdd  0  sg13g2_buf_1
+xbuf_eb0  eb0  src_eb0  vdd  0  sg13g2_buf_1
+xbuf_e1   e1   src_e1   vdd  0  sg13g2_buf_1
+xbuf_eb1  eb1  src_eb1  vdd  0  sg13g2_buf_1
+xbuf_e2   e2   src_e2   vdd  0  sg13g2_buf_1
+xbuf_eb2  eb2  src_eb2  vdd  0  sg13g2_buf_1
+xbuf_e3   e3   src_e3   vdd  0  sg13g2_buf_1
+xbuf_eb3  eb3  src_eb3  vdd  0  sg13g2_buf_1
+xbuf_e4   e4   src_e4   vdd  0  sg13g2_buf_1
+xbuf_eb4  eb4  src_eb4  vdd  0  sg13g2_buf_1
+xbuf_e5   e5   src_e5   vdd  0  sg13g2_buf_1
+xbuf_eb5  eb5  src_eb5  vdd  0  sg13g2_buf_1
+xbuf_e6   e6   src_e6   vdd  0  sg13g2_buf_1
+xbuf_eb6  eb6  src_eb6  vdd  0  sg13g2_buf_1
+
+cedge_e0   e0   0  4.6f    $ balun E0 rises in 106 ps
+cedge_eb0  eb0  0  10f     $ balun EB0 falls in 103 ps
+cedge_e1   e1   0  5f      $ balun E1 rises in 106 ps
+cedge_eb1  eb1  0  12.4f   $ balun EB1 falls in 88 ps
+cedge_e2   e2   0  7f      $ balun E2 rises in 96 ps
+cedge_eb2  eb2  0  12.5f   $ balun EB2 falls in 88 ps
+cedge_e3   e3   0  6.75f   $ balun E3 rises in 96 ps
+cedge_eb3  eb3  0  12.4f   $ balun EB3 falls in 88 ps
+cedge_e4   e4   0  6.45f   $ balun E4 rises in 95 ps
+cedge_eb4  eb4  0  12.4f   $ balun EB4 falls in 87 ps
+cedge_e5   e5   0  6.2f    $ balun E5 rises in 94 ps
+cedge_eb5  eb5  0  11.3f   $ balun EB5 falls in 94 ps
+cedge_e6   e6   0  3.15f   $ balun E6 rises in 101 ps
+cedge_eb6  eb6  0  11.1f   $ balun EB6 falls in 90 ps
 
 * ==== Output stage ==========================================================
 xstage  e0 e1 e2 e3 e4 e5 e6 eb0 eb1 eb2 eb3 eb4 eb5 eb6

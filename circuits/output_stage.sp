@@ -27,19 +27,19 @@
 * down more at slow_cold than the others. These chains keep the largest
 * active stage 2 and the other chains a weak one, which holds the spread
 * under 5.1 % at every corner.
-xstart_e0   e0   ebs0         vdd_drv  vss  edge_driver  n_stage2=13.25 p_stage2=5.25  n_stage3=23.25 p_stage3=9.75
+xstart_e0   e0   ebs0         vdd_drv  vss  edge_driver  n_stage2=14.8   p_stage2=5.25   n_stage3=23.25  p_stage3=9.75   $ idle N, chain-trim B round 3
 xstart_eb0  eb0  es0          vdd_drv  vss  edge_driver  n_stage2=0.5   p_stage2=0.5   n_stage3=0.5   p_stage3=1.5
-xstart_e1   e1   ebs1         vdd_drv  vss  edge_driver  n_stage2=12.4  p_stage2=20    n_stage3=66.75 p_stage3=28.75
-xstart_eb1  eb1  es1          vdd_drv  vss  edge_driver  n_stage2=8.75  p_stage2=24    n_stage3=10.75 p_stage3=39
-xstart_e2   e2   ebs2         vdd_drv  vss  edge_driver  n_stage2=15.25 p_stage2=5.5   n_stage3=22.75 p_stage3=9.75
-xstart_eb2  eb2  es2          vdd_drv  vss  edge_driver  n_stage2=6.5   p_stage2=23.25 n_stage3=8.25  p_stage3=29.25
-xstart_e3   e3   ebs3         vdd_drv  vss  edge_driver  n_stage2=14.5  p_stage2=5.5   n_stage3=22.75 p_stage3=9.75
-xstart_eb3  eb3  es3          vdd_drv  vss  edge_driver  n_stage2=6.5   p_stage2=21.5  n_stage3=8.25  p_stage3=29.25
-xstart_e4   e4   ebs4         vdd_drv  vss  edge_driver  n_stage2=10.6  p_stage2=20    n_stage3=66.75 p_stage3=28.75
-xstart_eb4  eb4  es4          vdd_drv  vss  edge_driver  n_stage2=8.75  p_stage2=19.25 n_stage3=10.75 p_stage3=39
-xstart_e5   e5   ebs5         vdd_drv  vss  edge_driver  n_stage2=10.55 p_stage2=4     n_stage3=17.25 p_stage3=7.5
+xstart_e1   e1   ebs1         vdd_drv  vss  edge_driver  n_stage2=11.35  p_stage2=20     n_stage3=66.75  p_stage3=28.75  $ idle N, chain-trim B round 3
+xstart_eb1  eb1  es1          vdd_drv  vss  edge_driver  n_stage2=8.75   p_stage2=24.5   n_stage3=10.75  p_stage3=39     $ idle P, chain-trim B round 3
+xstart_e2   e2   ebs2         vdd_drv  vss  edge_driver  n_stage2=15.15  p_stage2=5.5    n_stage3=22.75  p_stage3=9.75   $ idle N, chain-trim B round 1
+xstart_eb2  eb2  es2          vdd_drv  vss  edge_driver  n_stage2=6.5    p_stage2=23     n_stage3=8.25   p_stage3=29.25  $ idle P, chain-trim B round 2
+xstart_e3   e3   ebs3         vdd_drv  vss  edge_driver  n_stage2=14.1   p_stage2=5.5    n_stage3=22.75  p_stage3=9.75   $ idle N, chain-trim B round 2
+xstart_eb3  eb3  es3          vdd_drv  vss  edge_driver  n_stage2=6.5    p_stage2=20.7   n_stage3=8.25   p_stage3=29.25  $ idle P, chain-trim B round 4
+xstart_e4   e4   ebs4         vdd_drv  vss  edge_driver  n_stage2=9.1    p_stage2=20     n_stage3=66.75  p_stage3=28.75  $ idle N, chain-trim B round 3
+xstart_eb4  eb4  es4          vdd_drv  vss  edge_driver  n_stage2=8.75   p_stage2=18.3   n_stage3=10.75  p_stage3=39     $ idle P, chain-trim B round 3
+xstart_e5   e5   ebs5         vdd_drv  vss  edge_driver  n_stage2=11     p_stage2=4      n_stage3=17.25  p_stage3=7.5    $ idle N, chain-trim B round 2
 xstart_eb5  eb5  es5          vdd_drv  vss  edge_driver  n_stage2=0.5   p_stage2=0.5   n_stage3=0.5   p_stage3=1.5
-xstart_e6   e6   ebs6         vdd_drv  vss  edge_driver  n_stage2=7     p_stage2=2     n_stage3=8     p_stage3=3.5
+xstart_e6   e6   ebs6         vdd_drv  vss  edge_driver  n_stage2=8      p_stage2=2      n_stage3=8      p_stage3=3.5    $ idle N, chain-trim B round 2
 xstart_eb6  eb6  open_start6  vdd_drv  vss  edge_driver  n_stage2=1     p_stage2=2     n_stage3=2     p_stage3=4
 
 * ==== Stop chains =============================================================
@@ -48,17 +48,17 @@ xstart_eb6  eb6  open_start6  vdd_drv  vss  edge_driver  n_stage2=1     p_stage2
 * window opens (bridge runs, least squares over four corners).
 xstop_eb0  eb0  open_stop_eb0 vdd_drv  vss  edge_driver  n_stage2=1     p_stage2=2     n_stage3=2     p_stage3=4
 xstop_e0   e0   open_stop_e0  vdd_drv  vss  edge_driver  n_stage2=1     p_stage2=2     n_stage3=2     p_stage3=4
-xstop_eb1  eb1  ed1          vdd_drv  vss  edge_driver  n_stage2=6.75  p_stage2=32.5  n_stage3=10.5  p_stage3=37.5
+xstop_eb1   eb1  ed1          vdd_drv  vss  edge_driver  n_stage2=6.75   p_stage2=30.75  n_stage3=10.5   p_stage3=37.5   $ idle P, chain-trim B round 3
 xstop_e1   e1   ebd1         vdd_drv  vss  edge_driver  n_stage2=0.5   p_stage2=0.5   n_stage3=1.25  p_stage3=0.5
-xstop_eb2  eb2  ed2          vdd_drv  vss  edge_driver  n_stage2=17.25 p_stage2=21    n_stage3=32.5  p_stage3=117.25
-xstop_e2   e2   ebd2         vdd_drv  vss  edge_driver  n_stage2=18.75 p_stage2=17.75 n_stage3=66.5  p_stage3=28.5
-xstop_eb3  eb3  ed3          vdd_drv  vss  edge_driver  n_stage2=8.75  p_stage2=29    n_stage3=14    p_stage3=50
-xstop_e3   e3   ebd3         vdd_drv  vss  edge_driver  n_stage2=20    p_stage2=12.75 n_stage3=47.5  p_stage3=20.5
-xstop_eb4  eb4  ed4          vdd_drv  vss  edge_driver  n_stage2=8.75  p_stage2=27.5  n_stage3=14    p_stage3=50
-xstop_e4   e4   ebd4         vdd_drv  vss  edge_driver  n_stage2=19.5  p_stage2=12.75 n_stage3=47.5  p_stage3=20.5
-xstop_eb5  eb5  ed5          vdd_drv  vss  edge_driver  n_stage2=17.25 p_stage2=16.25 n_stage3=32.5  p_stage3=117.25
-xstop_e5   e5   ebd5         vdd_drv  vss  edge_driver  n_stage2=17.75 p_stage2=17.75 n_stage3=66.5  p_stage3=28.5
-xstop_eb6  eb6  ed6          vdd_drv  vss  edge_driver  n_stage2=6.75  p_stage2=26.5  n_stage3=10.5  p_stage3=37.5
+xstop_eb2   eb2  ed2          vdd_drv  vss  edge_driver  n_stage2=17.25  p_stage2=18.6   n_stage3=32.5   p_stage3=117.25  $ idle P, chain-trim B round 3
+xstop_e2    e2   ebd2         vdd_drv  vss  edge_driver  n_stage2=18.4   p_stage2=17.75  n_stage3=66.5   p_stage3=28.5   $ idle N, chain-trim B round 3
+xstop_eb3   eb3  ed3          vdd_drv  vss  edge_driver  n_stage2=8.75   p_stage2=25.75  n_stage3=14     p_stage3=50     $ idle P, chain-trim B round 4
+xstop_e3    e3   ebd3         vdd_drv  vss  edge_driver  n_stage2=19.25  p_stage2=12.75  n_stage3=47.5   p_stage3=20.5   $ idle N, chain-trim B round 2
+xstop_eb4   eb4  ed4          vdd_drv  vss  edge_driver  n_stage2=8.75   p_stage2=24.05  n_stage3=14     p_stage3=50     $ idle P, chain-trim B round 3
+xstop_e4    e4   ebd4         vdd_drv  vss  edge_driver  n_stage2=18.85  p_stage2=12.75  n_stage3=47.5   p_stage3=20.5   $ idle N, chain-trim B round 2
+xstop_eb5   eb5  ed5          vdd_drv  vss  edge_driver  n_stage2=17.25  p_stage2=12.4   n_stage3=32.5   p_stage3=117.25  $ idle P, chain-trim B round 4
+xstop_e5    e5   ebd5         vdd_drv  vss  edge_driver  n_stage2=16.95  p_stage2=17.75  n_stage3=66.5   p_stage3=28.5   $ idle N, chain-trim B round 4
+xstop_eb6   eb6  ed6          vdd_drv  vss  edge_driver  n_stage2=6.75   p_stage2=23.5   n_stage3=10.5   p_stage3=37.5   $ idle P, chain-trim B round 3
 xstop_e6   e6   ebd6         vdd_drv  vss  edge_driver  n_stage2=0.5   p_stage2=0.5   n_stage3=1.25  p_stage3=0.5
 
 * ==== Pulse gates =============================================================
