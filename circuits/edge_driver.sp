@@ -9,7 +9,8 @@
 * loads stage 1, and its width sets the delay of the chain, so every window
 * starts at the same time and every stop lags by about one gate ramp. The
 * active device of stage 2 is chosen per chain so that the delay tracks the
-* corners like the other chains (bridge runs at five corners).
+* corners like the other chains (bridge runs at five corners), and the idle
+* device is trimmed in the whole circuit, where the balun edges are slow.
 
 .subckt edge_driver in out vdd_drv vss n_stage2=3 p_stage2=6 n_stage3=12 p_stage3=24
 
@@ -18,7 +19,7 @@ xn1  n1     in     vss      vss      sg13_lv_nmos w=1.5u     l=0.13u ng=1     $ 
 xp1  n1     in     vdd_drv  vdd_drv  sg13_lv_pmos w=3u       l=0.13u ng=1     $ P/N 2 (inverter_typical)
 
 * ==== Stage 2 ===============================================================
-xn2  n2     n1     vss      vss      sg13_lv_nmos w={n_stage2*1u}  l=0.13u ng={max(1,floor(n_stage2/1+0.5))}  $ active: corner tracking of the path; idle: delay trim (bridge runs)
+xn2  n2     n1     vss      vss      sg13_lv_nmos w={n_stage2*1u}  l=0.13u ng={max(1,floor(n_stage2/1+0.5))}  $ active: corner tracking (bridge runs); idle: delay trim (chain trim)
 xp2  n2     n1     vdd_drv  vdd_drv  sg13_lv_pmos w={p_stage2*1u}  l=0.13u ng={max(1,floor(p_stage2/2+0.5))}  $ as xn2
 
 * ==== Stage 3 ===============================================================

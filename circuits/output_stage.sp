@@ -19,47 +19,51 @@
 * chains on open outputs are minimum size. They are kept so that every balun
 * output carries exactly two first stages.
 *
-* Idle stage-2 widths are trimmed in bridge runs at all five corners. They
-* were first trimmed at slow_cold and typical alone, and the windows then
-* spread by 10 % at the other corners. The delay that vdd_drv droop adds
-* grows 3.7 times from fast_hot to slow_cold against 2.1 times for the path
-* itself, and the 0.69 V chains, whose stage 1 carries the largest load, slow
-* down more at slow_cold than the others. These chains keep the largest
-* active stage 2 and the other chains a weak one, which holds the spread
-* under 5.1 % at every corner.
-xstart_e0   e0   ebs0         vdd_drv  vss  edge_driver  n_stage2=14.8   p_stage2=5.25   n_stage3=23.25  p_stage3=9.75   $ idle N, chain-trim B round 3
-xstart_eb0  eb0  es0          vdd_drv  vss  edge_driver  n_stage2=0.5   p_stage2=0.5   n_stage3=0.5   p_stage3=1.5
-xstart_e1   e1   ebs1         vdd_drv  vss  edge_driver  n_stage2=11.35  p_stage2=20     n_stage3=66.75  p_stage3=28.75  $ idle N, chain-trim B round 3
-xstart_eb1  eb1  es1          vdd_drv  vss  edge_driver  n_stage2=8.75   p_stage2=24.5   n_stage3=10.75  p_stage3=39     $ idle P, chain-trim B round 3
-xstart_e2   e2   ebs2         vdd_drv  vss  edge_driver  n_stage2=15.15  p_stage2=5.5    n_stage3=22.75  p_stage3=9.75   $ idle N, chain-trim B round 1
-xstart_eb2  eb2  es2          vdd_drv  vss  edge_driver  n_stage2=6.5    p_stage2=23     n_stage3=8.25   p_stage3=29.25  $ idle P, chain-trim B round 2
-xstart_e3   e3   ebs3         vdd_drv  vss  edge_driver  n_stage2=14.1   p_stage2=5.5    n_stage3=22.75  p_stage3=9.75   $ idle N, chain-trim B round 2
-xstart_eb3  eb3  es3          vdd_drv  vss  edge_driver  n_stage2=6.5    p_stage2=20.7   n_stage3=8.25   p_stage3=29.25  $ idle P, chain-trim B round 4
-xstart_e4   e4   ebs4         vdd_drv  vss  edge_driver  n_stage2=9.1    p_stage2=20     n_stage3=66.75  p_stage3=28.75  $ idle N, chain-trim B round 3
-xstart_eb4  eb4  es4          vdd_drv  vss  edge_driver  n_stage2=8.75   p_stage2=18.3   n_stage3=10.75  p_stage3=39     $ idle P, chain-trim B round 3
-xstart_e5   e5   ebs5         vdd_drv  vss  edge_driver  n_stage2=11     p_stage2=4      n_stage3=17.25  p_stage3=7.5    $ idle N, chain-trim B round 2
-xstart_eb5  eb5  es5          vdd_drv  vss  edge_driver  n_stage2=0.5   p_stage2=0.5   n_stage3=0.5   p_stage3=1.5
-xstart_e6   e6   ebs6         vdd_drv  vss  edge_driver  n_stage2=8      p_stage2=2      n_stage3=8      p_stage3=3.5    $ idle N, chain-trim B round 2
-xstart_eb6  eb6  open_start6  vdd_drv  vss  edge_driver  n_stage2=1     p_stage2=2     n_stage3=2     p_stage3=4
+* Active stage-2 and stage-3 widths come from bridge runs at five corners.
+* The 0.69 V chains, whose stage 1 carries the largest load, keep the largest
+* active stage 2 and the other chains a weak one, so that the chains track
+* vdd_drv droop alike over the corners.
+*
+* Idle stage-2 widths are trimmed in the whole circuit at code 16 over all
+* five corners (make chain-trim), and the comment beside each chain names the
+* round that set it. The balun edges take about 100 ps from 20 to 80 % at
+* typical, so each chain's delay depends on its own net's edge and on
+* vdd_drv at the moment it fires. Widths trimmed against fast kit edges
+* spread the windows by 21 to 23 % in the whole circuit.
+xstart_e0   e0   ebs0          vdd_drv  vss  edge_driver  n_stage2=14.8    p_stage2=5.25    n_stage3=23.25   p_stage3=9.75    $ idle N, chain-trim B round 3
+xstart_eb0  eb0  es0           vdd_drv  vss  edge_driver  n_stage2=0.5     p_stage2=0.5     n_stage3=0.5     p_stage3=1.5     $ minimum, NAND of a 0.22 V branch
+xstart_e1   e1   ebs1          vdd_drv  vss  edge_driver  n_stage2=11.35   p_stage2=20      n_stage3=66.75   p_stage3=28.75   $ idle N, chain-trim B round 3
+xstart_eb1  eb1  es1           vdd_drv  vss  edge_driver  n_stage2=8.75    p_stage2=24.5    n_stage3=10.75   p_stage3=39      $ idle P, chain-trim B round 3
+xstart_e2   e2   ebs2          vdd_drv  vss  edge_driver  n_stage2=15.15   p_stage2=5.5     n_stage3=22.75   p_stage3=9.75    $ idle N, chain-trim B round 1
+xstart_eb2  eb2  es2           vdd_drv  vss  edge_driver  n_stage2=6.5     p_stage2=23      n_stage3=8.25    p_stage3=29.25   $ idle P, chain-trim B round 2
+xstart_e3   e3   ebs3          vdd_drv  vss  edge_driver  n_stage2=14.1    p_stage2=5.5     n_stage3=22.75   p_stage3=9.75    $ idle N, chain-trim B round 2
+xstart_eb3  eb3  es3           vdd_drv  vss  edge_driver  n_stage2=6.5     p_stage2=20.7    n_stage3=8.25    p_stage3=29.25   $ idle P, chain-trim B round 4
+xstart_e4   e4   ebs4          vdd_drv  vss  edge_driver  n_stage2=9.1     p_stage2=20      n_stage3=66.75   p_stage3=28.75   $ idle N, chain-trim B round 3
+xstart_eb4  eb4  es4           vdd_drv  vss  edge_driver  n_stage2=8.75    p_stage2=18.3    n_stage3=10.75   p_stage3=39      $ idle P, chain-trim B round 3
+xstart_e5   e5   ebs5          vdd_drv  vss  edge_driver  n_stage2=11      p_stage2=4       n_stage3=17.25   p_stage3=7.5     $ idle N, chain-trim B round 2
+xstart_eb5  eb5  es5           vdd_drv  vss  edge_driver  n_stage2=0.5     p_stage2=0.5     n_stage3=0.5     p_stage3=1.5     $ minimum, NAND of a 0.22 V branch
+xstart_e6   e6   ebs6          vdd_drv  vss  edge_driver  n_stage2=8       p_stage2=2       n_stage3=8       p_stage3=3.5     $ idle N, chain-trim B round 2
+xstart_eb6  eb6  open_start6   vdd_drv  vss  edge_driver  n_stage2=1       p_stage2=2       n_stage3=2       p_stage3=4       $ minimum, open output
 
 * ==== Stop chains =============================================================
 * The chain of EB(n) stops the NOR of branch n and the chain of E(n) its
-* NAND. Idle stage-2 widths set each stop about one gate ramp after the next
-* window opens (bridge runs, least squares over four corners).
-xstop_eb0  eb0  open_stop_eb0 vdd_drv  vss  edge_driver  n_stage2=1     p_stage2=2     n_stage3=2     p_stage3=4
-xstop_e0   e0   open_stop_e0  vdd_drv  vss  edge_driver  n_stage2=1     p_stage2=2     n_stage3=2     p_stage3=4
-xstop_eb1   eb1  ed1          vdd_drv  vss  edge_driver  n_stage2=6.75   p_stage2=30.75  n_stage3=10.5   p_stage3=37.5   $ idle P, chain-trim B round 3
-xstop_e1   e1   ebd1         vdd_drv  vss  edge_driver  n_stage2=0.5   p_stage2=0.5   n_stage3=1.25  p_stage3=0.5
-xstop_eb2   eb2  ed2          vdd_drv  vss  edge_driver  n_stage2=17.25  p_stage2=18.6   n_stage3=32.5   p_stage3=117.25  $ idle P, chain-trim B round 3
-xstop_e2    e2   ebd2         vdd_drv  vss  edge_driver  n_stage2=18.4   p_stage2=17.75  n_stage3=66.5   p_stage3=28.5   $ idle N, chain-trim B round 3
-xstop_eb3   eb3  ed3          vdd_drv  vss  edge_driver  n_stage2=8.75   p_stage2=25.75  n_stage3=14     p_stage3=50     $ idle P, chain-trim B round 4
-xstop_e3    e3   ebd3         vdd_drv  vss  edge_driver  n_stage2=19.25  p_stage2=12.75  n_stage3=47.5   p_stage3=20.5   $ idle N, chain-trim B round 2
-xstop_eb4   eb4  ed4          vdd_drv  vss  edge_driver  n_stage2=8.75   p_stage2=24.05  n_stage3=14     p_stage3=50     $ idle P, chain-trim B round 3
-xstop_e4    e4   ebd4         vdd_drv  vss  edge_driver  n_stage2=18.85  p_stage2=12.75  n_stage3=47.5   p_stage3=20.5   $ idle N, chain-trim B round 2
-xstop_eb5   eb5  ed5          vdd_drv  vss  edge_driver  n_stage2=17.25  p_stage2=12.4   n_stage3=32.5   p_stage3=117.25  $ idle P, chain-trim B round 4
-xstop_e5    e5   ebd5         vdd_drv  vss  edge_driver  n_stage2=16.95  p_stage2=17.75  n_stage3=66.5   p_stage3=28.5   $ idle N, chain-trim B round 4
-xstop_eb6   eb6  ed6          vdd_drv  vss  edge_driver  n_stage2=6.75   p_stage2=23.5   n_stage3=10.5   p_stage3=37.5   $ idle P, chain-trim B round 3
-xstop_e6   e6   ebd6         vdd_drv  vss  edge_driver  n_stage2=0.5   p_stage2=0.5   n_stage3=1.25  p_stage3=0.5
+* NAND. Idle stage-2 widths set each EP stop one gate ramp, the 20-80 % rise
+* of EP, after the next window opens, and each EPN rise with its EP fall.
+* They are trimmed with the start chains in the whole circuit.
+xstop_eb0   eb0  open_stop_eb0 vdd_drv  vss  edge_driver  n_stage2=1       p_stage2=2       n_stage3=2       p_stage3=4       $ minimum, open output
+xstop_e0    e0   open_stop_e0  vdd_drv  vss  edge_driver  n_stage2=1       p_stage2=2       n_stage3=2       p_stage3=4       $ minimum, open output
+xstop_eb1   eb1  ed1           vdd_drv  vss  edge_driver  n_stage2=6.75    p_stage2=30.75   n_stage3=10.5    p_stage3=37.5    $ idle P, chain-trim B round 3
+xstop_e1    e1   ebd1          vdd_drv  vss  edge_driver  n_stage2=0.5     p_stage2=0.5     n_stage3=1.25    p_stage3=0.5     $ minimum, NAND of a 0.22 V branch
+xstop_eb2   eb2  ed2           vdd_drv  vss  edge_driver  n_stage2=17.25   p_stage2=18.6    n_stage3=32.5    p_stage3=117.25  $ idle P, chain-trim B round 3
+xstop_e2    e2   ebd2          vdd_drv  vss  edge_driver  n_stage2=18.4    p_stage2=17.75   n_stage3=66.5    p_stage3=28.5    $ idle N, chain-trim B round 3
+xstop_eb3   eb3  ed3           vdd_drv  vss  edge_driver  n_stage2=8.75    p_stage2=25.75   n_stage3=14      p_stage3=50      $ idle P, chain-trim B round 4
+xstop_e3    e3   ebd3          vdd_drv  vss  edge_driver  n_stage2=19.25   p_stage2=12.75   n_stage3=47.5    p_stage3=20.5    $ idle N, chain-trim B round 2
+xstop_eb4   eb4  ed4           vdd_drv  vss  edge_driver  n_stage2=8.75    p_stage2=24.05   n_stage3=14      p_stage3=50      $ idle P, chain-trim B round 3
+xstop_e4    e4   ebd4          vdd_drv  vss  edge_driver  n_stage2=18.85   p_stage2=12.75   n_stage3=47.5    p_stage3=20.5    $ idle N, chain-trim B round 2
+xstop_eb5   eb5  ed5           vdd_drv  vss  edge_driver  n_stage2=17.25   p_stage2=12.4    n_stage3=32.5    p_stage3=117.25  $ idle P, chain-trim B round 4
+xstop_e5    e5   ebd5          vdd_drv  vss  edge_driver  n_stage2=16.95   p_stage2=17.75   n_stage3=66.5    p_stage3=28.5    $ idle N, chain-trim B round 4
+xstop_eb6   eb6  ed6           vdd_drv  vss  edge_driver  n_stage2=6.75    p_stage2=23.5    n_stage3=10.5    p_stage3=37.5    $ idle P, chain-trim B round 3
+xstop_e6    e6   ebd6          vdd_drv  vss  edge_driver  n_stage2=0.5     p_stage2=0.5     n_stage3=1.25    p_stage3=0.5     $ minimum, NAND of a 0.22 V branch
 
 * ==== Pulse gates =============================================================
 * Finger counts of the NOR and NAND per rail value (bridge runs). The NORs

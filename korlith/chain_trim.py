@@ -125,35 +125,32 @@ ROW = re.compile(r"^row (\w+), .*?: (-?[\d.]+(?:[eE][+-]?\d+)?) ")
 
 
 # ==== Simulation ==============================================================
-def simulate(bench, corner):
-    """Figures that a run of one bench at one corner echoes, by name."""
+def simulate(bench, code, corner):
+    """Figures that a run of one bench at one code and corner echoes, by name."""
     config = WORK / "chain_trim.toml" if bench == "chain_trim" else Path("signoff/korlith.toml")
-    out = WORK / f"{bench}_{corner}"
+    name = f"{bench}_code{code}_{corner}" if bench == "chain_trim" else f"{bench}_{corner}"
+    out = WORK / name
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "-j", "1", "--out", str(out)]
-    with open(WORK / f"{bench}_{corner}.log", "w") as log:
+    if bench == "chain_trim":
+        command += ["--at", f"code={code}"]
+    with open(WORK / f"{name}.log", "w") as log:
         subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, check=False)
     figures = {}
-    run_log = out / "spec" / bench / corner / "run.log"
-    if run_log.exists():
+    for run_log in sorted((out / "spec" / bench).glob("*/run.log")):
         for line in run_log.read_text().splitlines():
             match = FIGURE.match(line.strip())
             if match:
                 figures[match.group(1)] = float(match.group(2))
-    for line in (WORK / f"{bench}_{corner}.log").read_text().splitlines():
+    for line in (WORK / f"{name}.log").read_text().splitlines():
         match = ROW.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures
 
 
-def simulate_corners(benches, jobs):
-    runs = [(bench, corner) for bench in benches for corner in CORNERS]
+def simulate_all(runs, jobs):
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(lambda run: simulate(*run), runs))
-    found = {bench: {} for bench in benches}
-    for (bench, corner), figures in zip(runs, results):
-        found[bench][corner] = figures
-    return found
+        return dict(zip(runs, pool.map(lambda run: simulate(*run), runs)))
 
 
 def window_starts(bench, figures):
@@ -182,9 +179,9 @@ def read_widths():
 
 def instance_line(name, nodes, values, note):
     """One edge-driver instance in the columns of the output stage."""
-    text = f"{name:<11} {nodes[0]:<4} {nodes[1]:<12} {nodes[2]:<8} {nodes[3]:<4} edge_driver"
+    text = f"{name:<11} {nodes[0]:<4} {nodes[1]:<13} {nodes[2]:<8} {nodes[3]:<4} edge_driver"
     for key in ("n_stage2", "p_stage2", "n_stage3", "p_stage3"):
-        text += f"  {key}={values[key]:<5g}"
+        text += f"  {key}={values[key]:<6g}"
     return f"{text}  $ {note}"
 
 
@@ -262,14 +259,15 @@ def fit_gains(history, gains):
         fitted[corner] = {}
         for key in ("n_stage2", "p_stage2"):
             steps, moves = [], []
-            for chain, (chain_key, _) in errors_after[corner].items():
-                if chain_key != key:
+            for run, found in errors_after.items():
+                if run[0] != "chain_trim" or run[2] != corner:
                     continue
-                step = widths_after[chain][key] - widths_before[chain][key]
-                if abs(step) < 0.2:
-                    continue
-                steps.append(step)
-                moves.append(errors_after[corner][chain][1] - errors_before[corner][chain][1])
+                for chain, (chain_key, error) in found.items():
+                    step = widths_after[chain][key] - widths_before[chain][key] if chain_key == key else 0
+                    if abs(step) < 0.2:
+                        continue
+                    steps.append(step)
+                    moves.append(error - errors_before[run][chain][1])
             gain = gains[corner][key]
             if len(steps) >= 3:
                 estimate = float(np.dot(steps, moves) / np.dot(steps, steps))
@@ -279,15 +277,18 @@ def fit_gains(history, gains):
     return fitted
 
 
-def steps(found, bridge, gains, widths, damping, weight):
-    """Least-squares width step of each chain over the corners of both benches."""
+def steps(errors, gains, widths, damping, weight):
+    """Least-squares width step of each chain over every run that times it."""
     changes = {}
-    for chain, (key, _) in found[CORNERS[0]].items():
-        needed = [-found[corner][chain][1] for corner in CORNERS]
-        gain = [gains[corner][key] for corner in CORNERS]
-        if bridge and chain in bridge[CORNERS[0]]:
-            needed += [-weight * bridge[corner][chain][1] for corner in CORNERS]
-            gain += [weight * gains[corner][key] for corner in CORNERS]
+    for chain in sorted({chain for found in errors.values() for chain in found}):
+        needed, gain = [], []
+        for (bench, _, corner), found in errors.items():
+            if chain not in found:
+                continue
+            key, error = found[chain]
+            scale = weight if bench == "bridge" else 1.0
+            needed.append(-scale * error)
+            gain.append(scale * gains[corner][key])
         needed, gain = np.array(needed), np.array(gain)
         step = damping * float(np.dot(gain, needed) / np.dot(gain, gain))
         width = widths[chain][key] + step
@@ -299,26 +300,22 @@ def steps(found, bridge, gains, widths, damping, weight):
 
 # ==== Record ==================================================================
 def record(log, rounds, results):
-    for corner in CORNERS:
-        figures = results["chain_trim"][corner]
-        starts = window_starts("chain_trim", figures)
+    for (bench, code, corner), figures in results.items():
+        starts = window_starts(bench, figures)
         spacings = " ".join(f"{value:5.1f}" for value in np.diff(starts))
+        if bench == "bridge":
+            log.write(f"round {rounds}  {corner:<9}  bridge spread {spread_pct(starts):5.2f} %  "
+                      f"spacings {spacings}  vpp {figures.get('bridge_vpp', float('nan')):.3f} V\n")
+            continue
         skew = max(abs(figures[f"epn{n}_down_ps"] - figures[f"ep{n}_up_ps"]) for n in range(2, 6))
         overlaps = " ".join(f"{figures[f'ep{n}_down_ps'] - starts[n]:5.1f}" for n in range(1, 7))
         stop_skew = max(abs(figures[f"epn{n}_up_ps"] - figures[f"ep{n}_down_ps"]) for n in range(2, 6))
         balun = np.mean([figures[f"e{k}_rise_ps"] for k in range(7)])
-        log.write(f"round {rounds}  {corner:<9}  spread {spread_pct(starts):5.2f} %  "
+        where = corner if code == 16 else f"{corner} code {code}"
+        log.write(f"round {rounds}  {where:<9}  spread {spread_pct(starts):5.2f} %  "
                   f"spacings {spacings}  ep/epn start {skew:4.1f} ps  stop {stop_skew:4.1f} ps  "
                   f"overlaps {overlaps}  ramp {overlap_target(figures):4.1f} ps  "
                   f"E rise 20-80 {balun:5.1f} ps\n")
-    for corner in CORNERS:
-        figures = results.get("bridge", {}).get(corner)
-        if figures is None:
-            continue
-        starts = window_starts("bridge", figures)
-        spacings = " ".join(f"{value:5.1f}" for value in np.diff(starts))
-        log.write(f"round {rounds}  {corner:<9}  bridge spread {spread_pct(starts):5.2f} %  "
-                  f"spacings {spacings}  vpp {figures.get('bridge_vpp', float('nan')):.3f} V\n")
     log.flush()
 
 
@@ -327,7 +324,8 @@ def main(arguments=None):
     parser.add_argument("--rounds", type=int, default=4, help="simulation rounds, the last one only measures")
     parser.add_argument("--jobs", type=int, default=3, help="runs at once")
     parser.add_argument("--damping", type=float, default=0.8)
-    parser.add_argument("--bridge-weight", type=float, default=1.0,
+    parser.add_argument("--codes", default="16", help="trim codes of the whole circuit, with commas between them")
+    parser.add_argument("--bridge-weight", type=float, default=0.0,
                         help="weight of the bridge windows against the whole circuit's, 0 leaves bridge out")
     parser.add_argument("--label", default="chain-trim", help="run name written beside each trimmed width")
     options = parser.parse_args(arguments)
@@ -335,24 +333,28 @@ def main(arguments=None):
     WORK.mkdir(parents=True, exist_ok=True)
     (WORK / "chain_trim.sp").write_text(DECK)
     (WORK / "chain_trim.toml").write_text(CONFIG)
-    benches = ["chain_trim", "bridge"] if options.bridge_weight > 0 else ["chain_trim"]
+    codes = [int(code) for code in options.codes.split(",")]
+    runs = [("chain_trim", code, corner) for code in codes for corner in CORNERS]
+    if options.bridge_weight > 0:
+        runs += [("bridge", None, corner) for corner in CORNERS]
 
     gains = {corner: dict(GAIN_PS_PER_UM[corner]) for corner in CORNERS}
     history = []
     with open(RECORD, "a") as log:
+        log.write(f"# {options.label}: {options.rounds} rounds, codes {options.codes}, damping {options.damping:g}, "
+                  f"bridge weight {options.bridge_weight:g}\n")
         for rounds in range(1, options.rounds + 1):
-            results = simulate_corners(benches, options.jobs)
+            results = simulate_all(runs, options.jobs)
             widths = read_widths()
-            found = {corner: pulse_errors(results["chain_trim"][corner]) for corner in CORNERS}
-            bridge = None
-            if "bridge" in results:
-                bridge = {corner: bridge_errors(results["bridge"][corner]) for corner in CORNERS}
+            errors = {}
+            for run, figures in results.items():
+                errors[run] = bridge_errors(figures) if run[0] == "bridge" else pulse_errors(figures)
             record(log, rounds, results)
-            history.append((widths, found))
+            history.append((widths, errors))
             if rounds == options.rounds:
                 break
             gains = fit_gains(history, gains)
-            changes = steps(found, bridge, gains, widths, options.damping, options.bridge_weight)
+            changes = steps(errors, gains, widths, options.damping, options.bridge_weight)
             for chain, (key, width) in sorted(changes.items()):
                 log.write(f"round {rounds}  {chain:<12} {key} {widths[chain][key]:g} -> {width:g}\n")
             log.write("round {}  gains {}\n".format(rounds, " ".join(
