@@ -55,7 +55,7 @@ save vdd_drv vdd
 + xkorlith.xcore.xout.epn2 xkorlith.xcore.xout.epn3
 + xkorlith.xcore.xout.epn4 xkorlith.xcore.xout.epn5
 + xkorlith.xcore.xout.es6
-tran 1p 4.5n 0 2p
+tran 1p 7n 0 2p
 
 let half = v(vdd_drv)[0] / 2
 let low = 0.2 * v(vdd_drv)[0]
@@ -163,7 +163,12 @@ def window_starts(bench, figures):
     names = [f"ep{n}_up_ps" for n in range(1, 8)]
     if any(name not in figures for name in names):
         raise RuntimeError("chain trim run gave no gate edges")
-    return np.array([figures[name] for name in names])
+    starts = np.array([figures[name] for name in names])
+
+    # A measure that finds no crossing leaves the previous value behind
+    if np.any(np.diff(starts) <= 0):
+        raise RuntimeError("chain trim run lost a window start, the run may end too early")
+    return starts
 
 
 # ==== Widths in the output stage ==============================================
