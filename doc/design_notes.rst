@@ -321,6 +321,53 @@ With the stronger 0.69 V branches the 0.69 V rails drooped 17.6 % at
 fast_hot behind 10.1 pF, against 15 %. A fifth 41 um plate per rail filter
 (12.6 pF) brings the worst droop to 14.7 %, with the damping Q at 0.45.
 
+3.15 Chains trimmed against fast kit edges
+------------------------------------------
+
+In the whole circuit the windows at the switch gates spread by 21 to 23 % at
+code 16, against 3.8 to 5 % in ``bridge``. The balun outputs take 94 to
+106 ps from 20 to 80 % at typical (71 to 154 ps over the corners), where the
+buf_4 cells of ``bridge`` took a few ps. A slow input edge lengthens each
+chain by an amount set by the load of its first stage and by its own net's
+edge, so the delays from E(n-1) to EP(n) ran from 219 to 237 ps. The idle
+stage-2 widths are now trimmed in the whole circuit at code 16 over all five
+corners (``make chain-trim``). One um of idle gate moves a chain by 2.7 ps at
+fast_cold to 5.8 ps at slow_hot, three times a first guess, which overshot.
+The E6 chain's active device went from 2 to 2.4 um so that the last window
+tracks the corners. On the line of 1.10 the spread at code 16 came to 0.6 to
+2.9 % and at code 31 to 3.3 to 5.8 %, with EP against EPN within 1.4 to
+3.7 ps and each stop one EP ramp after the next start (``runs/chain_trim.txt``,
+run F).
+
+3.16 Windows at code 0 (open)
+-----------------------------
+
+The same widths give 21 to 24 % at code 0. The chain delays vary along the
+pulse with vdd_drv droop behind the bond wire, which the slow balun edges
+turn into delay at the first stage, and the profile depends on the edge
+spacing. The delays fall steadily along the pulse at code 16 and form a bowl
+at code 0. With an ideal external vdd_drv the per-chain difference between
+the two codes shrinks from about 7 to 3.5 ps. Weighting both codes alike
+left 6.6 % and 11.6 % at typical.
+
+3.17 Bridge edges from kit buffers
+----------------------------------
+
+``bridge`` now feeds each E and EB through a buf_1 with a capacitor that
+gives the balun's edge on that net at typical, 3.15 to 7 fF on E and 10 to
+12.5 fF on EB. Each source leads by the delay that its buffer and capacitor
+add, so E crosses 0.6 V exactly tau apart and EB crosses with it. Equal
+capacitors let E2 to E5 rise in 81 ps and E0, E1 and E6 in 99 ps, because
+the stage-1 Miller load differs per net, and the windows then spread by
+17 %. With the whole-circuit widths ``bridge`` spreads by 8.7 to 14.2 %,
+because the chains now also absorb the longer first line cell and the droop
+profile, which exactly spaced edges lack. Weighting both testbenches alike
+gave 3.5 to 5.9 % in ``pulse`` and 4.3 to 8.0 % in ``bridge``. At slow_cold
+and slow_hot the buf_1 edges are slower than the balun's and E crosses 12 to
+19 ps after EB. The overlaps there reach 42 to 51 ps in 68 ps windows, and
+Vpp falls to 0.74 to 0.81 V, while the whole circuit gives 1.06 to 1.09 V
+at code 16.
+
 4 Trigger input
 ===============
 
