@@ -49,6 +49,20 @@ def preamble(folder):
             f".include {ROOT}/circuits/korlith.sp\n")
 
 
+def reset_state(core):
+    """.nodeset lines for the line's reset state inside the core instance.
+
+    The keepers make every cell bistable; at slow_cold the window run's
+    operating point found no state by itself (gmin and source stepping
+    failed at vdd_bond) until it was given this one."""
+    lines = [f".nodeset v({core}.ina)=0 v({core}.inb)={{vdd}} v({core}.rst)={{vdd}}",
+             ".nodeset " + " ".join(f"v({core}.xline.r{cell}a)={{vdd}}" for cell in range(8)),
+             ".nodeset " + " ".join(f"v({core}.xline.r{cell}b)=0" for cell in range(8)),
+             ".nodeset " + " ".join(f"v({core}.e{edge})=0" for edge in range(7)),
+             ".nodeset " + " ".join(f"v({core}.eb{edge})={{vdd}}" for edge in range(7))]
+    return "\n".join(lines)
+
+
 def dac_table(folder):
     """vw and vwp at every code, from DC operating points of the DAC."""
     lines = [preamble(folder),
@@ -97,6 +111,7 @@ def window_table(folder, table):
              f"vwpsource vwp_source 0 pwl({' '.join(vwp_points)})",
              "rvw vw_source vw 1k", "rvwp vwp_source vwp 1k",
              "xcore trig en vw vwp vm1 vm2 vm3 vm4 vm5 vm6 outp outn vdd vdd_drv 0 korlith_core",
+             reset_state("xcore"),
              f".tran 2p {stop:.3f}n 0 50p",
              ".control", "set num_threads=1",
              "save " + " ".join(WINDOW_NODES) + " vdd_drv antp antn",
@@ -170,6 +185,7 @@ def whole_circuit(folder, code):
              "vtrig trig_source 0 pwl(0 0 2n 0 2.1n {vdd} 4.1n {vdd} 4.2n 0)",
              f".include {ROOT}/benches/environment.sp",
              "xkorlith trig en code0 code1 code2 code3 code4 vm1 vm2 vm3 vm4 vm5 vm6 outp outn vdd vdd_drv 0 korlith",
+             reset_state("xkorlith.xcore"),
              ".tran 1p 7n 0 2p",
              ".control", "set num_threads=1", "save v(antp) v(antn)", "run",
              "let vant = v(antp) - v(antn)", "linearize vant", "wrdata antenna.txt vant", ".endc", ".end"]
