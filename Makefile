@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PULSE   := build/signoff/korlith.sim.pulse/spec/pulse/typical
-REVIEW  := tau_line branch powerup trigger dac_step dac_dc trigger_input
+REVIEW  := pulse branch powerup trigger dac_step dac_dc trigger_input
 CROSSING_BENCHES := trigger_input dac_step line branch bridge
 CROSSING_CORNERS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
 
@@ -16,9 +16,10 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # ==== Design tables and DAC taps, generated and committed =====================
-tables: deps
+tables: layout
 	$(PYTHON) -m korlith.tables
-	$(PYTHON) -m korlith.line_sweep
+	$(SIGNOFF) extract signoff/korlith.toml delay_line -j 2 --out build/extract
+	$(PYTHON) -m korlith.line_sweep --netlist build/extracted/delay_line.spice
 
 taps:
 	$(PYTHON) -m korlith.dac_taps --sweep tables/tau_vw_typical.csv --write circuits/trim_dac.sp

@@ -7,9 +7,9 @@
 
 * ==== DAC levels, from korlith/dac_taps.py (make taps) =======================
 * The string divides vdd, so each code gives the same fraction at every corner.
-.param level_code0  = 0.0500
-.param level_code16 = 0.7389
-.param level_code31 = 0.9750
+.param level_code0  = 0.3300
+.param level_code16 = 0.7272
+.param level_code31 = 0.9700
 .param level = {code == 0 ? level_code0 : (code == 16 ? level_code16 : level_code31)}
 
 * ==== Supplies ===============================================================

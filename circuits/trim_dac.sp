@@ -13,71 +13,71 @@
 * vwp = vdd - vw holds at every code. Move taps by editing the vw fractions
 * given to korlith/dac_taps.py (make taps) and rewriting this table, never by hand.
 *name     plus   minus  bulk  model w       l
-xr00a     vss    p31    vss   rppd  w=0.5u  l=21.97u
-xr01a     p31    p30    vss   rppd  w=0.5u  l=16.41u
-xr02a     p30    w00    vss   rppd  w=0.5u  l=5.28u
-xr03a     w00    p29    vss   rppd  w=0.5u  l=9.89u
-xr04a     p29    p28    vss   rppd  w=0.5u  l=14.96u
-xr05a     p28    p27    vss   rppd  w=0.5u  l=14.96u
-xr06a     p27    p26    vss   rppd  w=0.5u  l=14.08u
-xr07a     p26    p25    vss   rppd  w=0.5u  l=13.79u
-xr08a     p25    p24    vss   rppd  w=0.5u  l=13.79u
-xr09a     p24    p23    vss   rppd  w=0.5u  l=13.30u
-xr10a     p23    p22    vss   rppd  w=0.5u  l=12.96u
-xr11a     p22    p21    vss   rppd  w=0.5u  l=12.96u
-xr12a     p21    p20    vss   rppd  w=0.5u  l=12.87u
-xr13a     p20    p19    vss   rppd  w=0.5u  l=12.57u
-xr14a     p19    p18    vss   rppd  w=0.5u  l=12.57u
-xr15a     p18    p17    vss   rppd  w=0.5u  l=12.57u
-xr16a     p17    p16    vss   rppd  w=0.5u  l=12.72u
-xr17a     p16    p15    vss   rppd  w=0.5u  l=12.77u
-xr18a     p15    p14    vss   rppd  w=0.5u  l=12.77u
-xr19a     p14    p13    vss   rppd  w=0.5u  l=13.10u
-xr20a     p13    p12    vss   rppd  w=0.5u  l=13.74u
-xr21a     p12    p11    vss   rppd  w=0.5u  l=13.74u
-xr22a     p11    p10    vss   rppd  w=0.5u  l=14.07u
-xr23a     p10    p09    vss   rppd  w=0.5u  l=15.72u
-xr24a     p09    w01    vss   rppd  w=0.5u  l=13.94u
-xr25a     w01    p08    vss   rppd  w=0.5u  l=1.51u
-xr26a     p08    p07    vss   rppd  w=0.5u  l=17.03u
-xr27a     p07    p06    vss   rppd  w=0.5u  l=19.10u
-xr28a     p06    w02    vss   rppd  w=0.5u  l=16.58u
-xr29a     w02    p05    vss   rppd  w=0.5u  l=2.76u
-xr30a     p05    p04    vss   rppd  w=0.5u  l=24.72u
-xr31a     p04    w03    vss   rppd  w=0.5u  l=6.24u
-xr32a     w03    p03    vss   rppd  w=0.5u  l=21.10u
-xr33a     p03    w04    vss   rppd  w=0.5u  l=6.24u
-xr34a     w04    w05    vss   rppd  w=0.5u  l=24.72u
-xr35a     w05    p02    vss   rppd  w=0.5u  l=2.76u
-xr36a     p02    w06    vss   rppd  w=0.5u  l=16.58u
-xr37a     w06    w07    vss   rppd  w=0.5u  l=19.10u
-xr38a     w07    w08    vss   rppd  w=0.5u  l=17.03u
-xr39a     w08    p01    vss   rppd  w=0.5u  l=1.51u
-xr40a     p01    w09    vss   rppd  w=0.5u  l=13.94u
-xr41a     w09    w10    vss   rppd  w=0.5u  l=15.72u
-xr42a     w10    w11    vss   rppd  w=0.5u  l=14.07u
-xr43a     w11    w12    vss   rppd  w=0.5u  l=13.74u
-xr44a     w12    w13    vss   rppd  w=0.5u  l=13.74u
-xr45a     w13    w14    vss   rppd  w=0.5u  l=13.10u
-xr46a     w14    w15    vss   rppd  w=0.5u  l=12.77u
-xr47a     w15    w16    vss   rppd  w=0.5u  l=12.77u
-xr48a     w16    w17    vss   rppd  w=0.5u  l=12.72u
-xr49a     w17    w18    vss   rppd  w=0.5u  l=12.57u
-xr50a     w18    w19    vss   rppd  w=0.5u  l=12.57u
-xr51a     w19    w20    vss   rppd  w=0.5u  l=12.57u
-xr52a     w20    w21    vss   rppd  w=0.5u  l=12.87u
-xr53a     w21    w22    vss   rppd  w=0.5u  l=12.96u
-xr54a     w22    w23    vss   rppd  w=0.5u  l=12.96u
-xr55a     w23    w24    vss   rppd  w=0.5u  l=13.30u
-xr56a     w24    w25    vss   rppd  w=0.5u  l=13.79u
-xr57a     w25    w26    vss   rppd  w=0.5u  l=13.79u
-xr58a     w26    w27    vss   rppd  w=0.5u  l=14.08u
-xr59a     w27    w28    vss   rppd  w=0.5u  l=14.96u
-xr60a     w28    w29    vss   rppd  w=0.5u  l=14.96u
-xr61a     w29    p00    vss   rppd  w=0.5u  l=9.89u
-xr62a     p00    w30    vss   rppd  w=0.5u  l=5.28u
-xr63a     w30    w31    vss   rppd  w=0.5u  l=16.41u
-xr64a     w31    vdd    vss   rppd  w=0.5u  l=21.97u
+xr00a     vss    p31    vss   rppd  w=0.5u  l=26.42u
+xr01a     p31    p30    vss   rppd  w=0.5u  l=17.28u
+xr02a     p30    p29    vss   rppd  w=0.5u  l=15.65u
+xr03a     p29    p28    vss   rppd  w=0.5u  l=15.62u
+xr04a     p28    p27    vss   rppd  w=0.5u  l=15.37u
+xr05a     p27    p26    vss   rppd  w=0.5u  l=14.27u
+xr06a     p26    p25    vss   rppd  w=0.5u  l=14.27u
+xr07a     p25    p24    vss   rppd  w=0.5u  l=14.14u
+xr08a     p24    p23    vss   rppd  w=0.5u  l=13.31u
+xr09a     p23    p22    vss   rppd  w=0.5u  l=13.31u
+xr10a     p22    p21    vss   rppd  w=0.5u  l=13.31u
+xr11a     p21    p20    vss   rppd  w=0.5u  l=12.99u
+xr12a     p20    p19    vss   rppd  w=0.5u  l=12.93u
+xr13a     p19    p18    vss   rppd  w=0.5u  l=12.93u
+xr14a     p18    p17    vss   rppd  w=0.5u  l=13.16u
+xr15a     p17    p16    vss   rppd  w=0.5u  l=13.41u
+xr16a     p16    p15    vss   rppd  w=0.5u  l=13.41u
+xr17a     p15    p14    vss   rppd  w=0.5u  l=13.84u
+xr18a     p14    p13    vss   rppd  w=0.5u  l=14.84u
+xr19a     p13    w00    vss   rppd  w=0.5u  l=7.70u
+xr20a     w00    p12    vss   rppd  w=0.5u  l=6.86u
+xr21a     p12    p11    vss   rppd  w=0.5u  l=15.57u
+xr22a     p11    p10    vss   rppd  w=0.5u  l=16.84u
+xr23a     p10    w01    vss   rppd  w=0.5u  l=10.80u
+xr24a     w01    p09    vss   rppd  w=0.5u  l=5.77u
+xr25a     p09    p08    vss   rppd  w=0.5u  l=18.45u
+xr26a     p08    w02    vss   rppd  w=0.5u  l=10.85u
+xr27a     w02    p07    vss   rppd  w=0.5u  l=7.72u
+xr28a     p07    p06    vss   rppd  w=0.5u  l=19.79u
+xr29a     p06    w03    vss   rppd  w=0.5u  l=1.71u
+xr30a     w03    p05    vss   rppd  w=0.5u  l=19.28u
+xr31a     p05    w04    vss   rppd  w=0.5u  l=5.98u
+xr32a     w04    p04    vss   rppd  w=0.5u  l=16.39u
+xr33a     p04    w05    vss   rppd  w=0.5u  l=5.98u
+xr34a     w05    p03    vss   rppd  w=0.5u  l=19.28u
+xr35a     p03    w06    vss   rppd  w=0.5u  l=1.71u
+xr36a     w06    w07    vss   rppd  w=0.5u  l=19.79u
+xr37a     w07    p02    vss   rppd  w=0.5u  l=7.72u
+xr38a     p02    w08    vss   rppd  w=0.5u  l=10.85u
+xr39a     w08    w09    vss   rppd  w=0.5u  l=18.45u
+xr40a     w09    p01    vss   rppd  w=0.5u  l=5.77u
+xr41a     p01    w10    vss   rppd  w=0.5u  l=10.80u
+xr42a     w10    w11    vss   rppd  w=0.5u  l=16.84u
+xr43a     w11    w12    vss   rppd  w=0.5u  l=15.57u
+xr44a     w12    p00    vss   rppd  w=0.5u  l=6.86u
+xr45a     p00    w13    vss   rppd  w=0.5u  l=7.70u
+xr46a     w13    w14    vss   rppd  w=0.5u  l=14.84u
+xr47a     w14    w15    vss   rppd  w=0.5u  l=13.84u
+xr48a     w15    w16    vss   rppd  w=0.5u  l=13.41u
+xr49a     w16    w17    vss   rppd  w=0.5u  l=13.41u
+xr50a     w17    w18    vss   rppd  w=0.5u  l=13.16u
+xr51a     w18    w19    vss   rppd  w=0.5u  l=12.93u
+xr52a     w19    w20    vss   rppd  w=0.5u  l=12.93u
+xr53a     w20    w21    vss   rppd  w=0.5u  l=12.99u
+xr54a     w21    w22    vss   rppd  w=0.5u  l=13.31u
+xr55a     w22    w23    vss   rppd  w=0.5u  l=13.31u
+xr56a     w23    w24    vss   rppd  w=0.5u  l=13.31u
+xr57a     w24    w25    vss   rppd  w=0.5u  l=14.14u
+xr58a     w25    w26    vss   rppd  w=0.5u  l=14.27u
+xr59a     w26    w27    vss   rppd  w=0.5u  l=14.27u
+xr60a     w27    w28    vss   rppd  w=0.5u  l=15.37u
+xr61a     w28    w29    vss   rppd  w=0.5u  l=15.62u
+xr62a     w29    w30    vss   rppd  w=0.5u  l=15.65u
+xr63a     w30    w31    vss   rppd  w=0.5u  l=17.28u
+xr64a     w31    vdd    vss   rppd  w=0.5u  l=26.42u
 
 * ==== Code complements ======================================================
 xinv0n  code0_b  code0  vss  vss  sg13_lv_nmos  w=0.5u   l=0.13u  $ static, 0.6 nA off at fast_hot (gmid_fast_hot)

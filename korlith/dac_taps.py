@@ -23,7 +23,7 @@ COLD_BODY = 1 - 170e-6 * 47 + 0.4e-6 * 47 ** 2
 COLD_END = 1 + 950e-6 * 47
 
 TITLE = "* ==== String, vss end first"
-LINE_BENCH = Path(__file__).resolve().parent.parent / "benches" / "line.sp"
+LINE_BENCHES = [Path(__file__).resolve().parent.parent / "benches" / name for name in ("line.sp", "idle_time.sp")]
 
 # Code 0 must stay under the slow corners' limit of about 58 ps and code 31
 # above the fast corners' 76 ps, each with 0.5 ps for the table's
@@ -33,6 +33,12 @@ FAST_CORNERS = ("fast_cold", "fast_hot")
 TAU_CODE0_MAX_PS = 57.5
 TAU_CODE31_MIN_PS = 76.5
 RANGE_GRID = 0.005
+
+# Below about 0.33 vdd the switches are off and tau lies on a floor. Codes
+# there give no step, and at the fast corners the drawn line's windows at the
+# lowest tap came out as short as one gate ramp, so code 0 starts no lower
+# than the end of the slow corners' floor, where their range limit binds.
+FLOOR_RISE = 0.006
 
 
 def linear_taps(low=0.34, span=0.50):
@@ -68,16 +74,47 @@ def interpolate(xs, ys, x):
     raise ValueError(f"{x} outside the sweep")
 
 
-def mean_log_taps(sweeps, low, high):
-    """vw fractions equal in the mean of log tau over every corner's table."""
-    fractions = next(iter(sweeps.values()))[0]
-    mean_log = [sum(column) / len(column) for column in zip(*(logs for _, logs in sweeps.values()))]
-    if any(b <= a for a, b in zip(mean_log, mean_log[1:])):
-        raise ValueError("mean tau does not rise with vw")
-    first = interpolate(fractions, mean_log, low)
-    last = interpolate(fractions, mean_log, high)
-    targets = [first + (last - first) * code / (CODES - 1) for code in range(CODES)]
-    return [interpolate(mean_log, fractions, target) for target in targets]
+def worst_rise(sweeps, low, high):
+    """Largest rise of log tau over the corners from vw fraction low to high."""
+    return max(interpolate(fractions, logs, high) - interpolate(fractions, logs, low)
+               for fractions, logs in sweeps.values())
+
+
+def next_tap(sweeps, low, step, top):
+    """Highest vw fraction up to top whose worst corner rises by step at most."""
+    if worst_rise(sweeps, low, top) <= step:
+        return top
+    below, above = low, top
+    for _ in range(50):
+        middle = (below + above) / 2
+        if worst_rise(sweeps, low, middle) <= step:
+            below = middle
+        else:
+            above = middle
+    return below
+
+
+def minimax_taps(sweeps, low, high):
+    """vw fractions from low to high where every step is the largest that the
+    worst corner at that code allows, so no corner carries a larger step than
+    it must."""
+    smallest, largest = 0.0, worst_rise(sweeps, low, high)
+    for _ in range(60):
+        step = (smallest + largest) / 2
+        tap = low
+        for _ in range(CODES - 1):
+            tap = next_tap(sweeps, tap, step, high)
+        if tap >= high:
+            largest = step
+        else:
+            smallest = step
+    taps = [low]
+    for _ in range(CODES - 2):
+        taps.append(next_tap(sweeps, taps[-1], largest, high))
+    taps.append(high)
+    if any(b <= a for a, b in zip(taps, taps[1:])):
+        raise ValueError("taps do not rise with the code")
+    return taps
 
 
 def corner_taus(sweeps, vw_fractions):
@@ -90,20 +127,33 @@ def largest_step(logs):
     return max(b - a for a, b in zip(logs, logs[1:]))
 
 
-def geometric_taps(sweep_csv):
-    """vw fractions that step tau by one ratio from code to code.
+def floor_end(sweeps, points):
+    """Index of the last point where the slow corners' tau stays on its floor."""
+    last = 0
+    for index, point in enumerate(points):
+        on_floor = all(interpolate(*sweeps[name], point) - sweeps[name][1][0] <= math.log(1 + FLOOR_RISE)
+                       for name in SLOW_CORNERS)
+        if not on_floor:
+            break
+        last = index
+    return last
 
-    The ratio is taken on the mean of log tau over every corner's table, so
-    the uneven steps that the switch threshold causes are shared between the
-    slow and the fast corners instead of falling on one of them. The ends are
-    the pair that meets both range limits with the smallest largest step.
-    Code 0 goes to the lowest tap of the tables when the slow corners miss
-    their limit even there, and step_report shows the miss.
+
+def geometric_taps(sweep_csv):
+    """vw fractions that step tau evenly in log tau from code to code.
+
+    The switch threshold bends each corner's curve at another vw, so every
+    step is sized on the corner whose tau rises most there (minimax_taps)
+    and the largest step is the same at every code. The ends are the pair
+    that meets both range limits with the smallest largest step.
+    Code 0 goes to the end of the floor when the slow corners miss their
+    limit even there, and step_report shows the miss.
     """
     sweeps = corner_sweeps(sweep_csv)
     grid = next(iter(sweeps.values()))[0]
     points = [round(grid[0] + RANGE_GRID * index, 6)
               for index in range(int(round((grid[-1] - grid[0]) / RANGE_GRID)) + 1)]
+    points = points[floor_end(sweeps, points):]
     best = None
     for low in points:
         slow = [math.exp(interpolate(*sweeps[name], low)) for name in SLOW_CORNERS]
@@ -115,7 +165,7 @@ def geometric_taps(sweep_csv):
             fast = [math.exp(interpolate(*sweeps[name], high)) for name in FAST_CORNERS]
             if min(fast) < TAU_CODE31_MIN_PS:
                 continue
-            taps = mean_log_taps(sweeps, low, high)
+            taps = minimax_taps(sweeps, low, high)
             step = max(largest_step(logs) for logs in corner_taus(sweeps, taps).values())
             if best is None or step < best[0]:
                 best = (step, taps)
@@ -237,13 +287,15 @@ def tap_levels(rows):
 
 
 def write_levels(path, levels):
-    """Set the code 0, 16 and 31 levels of the line testbench."""
+    """Set the code 0, 16 and 31 levels that a line testbench declares."""
     text = Path(path).read_text()
+    found = 0
     for code in (0, 16, 31):
         text, count = re.subn(rf"^(\.param level_code{code}\s+= )\S+$",
                               rf"\g<1>{levels[f'w{code:02d}']:.4f}", text, flags=re.M)
-        if count != 1:
-            raise ValueError(f"{path}: no level line for code {code}")
+        found += count
+    if not found:
+        raise ValueError(f"{path}: no level line")
     Path(path).write_text(text)
 
 
@@ -275,7 +327,8 @@ def main():
     lines = table(rows)
     if args.write:
         write(args.write, lines)
-        write_levels(LINE_BENCH, tap_levels(rows))
+        for bench in LINE_BENCHES:
+            write_levels(bench, tap_levels(rows))
     else:
         print("\n".join(lines))
     if args.sweep:

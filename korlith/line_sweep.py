@@ -96,6 +96,7 @@ def main():
     parser.add_argument("--netlist", help="extracted delay_line netlist (build/extracted/delay_line.spice)")
     options = parser.parse_args()
     corners = spice.corners()
+    Path(options.out).mkdir(parents=True, exist_ok=True)
     with concurrent.futures.ThreadPoolExecutor(options.jobs) as pool:
         futures = [pool.submit(sweep, name, corner, Path(options.work), options.netlist) for name, corner in corners.items()]
         for future in futures:
