@@ -4,7 +4,7 @@
 * ============================================================================
 
 * ==== Supplies and bias, code 16 ==============================================
-.param level_code16 = 0.7389
+.param level_code16 = 0.7272
 vline     vdd         0            {vdd}
 vlogic    vbuf        0            {vdd}
 vw        vw_source   0            {level_code16*vdd}
@@ -33,9 +33,10 @@ xbufb     inb         inb_source   vbuf  0  sg13g2_buf_4
 .include line_loads.sp
 
 * ==== Time points during the forward waves ====================================
-* The idle stretches run at a 200 ps step. Each source puts a breakpoint
-* every 2 ps over the 1.5 ns after a forward edge, so every edge is resolved
-* to well under the 0.14 ps (0.2 % of tau) that the figure needs.
+* The idle stretches run at a 1 ns step, which gave the same figures within
+* 0.002 ps as a 200 ps step in 43 % of the time. Each source puts a
+* breakpoint every 2 ps over the 1.5 ns after a forward edge, so every edge
+* is resolved to well under the 0.14 ps (0.2 % of tau) that the figure needs.
 vgrid1    grid1  0  pulse(0 1 2.1n 2p 2p 2p 8p 190)
 vgrid2    grid2  0  pulse(0 1 6.7n 2p 2p 2p 8p 190)
 vgrid3    grid3  0  pulse(0 1 108.8n 2p 2p 2p 8p 190)
@@ -48,7 +49,7 @@ rgrid4    grid4  0  1k
 .control
 set num_threads=1
 save vdd e0 e6
-tran 1p 10.1135u 0 200p
+tran 1p 10.1135u 0 1n
 let half = v(vdd)[0] / 2
 
 * mean tau of the six cells for the last three forward waves

@@ -21,6 +21,13 @@ save vdd_drv v(antp) v(antn)
 + xkorlith.xcore.xout.epn1 xkorlith.xcore.xout.epn2 xkorlith.xcore.xout.epn3
 + xkorlith.xcore.xout.epn4 xkorlith.xcore.xout.epn5 xkorlith.xcore.xout.epn6
 + xkorlith.xcore.xout.es6
++ vdd xkorlith.xcore.e0 xkorlith.xcore.e1 xkorlith.xcore.e2 xkorlith.xcore.e3
++ xkorlith.xcore.e4 xkorlith.xcore.e5 xkorlith.xcore.e6
++ xkorlith.xcore.xline.r0a xkorlith.xcore.xline.r0b xkorlith.xcore.xline.r1a
++ xkorlith.xcore.xline.r1b xkorlith.xcore.xline.r2a xkorlith.xcore.xline.r2b
++ xkorlith.xcore.xline.r3a xkorlith.xcore.xline.r3b xkorlith.xcore.xline.r4a
++ xkorlith.xcore.xline.r4b xkorlith.xcore.xline.r5a xkorlith.xcore.xline.r5b
++ xkorlith.xcore.xline.r6a xkorlith.xcore.xline.r6b
 
 * code 16 last, so its plot is the one left for the capture of antenna.txt
 foreach code 0 31 16
@@ -67,6 +74,43 @@ foreach code 0 31 16
     end
   end
   echo "ep_epn_skew_code{$code}_ps = $&skew_worst"
+
+  * line timing on vdd: tau per cell, rail skew, rise against fall
+  let half_line = v(vdd)[0] / 2
+  meas tran edge0 when v(xkorlith.xcore.e0)=half_line rise=1
+  let previous = edge0
+  foreach k 1 2 3 4 5 6
+    meas tran edge when v(xkorlith.xcore.e$k)=half_line rise=1
+    let tau = (edge - previous) * 1e12
+    let previous = edge
+    echo "tau{$k}_code{$code}_ps = $&tau"
+  end
+
+  * the lead cell is an end dummy that takes the skew of the trigger input
+  let skew_worst = 0
+  foreach k 1 2 3 4 5 6
+    meas tran fall_a when v(xkorlith.xcore.xline.r{$k}a)=half_line fall=1
+    meas tran rise_b when v(xkorlith.xcore.xline.r{$k}b)=half_line rise=1
+    let skew = abs(fall_a - rise_b) * 1e12
+    if skew > skew_worst
+      let skew_worst = skew
+    end
+  end
+  echo "rail_skew_code{$code}_ps = $&skew_worst"
+
+  let rise_fall_worst = 0
+  foreach k 1 2 3 4 5 6
+    let j = $k - 1
+    meas tran out_fall when v(xkorlith.xcore.xline.r{$k}a)=half_line fall=1
+    meas tran out_rise when v(xkorlith.xcore.xline.r{$k}b)=half_line rise=1
+    meas tran in_rise when v(xkorlith.xcore.xline.r{$&j}b)=half_line rise=1
+    meas tran in_fall when v(xkorlith.xcore.xline.r{$&j}a)=half_line fall=1
+    let difference = abs((out_rise - in_fall) - (out_fall - in_rise)) * 1e12
+    if difference > rise_fall_worst
+      let rise_fall_worst = difference
+    end
+  end
+  echo "rise_fall_code{$code}_ps = $&rise_fall_worst"
 
   let vant = v(antp) - v(antn)
   linearize vant

@@ -57,8 +57,8 @@ testbench that covers it.
      - NMOS-switched cap_cmim at ``vw`` on the rail that idles low,
        PMOS-switched cap_cmim at ``vwp`` on the rail that idles high, rails
        swapped between cells, keepers that hold the rails together.
-     - ``tau_line`` rows on rail skew and rise minus fall at codes 0, 16
-       and 31, every corner. Missed on the extracted line: rail skew up to 4.7, 8.6 and 14.2 ps and rise minus fall up to 8.6, 13.1 and 9.9 ps at codes 0, 16 and 31, worst at slow_cold.
+     - ``pulse`` rows on rail skew and rise minus fall at codes 0, 16
+       and 31, every corner, measured on the pulse testbench's own runs. Missed on the extracted line: rail skew up to 4.7, 8.6 and 14.2 ps and rise minus fall up to 8.6, 13.1 and 9.9 ps at codes 0, 16 and 31, worst at slow_cold.
    * - R2
      - Edges taken from one rail accumulate mismatch along the line
        (3 sigma of 16 % at slow).
@@ -114,7 +114,7 @@ testbench that covers it.
        switch, so the first pulse after a long idle is slow.
      - serious
      - Both plates of every load rest at a full rail while the line is idle.
-     - ``tau_line`` idle-time figure, bounded time step. Row ``idle_time`` on the line alone: 0.83 % at typical, met at typical and fast_hot.
+     - Row ``idle_time`` on the line alone, bounded time step: 0.83 % at typical, met at typical and fast_hot.
    * - R9
      - The decoupling first planned does not fit the core, leaks at fast_hot
        and rings into the next pulse.
@@ -217,7 +217,7 @@ The first cut was simulated at the five corners and read against the plan.
      - The idle-time figure was a multiple of the maximum time step.
      - minor
      - Time step bounded so the figure resolves 0.2 %.
-     - ``tau_line``. The idle figure moved to ``idle_time`` with a 2 ps grid during every forward wave.
+     - ``idle_time``, with a 2 ps grid during every forward wave.
 
 4 Cases from a second reading of the plan
 =========================================
@@ -316,7 +316,7 @@ The plan as revised after the first cut was read once more.
      - minor
      - The skewed balun times each edge from one rail, so the rail skew of
        R1 enters the edge directly and is held by the rail-skew rows.
-     - ``tau_line``.
+     - ``pulse`` rail-skew rows.
 
 6 Feasibility findings
 ======================
