@@ -20,7 +20,7 @@ class BenchError(Exception):
 
 
 def figures(text, names):
-    """The named figures printed by a bench, each exactly once and an integer."""
+    """The named figures printed by a bench, each printed once as a count."""
     found = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
@@ -28,10 +28,9 @@ def figures(text, names):
             continue
         if match[1] in found:
             raise BenchError(f"figure {match[1]} printed twice")
-        try:
-            found[match[1]] = int(match[2])
-        except ValueError:
-            raise BenchError(f"figure {match[1]} is not a count: {match[2]}") from None
+        if not re.fullmatch(r"[0-9]+", match[2]):
+            raise BenchError(f"figure {match[1]} is not a count: {match[2]}")
+        found[match[1]] = int(match[2])
     missing = [name for name in names if name not in found]
     if missing:
         raise BenchError(f"figure {', '.join(missing)} not printed")
@@ -58,9 +57,10 @@ def simulate(name, sources, folder, plusargs=()):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--model", type=Path, default=ROOT / "model" / "korlith.sv")
+    parser.add_argument("--model", type=Path, default=Path("model/korlith.sv"))
     parser.add_argument("--params", type=Path, help="parameter file passed as +model_params")
     options = parser.parse_args()
+    model = ROOT / options.model
 
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -72,10 +72,11 @@ def main():
     # Bench around the model
     plusargs = []
     if options.params:
-        if not options.params.is_file():
-            raise BenchError(f"{options.params} not found")
-        plusargs.append(f"+model_params={options.params.resolve()}")
-    text = simulate("model", [BENCHES / "trim_ctrl_bench.sv", RTL, options.model], folder, plusargs)
+        params = ROOT / options.params
+        if not params.is_file():
+            raise BenchError(f"{params} not found")
+        plusargs.append(f"+model_params={params}")
+    text = simulate("model", [BENCHES / "trim_ctrl_bench.sv", RTL, model], folder, plusargs)
     bench = figures(text, ["failures"])
     for line in text.splitlines():
         if line.startswith("FAIL"):
