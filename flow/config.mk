@@ -12,8 +12,8 @@ export VERILOG_FILES   = $(FLOW_FOLDER)/../rtl/trim_ctrl.sv
 export SDC_FILE        = $(FLOW_FOLDER)/trim_ctrl.sdc
 
 # ==== Corners ===============================================================
-# The stock flow repairs one corner unless both are named here; the
-# platform's slow and fast Liberty files are used as they are.
+# Both corners are named, because the stock flow otherwise repairs only one.
+# The platform's slow and fast Liberty files are used as they are.
 export CORNERS           = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
@@ -27,7 +27,8 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 # ==== Routing ===============================================================
-# The platform's tracks miss the cells' grid, so both files are replaced.
+# The platform's tracks miss the cells' grid, so tracks on the cells' pitches
+# and a layer adjustment of 0.3 replace its two files.
 export MAKE_TRACKS   = $(FLOW_FOLDER)/tracks.tcl
 export FASTROUTE_TCL = $(FLOW_FOLDER)/fastroute.tcl
 

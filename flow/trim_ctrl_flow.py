@@ -12,7 +12,7 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
-STAGES = ("logs", "objects", "reports", "results")
+WORK_FOLDERS = ("logs", "objects", "reports", "results")
 CORES = 2
 DERATES = (r"set_timing_derate -early 0\.95", r"set_timing_derate -late 1\.05")
 CORNERS = ("slow", "fast")
@@ -39,8 +39,8 @@ def main():
 
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    for stage in STAGES:
-        shutil.rmtree(folder / stage, ignore_errors=True)
+    for name in WORK_FOLDERS:
+        shutil.rmtree(folder / name, ignore_errors=True)
 
     # Flow to the routed and filled design
     log = folder / "flow.log"

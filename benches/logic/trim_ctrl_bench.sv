@@ -133,7 +133,7 @@ module trim_ctrl_bench;
 
   task automatic expect_quiet(input string what);
     fire();
-    check(peak_v < QUIET_V, $sformatf("%s: pulse of %.3f V with en low", what, peak_v));
+    check(peak_v < QUIET_V, $sformatf("%s: pulse of %.3f V where none may come", what, peak_v));
   endtask
 
   task automatic expect_pulse(input int value, input string what);
