@@ -39,9 +39,16 @@ pulse: layout
 	$(PYTHON) -m korlith.plots $(PULSE)/antenna.txt doc/figures
 
 # ==== Tests: product code, then every sign-off configuration ==================
+# The configurations run side by side, so the drawn line's DRC and LVS fill
+# the cores that the macro's last testbenches leave idle.
 test: layout
 	$(PYTHON) -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	echo "==== signoff/pending ===="; cat signoff/pending; exit $$status
 
 # ==== Review testbenches at one corner, results kept in runs/ =================

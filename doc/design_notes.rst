@@ -166,6 +166,26 @@ moves ``vw`` and ``vwp`` by 11 to 19 mV during a pulse, about 6 mV of it by
 the time cell 6 fires. Half-size dummy switches on the opposite rail would
 cancel most of it. This is open.
 
+2.4 Taps on the schematic line's tables
+---------------------------------------
+
+The taps were placed on tau against ``vw`` tables of the schematic line,
+equal in the mean of log tau over the corners, with code 0 at the lowest tap
+(0.05 vdd). On the drawn line the trim testbench found a largest step of
+6.49 % at fast_cold. Below about 0.33 vdd the switches are off and tau lies
+on a floor, so the first codes gave no step, and the fast corners, whose
+curves bend first, carried the steps that the mean spread evenly. The tables
+are now swept on the extracted line (``make tables``), code 0 sits at the end
+of the slow corners' floor (0.330 vdd, where slow_hot has risen 0.6 %), and
+each step is sized on the corner whose tau rises most at that code, so every
+corner's largest step is 4.27 % in the tables. The trim testbench then gives
+3.88 to 4.51 % (worst at fast_hot), and range_code0 is met at every corner but
+fast_hot (note 3.18). Three placements are recorded in ``runs/taps.txt``.
+The 3.5 % row is out of reach on this line. Code 31 must reach 76.5 ps at
+fast_cold, which needs 0.97 vdd, where slow_hot gives 189 ps, and code 0
+cannot go below slow_hot's floor of 62 ps. 31 steps must then span a ratio
+of 3.04 at slow_hot, at least 3.66 % each with any spacing.
+
 3 Output stage
 ==============
 
@@ -368,6 +388,23 @@ and slow_hot the buf_1 edges are slower than the balun's and E crosses 12 to
 Vpp falls to 0.74 to 0.81 V, while the whole circuit gives 1.06 to 1.09 V
 at code 16.
 
+3.18 Code 0 at fast_hot (open)
+------------------------------
+
+At fast_hot code 0 gives windows of 29 ps at the switch gates, about one EP
+ramp. The pad network passes little at the 17 GHz that such a pulse would
+have, so the antenna sees a lump of 0.52 Vpp whose -10 dB band runs from 1.9
+to 9.2 GHz and is centred at 5.53 GHz, against the row's 7.3 GHz. At
+fast_cold the same kind of lump happens to centre at 16.5 GHz. The extracted
+tables put the fast corners' floor at 26 to 29 ps and the slow corners' at 61
+to 62 ps, and no ``vw`` gives the fast corners 40 ps while slow_hot stays
+near its floor. Three tap placements were run (``runs/taps.txt``): code 0 at
+0.05 vdd gave 5.85 GHz at fast_hot and 6.20 GHz at fast_cold, a placement
+corrected by the measured windows gave 15.62 GHz at fast_cold, and code 0 at
+0.330 vdd gives 5.53 GHz at fast_hot and 16.49 GHz at fast_cold. The row
+stays open at fast_hot. Because f0 does not fall with the code at the
+fast corners' lowest codes, the trim search reads the model there.
+
 4 Trigger input
 ===============
 
@@ -509,6 +546,36 @@ to 55 to 85 ps at every corner. tau at a fixed code moves by a factor of
 about 2.25 from fast_cold to slow_hot, so no line could meet that band at all
 five corners. The band is now 45 to 125 ps, which the extracted line meets
 from 50.1 to 112.7 ps. The row had not landed before it was widened.
+
+5.13 Trim testbench operating point at slow_cold
+------------------------------------------------
+
+With the resized line the window run of ``trim`` stopped at its operating
+point at slow_cold (gmin and source stepping failed, then "timestep too
+small" at ``vdd_bond``), so the rows on Vpp, bandwidth and step had no
+figure there. The deck drives ``vw`` from a source instead of the DAC and
+gave the bistable line no starting state. Its decks now set the line's reset
+state with ``.nodeset``, as ``tau_mc`` does, and the run at slow_cold
+completes (``signoff sim ... trim --corner slow_cold``: code 6, 7.00 GHz,
+0.73 Vpp, 4.48 GHz bandwidth, before the taps were moved).
+
+5.14 Sign-off over 30 minutes
+-----------------------------
+
+``.ci/run`` took 1833 s on a clean clone against its 30 minutes. A run of
+``signoff run signoff/korlith.toml`` with its timestamps showed it bound by
+processor time, with about 10,500 core-seconds of simulation, and then 225 s
+on one core for the planted fault and 199 s for the drawn line's
+configuration after it. Four changes cut it without changing a figure
+beyond 0.002 ps. ``tau_line`` ran the same whole-circuit transient as
+``pulse`` at the same three codes and five corners only to measure the
+line, so its measures now run inside ``pulse`` (1296 core-seconds saved).
+The idle stretches of ``idle_time`` run at a 1 ns instead of a 200 ps step,
+which gave the same figures in 43 % of the time (``runs/idle_step.txt``).
+The wiring fault is caught by a row on ``bridge``, about 20 s, instead of the
+three codes of ``pulse``. The rows of the longest testbenches come first,
+because the runs start in the order of the rows, and the two configurations
+run side by side.
 
 6 Matching
 ==========
