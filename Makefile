@@ -10,7 +10,7 @@ REVIEW  := pulse branch powerup trigger dac_step dac_dc trigger_input
 CROSSING_BENCHES := trigger_input dac_step line branch bridge
 CROSSING_CORNERS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
 
-.PHONY: deps tables taps layout layout-figure pulse test review crossings chain-trim clean
+.PHONY: deps tables taps layout layout-figure figures pulse test review crossings chain-trim clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -30,6 +30,10 @@ layout: deps
 
 layout-figure: layout
 	$(PYTHON) layout/delay_line_plot.py build/gds/delay_line.gds doc/figures/delay_line_layout.png
+
+# Datasheet plots from the last signoff run of the macro
+figures: layout-figure
+	$(PYTHON) -m korlith.figures build/signoff/korlith/spec doc/figures
 
 # ==== Main job: the pulse at the typical corner ===============================
 pulse: layout

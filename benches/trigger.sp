@@ -5,6 +5,7 @@
 
 .include ../circuits/korlith.sp
 
+* code 31 at slow_hot and code 0 at fast_cold, set by each row
 .param code     = 31
 
 * ==== Trigger and enable cases ================================================
@@ -31,22 +32,17 @@ xkorlith  trig en code0 code1 code2 code3 code4 vm1 vm2 vm3 vm4 vm5 vm6
 .control
 set num_threads=1
 save antp antn vdd xkorlith.xcore.e6 xkorlith.xcore.rst
-foreach code 31 0
-  alterparam code = $code
-  reset
-  tran 2p 41n 0 5p
+tran 2p 41n 0 5p
 
-  * line idle at the end, with en low
-  meas tran e6_end find v(xkorlith.xcore.e6) at=40.9n
-  meas tran rst_end find v(xkorlith.xcore.rst) at=40.9n
-  let idle_end = (e6_end lt 0.1*v(vdd)[0]) and (rst_end gt 0.9*v(vdd)[0])
-  echo "line_idle_code{$code} = $&idle_end"
+* line idle at the end, with en low
+meas tran e6_end find v(xkorlith.xcore.e6) at=40.9n
+meas tran rst_end find v(xkorlith.xcore.rst) at=40.9n
+let idle_end = (e6_end lt 0.1*v(vdd)[0]) and (rst_end gt 0.9*v(vdd)[0])
+echo "line_idle = $&idle_end"
 
-  let vant = v(antp) - v(antn)
-  linearize vant
-  wrdata antenna_code{$code}.txt vant
-  setplot tran1
-end
+let vant = v(antp) - v(antn)
+linearize vant
+wrdata antenna.txt vant
 .endc
 
 .end

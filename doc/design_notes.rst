@@ -573,7 +573,9 @@ line, so its measures now run inside ``pulse`` (1296 core-seconds saved).
 The idle stretches of ``idle_time`` run at a 1 ns instead of a 200 ps step,
 which gave the same figures in 43 % of the time (``runs/idle_step.txt``).
 The wiring fault is caught by a row on ``bridge``, about 20 s, instead of the
-three codes of ``pulse``. The rows of the longest testbenches come first,
+three codes of ``pulse``. ``trigger`` ran both codes at both of its corners
+in one transient of 82 ns, about 800 s, and now runs code 31 at slow_hot and
+code 0 at fast_cold, the cases that its rows name, each as a run of its own. The rows of the longest testbenches come first,
 because the runs start in the order of the rows, and the two configurations
 run side by side.
 
