@@ -90,8 +90,8 @@ testbench that covers it.
      - serious
      - ``trigger_input`` is a one-shot. ``trig`` rising starts the line, E6
        ends it, and ``trig`` is ignored until the line is idle.
-     - Rows ``trigger_short_high`` and ``trigger_short_low`` at slow_hot and
-       fast_cold, code 31: six lobes each.
+     - Rows ``trigger_short_high`` and ``trigger_short_low``, each at
+       slow_hot with code 31 and at fast_cold with code 0: six lobes each.
    * - R6
      - Bisection keeps a neighbouring code instead of the nearer one. Errors
        return code 0 or 31 silently.
@@ -202,7 +202,8 @@ The first cut was simulated at the five corners and read against the plan.
      - ``rst`` asserts only while the line is idle (busy flag from the flop
        output and E6).
      - Rows ``trigger_partial_pulses``, ``trigger_en_after_100ps`` and
-       ``trigger_en_after_1ns`` at slow_hot and fast_cold. With the first
+       ``trigger_en_after_1ns``, each at slow_hot with code 31 and at
+       fast_cold with code 0. With the first
        cut's trigger input restored, ``trigger`` at slow_hot gave 2 lobes at
        code 0 and none at code 31 for ``en`` falling 100 ps after the edge,
        so these rows fail when the case returns.
