@@ -579,6 +579,16 @@ code 0 at fast_cold, the cases that its rows name, each as a run of its own. The
 because the runs start in the order of the rows, and the two configurations
 run side by side.
 
+5.15 Trim search stopped at the fast corners' code 0
+----------------------------------------------------
+
+The search measured codes 0 and 31 before it bisected. At fast_hot code 0
+gives a degenerate pulse (note 3.18) with f0 below 7.0 GHz, so the search
+raised its out-of-range error on a part whose target lies near code 24. It
+now bisects first and measures an end code only when the bracket reaches
+it, so such a part is trimmed without a capture at code 0. A target beyond
+either end still raises, and every measured pair is still checked for order.
+
 6 Matching
 ==========
 

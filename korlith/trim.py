@@ -43,7 +43,8 @@ def search(measure_f0, target_ghz=TARGET_GHZ, codes=CODES):
     """Binary search for the code nearest target. f0 falls as the code rises.
 
     measure_f0(code) returns f0 in GHz. Every measured pair is checked for
-    order, so a part whose f0 does not fall with the code is refused.
+    order, so a part whose f0 does not fall with the code is refused. A
+    target beyond either end raises OutOfRange once the bracket reaches it.
     """
     measured = {}
 
@@ -57,20 +58,22 @@ def search(measure_f0, target_ghz=TARGET_GHZ, codes=CODES):
                                     f"{f_b:.4f} GHz at {code_b}")
         return measured[code]
 
+    # bisect first and measure an end code only when the bracket reaches it,
+    # so the shortest codes, where a fast part's windows are as short as a
+    # gate ramp and its pulse degenerates, are not captured on such a part
     lowest, highest = 0, codes - 1
-    if f0(lowest) < target_ghz:
-        raise OutOfRange(f"target {target_ghz} GHz above the range: {measured[lowest]:.4f} GHz at code 0", lowest)
-    if f0(highest) > target_ghz:
-        raise OutOfRange(f"target {target_ghz} GHz below the range: {measured[highest]:.4f} GHz at code {highest}",
-                         highest)
-
-    # bracket: f0(lowest) >= target > f0(highest) once they are neighbours
     while highest - lowest > 1:
         middle = (lowest + highest) // 2
         if f0(middle) >= target_ghz:
             lowest = middle
         else:
             highest = middle
+    if f0(lowest) < target_ghz:
+        raise OutOfRange(f"target {target_ghz} GHz above the range: {measured[lowest]:.4f} GHz at code {lowest}",
+                         lowest)
+    if f0(highest) > target_ghz:
+        raise OutOfRange(f"target {target_ghz} GHz below the range: {measured[highest]:.4f} GHz at code {highest}",
+                         highest)
 
     # keep the nearer of the two codes around the target, not the bracket's end
     if abs(f0(lowest) - target_ghz) <= abs(f0(highest) - target_ghz):

@@ -149,3 +149,21 @@ def test_out_of_range_names_the_nearest_end(table, nearest):
         trim.search_table(table)
     assert raised.value.nearest == nearest
     assert isinstance(raised.value, trim.TrimError)
+
+
+def test_degenerate_shortest_codes_are_not_captured(trim_cases):
+    falling = smooth_table(trim_cases)
+    lower = trim_cases["boundary"]["lower_code"]
+    falling[:3] = [4.0, 5.0, 6.0]
+    result = trim.search(lambda code: falling[code], 7.0)
+    assert result.code in (lower, lower + 1)
+    assert 0 not in result.measured
+    with pytest.raises(trim.TrimError, match="not monotonic"):
+        trim.search_table(falling, 7.0)
+
+
+def test_target_beyond_the_shortest_codes_still_fails(trim_cases):
+    falling = smooth_table(trim_cases)
+    falling[:3] = [4.0, 5.0, 6.0]
+    with pytest.raises(trim.TrimError):
+        trim.search(lambda code: falling[code], max(falling) + 0.1)
