@@ -1,7 +1,8 @@
 # ============================================================================
-# korlith/trimbench.py    trim testbench: DAC table, windows, search, pulse
+# korlith/trimbench.py    trim testbench: block runs, model search, pulse
 # ============================================================================
 
+import argparse
 import os
 import re
 import sys
@@ -9,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spectrum, spice, trim, waveform
+from . import branch_run, model, spectrum, spice, trim, waveform
 
 ROOT = spice.ROOT
 WEIGHTS = (0.22, -0.69, 1.0, -1.0, 0.69, -0.22)
@@ -17,7 +18,7 @@ WINDOW_CODES = (0, 2, 4, 7, 10, 13, 16, 19, 22, 25, 28, 31)
 PERIOD_NS = 5.0
 KIT_CELLS = ("sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_nor2_1")
 FIRST_TRIGGER_NS = 2.0
-BRIDGE_TO_ANTENNA_S = 10e-12
+TRIGGER_HALF_NS = 0.05
 
 # Each window opens where EP(n) rises at the switch gates; the sixth closes
 # where the gate of the short stage rises.
@@ -87,7 +88,7 @@ def dac_table(folder):
 
 
 def window_table(folder, table):
-    """Start of every window at the switch gates, one trigger per vw step."""
+    """Start of every window at the switch gates and its ramp, one trigger per vw step."""
     times = [FIRST_TRIGGER_NS + PERIOD_NS * index for index in range(len(WINDOW_CODES))]
     vw_points, vwp_points = [], []
     for index, code in enumerate(WINDOW_CODES):
@@ -114,8 +115,9 @@ def window_table(folder, table):
              reset_state("xcore"),
              f".tran 2p {stop:.3f}n 0 50p",
              ".control", "set num_threads=1",
-             "save " + " ".join(WINDOW_NODES) + " vdd_drv antp antn",
-             "run", "let half = v(vdd_drv)[0] / 2", "let vant = v(antp) - v(antn)", "wrdata antenna.txt vant"]
+             "save " + " ".join(WINDOW_NODES) + " vdd_drv",
+             "run", "let half = v(vdd_drv)[0] / 2",
+             "wrdata gates.txt " + " ".join(f"v({node})" for node in WINDOW_NODES) + " v(vdd_drv)"]
     for index in range(len(WINDOW_CODES)):
         for edge in range(7):
             lines.append(f"meas tran edge_{index}_{edge} when v({WINDOW_NODES[edge]})=half rise={index + 1}")
@@ -130,21 +132,35 @@ def window_table(folder, table):
     for index, moment in enumerate(times):
         if not (moment * 1e-9 < edges[index, 0] < (moment + PERIOD_NS / 2) * 1e-9):
             raise spice.SimulationError(f"edges of trigger {index} fall outside its period")
-    return edges
+    gates = spice.read_columns(folder / "windows" / "gates.txt", [f"gate{edge}" for edge in range(7)] + ["supply"])
+    ramps = np.zeros_like(edges)
+    for index in range(len(WINDOW_CODES)):
+        for edge in range(7):
+            ramps[index, edge] = ramp_width(gates["x"], gates[f"gate{edge}"], edges[index, edge], gates["supply"][0])
+    delays = edges[:, 0] - (np.array(times) + TRIGGER_HALF_NS) * 1e-9
+    return edges, ramps, delays
 
 
-def amplitudes(folder, edges, code=16):
-    """Peak antenna voltage inside each window at one code, with the sign of its branch."""
-    time, voltage = spectrum.read_capture(folder / "windows" / "antenna.txt")
-    index = WINDOW_CODES.index(code)
-    peaks = []
-    for window, weight in enumerate(WEIGHTS):
-        start, stop = edges[index, window] + BRIDGE_TO_ANTENNA_S, edges[index, window + 1] + BRIDGE_TO_ANTENNA_S
-        inside = (time >= start) & (time <= stop)
-        if not np.any(inside):
-            raise spice.SimulationError(f"no antenna samples inside window {window + 1}")
-        peaks.append(float(np.max(np.sign(weight) * voltage[inside])))
-    return peaks
+def ramp_width(time, voltage, middle, supply):
+    """Full width of the linear ramp with the 10-90 % time of the rise through middle."""
+    centre = np.searchsorted(time, middle)
+    below = np.nonzero(voltage[:centre] < 0.1 * supply)[0]
+    above = np.nonzero(voltage[centre:] > 0.9 * supply)[0]
+    if below.size == 0 or above.size == 0:
+        raise spice.SimulationError(f"the gate rising at {middle * 1e9:.3f} ns does not swing 10 to 90 %")
+    low, high = below[-1], centre + above[0]
+    t10 = np.interp(0.1 * supply, voltage[low:low + 2], time[low:low + 2])
+    t90 = np.interp(0.9 * supply, voltage[high - 1:high + 1], time[high - 1:high + 1])
+    return (t90 - t10) / 0.8
+
+
+def by_code(values):
+    """Linear in the code between the window codes, for ramps and delays."""
+    values = np.asarray(values, dtype=float)
+    codes = np.arange(trim.CODES)
+    if values.ndim == 1:
+        return np.interp(codes, WINDOW_CODES, values)
+    return np.column_stack([np.interp(codes, WINDOW_CODES, values[:, column]) for column in range(values.shape[1])])
 
 
 def widths_by_code(windows):
@@ -164,22 +180,7 @@ def largest_step(windows):
     return 100 * (np.exp(np.max(np.abs(per_code))) - 1)
 
 
-def predicted_f0(widths, weights):
-    """f0 of the rectangle sum with the measured widths and lobe amplitudes."""
-    step = 0.25e-12
-    f0 = []
-    for row in widths:
-        time = np.arange(0.0, 1e-9 + row.sum() + 3e-9, step)
-        voltage = np.zeros_like(time)
-        start = 1e-9
-        for weight, width in zip(weights, row):
-            voltage[(time >= start) & (time < start + width)] = weight
-            start += width
-        f0.append(spectrum.measure(time, voltage).f0_ghz)
-    return f0
-
-
-def whole_circuit(folder, code):
+def whole_circuit(folder, code, name="pulse"):
     lines = [preamble(folder),
              f".param code = {code}", ".param en_level = 1",
              "vtrig trig_source 0 pwl(0 0 2n 0 2.1n {vdd} 4.1n {vdd} 4.2n 0)",
@@ -189,55 +190,110 @@ def whole_circuit(folder, code):
              ".tran 1p 7n 0 2p",
              ".control", "set num_threads=1", "save v(antp) v(antn)", "run",
              "let vant = v(antp) - v(antn)", "linearize vant", "wrdata antenna.txt vant", ".endc", ".end"]
-    spice.run("\n".join(lines), folder / "pulse")
-    time, voltage = spectrum.read_capture(folder / "pulse" / "antenna.txt")
+    spice.run("\n".join(lines), folder / name)
+    time, voltage = spectrum.read_capture(folder / name / "antenna.txt")
     return spectrum.measure(time, voltage), waveform.lobes(voltage)
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
-    table = dac_table(folder)
-    edges = window_table(folder, table)
+def model_parameters(folder, edges, ramps, delays):
+    """Block runs into the parameter file of korlith_model."""
+    records = branch_run.simulate(folder, preamble(folder))
+    response, rails, errors = branch_run.fit(records)
     widths = widths_by_code(np.diff(edges, axis=1))
-    peaks = amplitudes(folder, edges)
-    weights = [np.sign(weight) * peak for weight, peak in zip(WEIGHTS, peaks)]
-    f0_table = predicted_f0(widths, weights)
-    with open(folder / "trim_table.txt", "w") as handle:
-        handle.write("# code vw_v vwp_v tau1..tau6_ps predicted_f0_ghz\n")
-        for code in range(trim.CODES):
-            taus = " ".join(f"{value * 1e12:.2f}" for value in widths[code])
-            handle.write(f"{code} {table[code][0]:.4f} {table[code][1]:.4f} {taus} {f0_table[code]:.4f}\n")
+    parameters = model.Parameters(step_ps=branch_run.STEP_PS, rails=rails, response=response,
+                                  d0_ps=1e12 * by_code(delays), tau_ps=1e12 * widths, ramp_ps=1e12 * by_code(ramps),
+                                  source=f"trim testbench at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}")
+    return parameters, errors
+
+
+def model_search(folder, parameters):
+    """The production search on captures of the model, one pulse per code."""
+    program = model.compile_model(folder / "model")
+    slots = model.code_captures(program, parameters, folder)
+    figures = {code: spectrum.measure(*slots[code]) for code in slots}
+    try:
+        result = trim.search(lambda code: figures[code].f0_ghz)
+        code = result.code
+    except trim.OutOfRange as error:
+        print(f"trim search on the model: {error}", file=sys.stderr)
+        result, code = None, error.nearest
+    return result, code, figures
+
+
+def transistor_search(folder):
+    """The same search on captures of the whole circuit, one run per code it asks for."""
+    figures = {}
+
+    def f0(code):
+        figures[code] = whole_circuit(folder, code, f"search_code{code}")[0]
+        return figures[code].f0_ghz
+    try:
+        return trim.search(f0).code, figures
+    except trim.OutOfRange as error:
+        return error.nearest, figures
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="trim testbench")
+    parser.add_argument("--transistor-search", action="store_true",
+                        help="also run the search on whole-circuit captures (outside CI)")
+    options = parser.parse_args(arguments)
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+
+    # block runs and the model's parameters
+    table = dac_table(folder)
+    edges, ramps, delays = window_table(folder, table)
+    parameters, errors = model_parameters(folder, edges, ramps, delays)
+
+    # search on the model, then the transistors at its code
     # A part whose range misses the target fails its trim. The testbench
     # still simulates the end code nearest the target, so the pulse figures
     # of that corner are known, and says plainly that the target was missed.
-    try:
-        result = trim.search_table(f0_table)
-        code = result.code
-    except trim.OutOfRange as error:
-        print(f"trim search: {error}", file=sys.stderr)
-        result, code = None, error.nearest
-    predicted = f0_table[code]
+    result, code, model_figures = model_search(folder, parameters)
     figures, signs = whole_circuit(folder, code)
+    error_pct = 100 * (model_figures[code].f0_ghz - figures.f0_ghz) / figures.f0_ghz
+    neighbour = code + 1 if code < trim.CODES - 1 else code - 1
+    step_pct = 100 * abs(model_figures[code].f0_ghz - model_figures[neighbour].f0_ghz) / model_figures[code].f0_ghz
+
+    with open(folder / "trim_table.txt", "w") as handle:
+        handle.write("# code vw_v vwp_v tau1..tau6_ps model_f0_ghz\n")
+        for row in range(trim.CODES):
+            taus = " ".join(f"{value:.2f}" for value in parameters.tau_ps[row])
+            handle.write(f"{row} {table[row][0]:.4f} {table[row][1]:.4f} {taus} {model_figures[row].f0_ghz:.4f}\n")
+
     print(f"code = {code}")
     print(f"target_in_range = {int(result is not None)}")
-    if result:
-        print(f"step_pct = {result.step_pct:.4g}")
+    print(f"step_pct = {step_pct:.4g}")
     print(f"step_largest_pct = {largest_step(np.diff(edges, axis=1)):.4g}")
-    print(f"predicted_f0_ghz = {predicted:.5g}")
-    print(f"tau_code0_ps = {widths[0].mean() * 1e12:.4g}")
-    print(f"tau_code31_ps = {widths[-1].mean() * 1e12:.4g}")
+    print(f"model_f0_ghz = {model_figures[code].f0_ghz:.5g}")
+    print(f"model_vpp_v = {model_figures[code].vpp_v:.4g}")
+    print(f"model_f0_code0_ghz = {model_figures[0].f0_ghz:.5g}")
+    print(f"model_f0_code31_ghz = {model_figures[trim.CODES - 1].f0_ghz:.5g}")
+    print(f"tau_code0_ps = {parameters.tau_ps[0].mean():.4g}")
+    print(f"tau_code31_ps = {parameters.tau_ps[-1].mean():.4g}")
     print(f"f0_ghz = {figures.f0_ghz:.5g}")
     print(f"vpp_v = {figures.vpp_v:.4g}")
     print(f"bw10_ghz = {figures.bw10_ghz:.4g}")
     print(f"lobes = {len(signs)}")
-    for window, peak in enumerate(peaks, 1):
-        print(f"amplitude_branch{window}_v = {peak:.4g}")
+    print(f"model_error_pct = {error_pct:.4g}")
+    for rail, name in zip(parameters.rails, ("low", "mid", "high")):
+        print(f"lobe_per_volt_{name} = {rail.gain:.4g}")
+        print(f"conduction_start_{name}_ps = {rail.start_ps:.4g}")
+        print(f"conduction_end_{name}_ps = {rail.end_ps:.4g}")
+        print(f"lobe_fit_error_{name}_pct = {errors[rail.volts]:.4g}")
+
+    if options.transistor_search:
+        transistor_code, transistor_figures = transistor_search(folder)
+        print(f"transistor_search_code = {transistor_code}")
+        for row in sorted(transistor_figures):
+            print(f"transistor_f0_code{row}_ghz = {transistor_figures[row].f0_ghz:.5g}")
+            print(f"model_f0_code{row}_ghz = {model_figures[row].f0_ghz:.5g}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, spectrum.CaptureError, trim.TrimError) as error:
+    except (spice.SimulationError, spectrum.CaptureError, trim.TrimError, model.ModelError) as error:
         print(f"trim testbench failed: {error}", file=sys.stderr)
         sys.exit(1)

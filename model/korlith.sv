@@ -1,0 +1,249 @@
+// ============================================================================
+// model/korlith.sv    real-number model of the Korlith pulse generator
+// ============================================================================
+
+`timescale 1fs / 1fs
+
+module korlith_model (
+  input  wire       trig,     // rising edge fires one pulse when en is high
+  input  wire       en,       // sampled at the rising edge of trig
+  input  wire [4:0] code,     // trim code, 0 shortest tau
+  input  real       vm1, vm2, vm3, vm4, vm5, vm6,   // rails, V
+  output real       vout      // differential antenna voltage, V
+);
+
+  localparam int CODES     = 32;
+  localparam int WINDOWS   = 6;
+  localparam int MAX_RAILS = 8;
+  localparam int MAX_ORDER = 8;
+
+  // ==== Parameters read from the file ======================================
+  real    step_fs;
+  int     rail_count;
+  real    rail_v       [MAX_RAILS];
+  real    rail_gain    [MAX_RAILS];    // lobe amplitude per rail volt
+  real    rail_start_ps[MAX_RAILS];
+  real    rail_end_ps  [MAX_RAILS];
+  int     poles, zeros;
+  real    feedback   [MAX_ORDER + 1];
+  real    feedforward[MAX_ORDER + 1];
+  real    d0_ps      [CODES];
+  real    tau_ps     [CODES][WINDOWS];
+  real    ramp_ps    [CODES][WINDOWS + 1];
+
+  // ==== State ================================================================
+  real    amplitude[1:WINDOWS];
+  real    start_fs [1:WINDOWS];
+  real    end_fs   [1:WINDOWS];
+  real    edge_fs [WINDOWS + 1];
+  real    ramp_fs [WINDOWS + 1];
+  real    inputs  [MAX_ORDER + 1];
+  real    outputs [MAX_ORDER + 1];
+  real    pulse_end_fs;
+  bit     busy;
+  bit     ready;
+
+  initial begin
+    vout  = 0.0;
+    busy  = 0;
+    ready = 0;
+  end
+
+  // ==== Parameter file =======================================================
+  int     handle;
+  string  path;
+
+  function automatic string word(input string what);
+    string text;
+    int    found;
+    found = $fscanf(handle, "%s", text);
+    while (found == 1 && text.len() > 0 && text[0] == "#") begin
+      void'($fgets(text, handle));
+      found = $fscanf(handle, "%s", text);
+    end
+    if (found != 1) $fatal(1, "korlith_model: %s ends before %s", path, what);
+    return text;
+  endfunction
+
+  task automatic expect_word(input string expected);
+    string text;
+    text = word(expected);
+    if (text != expected) $fatal(1, "korlith_model: %s has '%s' where '%s' belongs", path, text, expected);
+  endtask
+
+  function automatic real number(input string what);
+    string text;
+    real   value;
+    text = word(what);
+    if ($sscanf(text, "%f", value) != 1) $fatal(1, "korlith_model: %s has '%s' where %s belongs", path, text, what);
+    if (value != value) $fatal(1, "korlith_model: %s gives NaN for %s", path, what);
+    return value;
+  endfunction
+
+  function automatic int count(input string what, input int lowest, input int highest);
+    real value;
+    value = number(what);
+    if (value != $rtoi(value) || value < lowest || value > highest)
+      $fatal(1, "korlith_model: %s gives %g for %s, not a whole number from %0d to %0d", path, value, what, lowest, highest);
+    return $rtoi(value);
+  endfunction
+
+  task automatic read_parameters();
+    int index;
+    if (!$value$plusargs("model_params=%s", path)) $fatal(1, "korlith_model: no +model_params=FILE given");
+    handle = $fopen(path, "r");
+    if (handle == 0) $fatal(1, "korlith_model: cannot open %s", path);
+
+    expect_word("korlith_model_parameters");
+    void'(count("format", 1, 1));
+
+    expect_word("step_fs");
+    step_fs = number("step_fs");
+    if (step_fs < 1.0) $fatal(1, "korlith_model: step_fs %g is below 1 fs", step_fs);
+
+    // rails
+    expect_word("rails");
+    rail_count = count("rails", 1, MAX_RAILS);
+    for (index = 0; index < rail_count; index++) begin
+      expect_word("rail");
+      rail_v[index]        = number("rail voltage");
+      rail_gain[index]     = number("rail gain");
+      rail_start_ps[index] = number("rail start shift");
+      rail_end_ps[index]   = number("rail end shift");
+      if (index > 0 && rail_v[index] <= rail_v[index - 1])
+        $fatal(1, "korlith_model: %s lists rails out of order", path);
+    end
+
+    // output response
+    expect_word("filter");
+    poles = count("poles", 0, MAX_ORDER);
+    zeros = count("zeros", 0, MAX_ORDER);
+    expect_word("feedback");
+    for (index = 1; index <= poles; index++) feedback[index] = number("feedback");
+    expect_word("feedforward");
+    for (index = 0; index <= zeros; index++) feedforward[index] = number("feedforward");
+
+    // windows per code
+    expect_word("codes");
+    void'(count("codes", CODES, CODES));
+    for (int row = 0; row < CODES; row++) begin
+      expect_word("code");
+      if (count("code", 0, CODES - 1) != row) $fatal(1, "korlith_model: %s lists codes out of order", path);
+      d0_ps[row] = number("d0");
+      for (index = 0; index < WINDOWS; index++) begin
+        tau_ps[row][index] = number("tau");
+        if (tau_ps[row][index] <= 0.0) $fatal(1, "korlith_model: %s gives tau %g at code %0d", path, tau_ps[row][index], row);
+      end
+      for (index = 0; index <= WINDOWS; index++) ramp_ps[row][index] = number("ramp");
+    end
+    expect_word("end");
+    $fclose(handle);
+  endtask
+
+  // ==== Rail tables ===========================================================
+  // Linear between the measured rail values, held at the end values outside.
+  function automatic real by_rail(input real volts, input int which);
+    real low, high, share;
+    int  index;
+    if (rail_count == 1 || volts <= rail_v[0]) return pick(0, which);
+    if (volts >= rail_v[rail_count - 1]) return pick(rail_count - 1, which);
+    index = 0;
+    while (volts > rail_v[index + 1]) index++;
+    share = (volts - rail_v[index]) / (rail_v[index + 1] - rail_v[index]);
+    low   = pick(index, which);
+    high  = pick(index + 1, which);
+    return low + share * (high - low);
+  endfunction
+
+  function automatic real pick(input int index, input int which);
+    case (which)
+      0:       return rail_gain[index];
+      1:       return rail_start_ps[index];
+      default: return rail_end_ps[index];
+    endcase
+  endfunction
+
+  // ==== Window g(t; start, stop) ==============================================
+  function automatic real ramp(input real now, input real centre, input real width);
+    real share;
+    if (width <= 0.0) return (now >= centre) ? 1.0 : 0.0;
+    share = (now - centre) / width + 0.5;
+    return (share < 0.0) ? 0.0 : (share > 1.0) ? 1.0 : share;
+  endfunction
+
+  function automatic real window(input int branch, input real now);
+    real start, stop;
+    start = edge_fs[branch - 1] + start_fs[branch];
+    stop  = edge_fs[branch]     + end_fs[branch];
+    return ramp(now, start, ramp_fs[branch - 1]) * (1.0 - ramp(now, stop, ramp_fs[branch]));
+  endfunction
+
+  // ==== Branch amplitudes and shifts ===========================================
+  task automatic set_branch(input int branch, input real volts);
+    // odd branches drive outp, even ones outn
+    amplitude[branch] = ((branch % 2) ? 1.0 : -1.0) * volts * by_rail(volts, 0);
+    start_fs[branch]  = 1e3 * by_rail(volts, 1);
+    end_fs[branch]    = 1e3 * by_rail(volts, 2);
+  endtask
+
+  always @(vm1, vm2, vm3, vm4, vm5, vm6, ready) begin
+    if (ready) begin
+      set_branch(1, vm1);
+      set_branch(2, vm2);
+      set_branch(3, vm3);
+      set_branch(4, vm4);
+      set_branch(5, vm5);
+      set_branch(6, vm6);
+    end
+  end
+
+  // ==== Trigger ===============================================================
+  // A trigger while the line is busy is ignored, as the one-shot does.
+  always @(posedge trig) begin
+    if (ready && en && !busy && !$isunknown(code)) begin
+      busy       = 1;
+      edge_fs[0] = $realtime + 1e3 * d0_ps[code];
+      for (int index = 0; index <= WINDOWS; index++) begin
+        if (index > 0) edge_fs[index] = edge_fs[index - 1] + 1e3 * tau_ps[code][index - 1];
+        ramp_fs[index] = 1e3 * ramp_ps[code][index];
+      end
+      pulse_end_fs = edge_fs[WINDOWS] + ramp_fs[WINDOWS] + end_fs[WINDOWS];
+    end
+  end
+
+  // ==== Source and output response ============================================
+  // v = h_out * sum of s(n) A(vm(n)) g(t; t(n-1), t(n)), one step of the
+  // difference equation each step_fs.
+  real source;
+  real now;
+  int  order;
+
+  initial begin
+    read_parameters();
+    for (int index = 0; index <= MAX_ORDER; index++) begin
+      inputs[index]  = 0.0;
+      outputs[index] = 0.0;
+    end
+    order = (poles > zeros) ? poles : zeros;
+    ready = 1;
+    forever begin
+      #(step_fs);
+      now    = $realtime;
+      source = 0.0;
+      if (busy) begin
+        for (int branch = 1; branch <= WINDOWS; branch++) source += amplitude[branch] * window(branch, now);
+        if (now > pulse_end_fs) busy = 0;
+      end
+      for (int index = order; index > 0; index--) begin
+        inputs[index]  = inputs[index - 1];
+        outputs[index] = outputs[index - 1];
+      end
+      inputs[0]  = source;
+      outputs[0] = 0.0;
+      for (int index = 0; index <= zeros; index++) outputs[0] += feedforward[index] * inputs[index];
+      for (int index = 1; index <= poles; index++) outputs[0] += feedback[index] * outputs[index];
+      vout = outputs[0];
+    end
+  end
+
+endmodule

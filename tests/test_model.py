@@ -1,0 +1,138 @@
+# ============================================================================
+# tests/test_model.py    real-number model, output response fit, parameters
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from korlith import model, spectrum, waveform
+from pulses import closed_form_band
+
+CASES = model.ROOT / "tests" / "cases"
+
+
+@pytest.fixture(scope="module")
+def program(tmp_path_factory):
+    return model.compile_model(tmp_path_factory.mktemp("model"))
+
+
+def rectangles(tau_ps, step_ps=0.25, response=None, tau_table=None):
+    """Rectangle windows at every code, unit gain per rail volt, h_out = identity."""
+    rails = tuple(model.Rail(volts, 1.0, 0.0, 0.0) for volts in (0.22, 0.69, 1.0))
+    tau = np.full((model.CODES, model.WINDOWS), float(tau_ps)) if tau_table is None else tau_table
+    return model.Parameters(step_ps=step_ps, rails=rails, response=response or model.Response((), (1.0,)),
+                            d0_ps=np.full(model.CODES, 300.0), tau_ps=tau,
+                            ramp_ps=np.zeros((model.CODES, model.WINDOWS + 1)))
+
+
+def one_pulse(program, parameters, folder, code=16, rails=model.RAILS, enabled=True):
+    path = model.write_parameters(folder / "params.txt", parameters)
+    capture = model.run(program, path, folder / "capture.txt", code, code, rails=rails, enabled=enabled)
+    time, voltage, _ = model.read_capture(capture)
+    return time, voltage
+
+
+# ==== Model against the closed form ===========================================
+@pytest.mark.parametrize("name", ["korlith_7ghz", "asymmetric_5ghz"])
+def test_rectangles_give_closed_form(program, shapes, tmp_path, name):
+    shape = shapes[name]
+    rails = [abs(weight) for weight in shape["weights"]]
+    time, voltage = one_pulse(program, rectangles(shape["tau_ps"]), tmp_path, rails=rails)
+    low, high = closed_form_band(shape["weights"], shape["tau_ps"] * 1e-12)
+    figures = spectrum.measure(time, voltage)
+    assert figures.f0_ghz == pytest.approx((low + high) / 2e9, rel=0.01)
+    assert figures.bw10_ghz == pytest.approx((high - low) / 1e9, rel=0.01)
+
+
+def test_lobes_in_order_and_sign(program, tmp_path):
+    time, voltage = one_pulse(program, rectangles(71), tmp_path)
+    assert waveform.lobes(voltage) == [1, -1, 1, -1, 1, -1]
+    assert np.max(voltage) == pytest.approx(1.0, rel=1e-6)
+    assert np.min(voltage) == pytest.approx(-1.0, rel=1e-6)
+    start = 1e-9 + 300e-12
+    assert time[np.argmax(np.abs(voltage) > 0.1)] == pytest.approx(start, abs=2e-12)
+    assert time[np.argmax(voltage > 0.9)] == pytest.approx(start + 2 * 71e-12, abs=2e-12)
+
+
+def test_code_picks_its_row(program, tmp_path):
+    tau = np.full((model.CODES, model.WINDOWS), 71.0)
+    tau[20] = 142.0
+    slots = model.code_captures(program, rectangles(71, tau_table=tau), tmp_path)
+    narrow = spectrum.measure(*slots[19]).f0_ghz
+    wide = spectrum.measure(*slots[20]).f0_ghz
+    assert narrow / wide == pytest.approx(2.0, rel=0.01)
+
+
+def test_disabled_part_fires_nothing(program, tmp_path):
+    _, voltage = one_pulse(program, rectangles(71), tmp_path, enabled=False)
+    assert np.max(np.abs(voltage)) == 0.0
+
+
+def test_output_response_runs_as_fitted(program, tmp_path):
+    response = model.Response((1.2, -0.5), (0.1, 0.2))
+    parameters = rectangles(71, step_ps=1.0, response=response)
+    time, voltage = one_pulse(program, parameters, tmp_path)
+    source = np.zeros_like(time)
+    edges = 1e-9 + 300e-12 + 71e-12 * np.arange(7)
+    for branch in range(6):
+        inside = (time >= edges[branch]) & (time < edges[branch + 1])
+        source[inside] = model.SIGNS[branch] * model.RAILS[branch]
+    assert np.max(np.abs(response.apply(source) - voltage)) < 0.02 * np.max(np.abs(voltage))
+
+
+# ==== Output response fit =====================================================
+def test_fit_recovers_known_poles():
+    radius, turn = 0.97, 2 * np.pi * 7e9 * 1e-12
+    feedback = (2 * radius * np.cos(turn), -radius ** 2)
+    known = model.Response(feedback, (0.02, 0.03, 0.01))
+    time = np.arange(0, 1500e-12, 1e-12)
+    source = model.window(time, 300e-12, 700e-12, 40e-12, 30e-12)
+    fitted = model.fit_response(source, known.apply(source), poles=2, zeros=2)
+    poles = sorted(fitted.poles(), key=np.angle)
+    assert abs(poles[-1]) == pytest.approx(radius, rel=0.02)
+    assert np.angle(poles[-1]) == pytest.approx(turn, rel=0.02)
+    assert fitted.gain() == pytest.approx(known.gain(), rel=0.02)
+
+
+def test_fit_refuses_empty_record():
+    with pytest.raises(model.ModelError):
+        model.fit_response(np.zeros(500), np.zeros(500))
+    with pytest.raises(model.ModelError):
+        model.fit_response(np.ones(10), np.ones(12))
+
+
+# ==== Parameter files =========================================================
+def test_parameters_read_back(tmp_path):
+    parameters = rectangles(68, response=model.Response((1.1, -0.3), (0.2, 0.0)))
+    path = model.write_parameters(tmp_path / "params.txt", parameters)
+    back = model.read_parameters(path)
+    assert np.allclose(back.tau_ps, parameters.tau_ps)
+    assert back.response.feedback == pytest.approx(parameters.response.feedback)
+    assert [rail.volts for rail in back.rails] == [0.22, 0.69, 1.0]
+
+
+@pytest.mark.parametrize("case", ["model_garbled.txt", "model_truncated.txt", "model_missing.txt"])
+def test_bad_parameter_file_is_fatal(program, tmp_path, case):
+    with pytest.raises(model.ModelError):
+        model.run(program, CASES / case, tmp_path / "capture.txt", 16, 16)
+    with pytest.raises(model.ModelError):
+        model.read_parameters(CASES / case)
+
+
+def test_no_parameter_file_is_fatal(program, tmp_path):
+    with pytest.raises(model.ModelError, match="model_params"):
+        model.run(program, None, tmp_path / "capture.txt", 16, 16)
+
+
+def test_nan_parameter_is_refused(tmp_path):
+    tau = np.full((model.CODES, model.WINDOWS), 71.0)
+    tau[3, 2] = np.nan
+    with pytest.raises(model.ModelError):
+        model.write_parameters(tmp_path / "params.txt", rectangles(71, tau_table=tau))
+
+
+def test_garbled_capture_fails(tmp_path):
+    path = tmp_path / "capture.txt"
+    path.write_text("# time_s vout_v code\n0 0.1\n")
+    with pytest.raises(spectrum.CaptureError):
+        model.read_capture(path)
