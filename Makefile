@@ -5,12 +5,13 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-PULSE   := build/signoff/korlith.sim.pulse/spec/pulse/typical
+MODEL   := build/model
+PULSE   := $(MODEL)/typical/spec/trim/typical
 REVIEW  := tau_line branch powerup trigger dac_step dac_dc trigger_input
 CROSSING_BENCHES := trigger_input dac_step line branch bridge
 CROSSING_CORNERS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
 
-.PHONY: deps tables taps layout layout-figure pulse test review crossings chain-trim clean
+.PHONY: deps tables taps layout layout-figure pulse spectra yield test review crossings chain-trim clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -31,11 +32,32 @@ layout-figure: layout
 	$(PYTHON) layout/delay_line_plot.py build/gds/delay_line.gds doc/figures/delay_line_layout.png
 
 # ==== Main job: the pulse at the typical corner ===============================
+# The trim testbench picks the code by the model's search and fires the whole
+# circuit there, so its capture is the trimmed pulse.
 pulse: layout
 	@# rows still in signoff/pending miss at typical, so a miss does not stop
 	@# the plots; a run that wrote no capture still fails in korlith.plots
-	-$(SIGNOFF) sim signoff/korlith.toml pulse --corner typical
-	$(PYTHON) -m korlith.plots $(PULSE)/antenna.txt doc/figures
+	-$(SIGNOFF) sim signoff/korlith.toml trim --corner typical -j 1 --out $(MODEL)/typical
+	$(PYTHON) -m korlith.plots $(PULSE)/pulse/antenna.txt doc/figures \
+	  --label "extracted line, typical, code $$(sed -n 's/^code = //p' $(PULSE)/command.log)"
+
+# ==== Model: long spectra and trim yield, results kept in runs/ ===============
+# Each corner's trim testbench run leaves the model parameters that both use.
+MODEL_CORNERS := typical slow_cold slow_hot fast_hot fast_cold
+MODEL_PARAMETERS := $(foreach corner,$(MODEL_CORNERS),$(MODEL)/$(corner)/spec/trim/$(corner)/model_params.txt)
+
+$(MODEL)/%/model_params.txt: | layout
+	-$(SIGNOFF) sim signoff/korlith.toml trim --corner $(lastword $(subst /, ,$*)) -j 1 \
+	  --out $(MODEL)/$(lastword $(subst /, ,$*))
+	@test -f $@ || { echo "trim testbench wrote no $@"; exit 1; }
+
+spectra: $(MODEL_PARAMETERS)
+	@mkdir -p runs
+	$(PYTHON) -m korlith.model_runs spectra --runs $(MODEL) --out runs/spectra.txt
+
+yield: $(MODEL_PARAMETERS)
+	@mkdir -p runs
+	$(PYTHON) -m korlith.model_runs yield --runs $(MODEL) --out runs/yield.txt
 
 # ==== Tests: product code, then every sign-off configuration ==================
 test: layout

@@ -14,16 +14,21 @@ RAIL_OF_TYPE = {"low": 0.22, "mid": 0.69, "high": 1.0}
 
 # The three rail values fire one after another, each through its own branch
 # (1, 2 and 3) in a full bridge of its own, so one run gives h_out and A(vm).
+# The stop edges follow the start edges by 92 ps, because the short stage's
+# chain and seventh NOR are faster than a start chain and its pulse gate, and
+# that leaves a window of about 70 ps at typical. A 68 ps spacing gave 45 ps
+# windows, and h_out fitted to those put the model 3.3 % above the
+# transistors at the trimmed code.
 SEGMENTS = (3, 2, 1)
 SEGMENT_NS = 3.0
 OPEN_NS = 1.0
-WINDOW_PS = 68.0
+WINDOW_PS = 92.0
 EDGE_PS = 100.0
 BACK_NS = 1.6
 STEP_PS = 1.0
 RECORD_PS = (-300.0, 1300.0)
 SHIFT_LIMIT_PS = 25.0
-POLES = 4
+POLES = 2
 ZEROS = 4
 
 

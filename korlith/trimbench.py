@@ -141,17 +141,15 @@ def window_table(folder, table):
     return edges, ramps, delays
 
 
-def ramp_width(time, voltage, middle, supply):
-    """Full width of the linear ramp with the 10-90 % time of the rise through middle."""
-    centre = np.searchsorted(time, middle)
-    below = np.nonzero(voltage[:centre] < 0.1 * supply)[0]
-    above = np.nonzero(voltage[centre:] > 0.9 * supply)[0]
-    if below.size == 0 or above.size == 0:
-        raise spice.SimulationError(f"the gate rising at {middle * 1e9:.3f} ns does not swing 10 to 90 %")
-    low, high = below[-1], centre + above[0]
-    t10 = np.interp(0.1 * supply, voltage[low:low + 2], time[low:low + 2])
-    t90 = np.interp(0.9 * supply, voltage[high - 1:high + 1], time[high - 1:high + 1])
-    return (t90 - t10) / 0.8
+def ramp_width(time, voltage, middle, supply, span=5e-12):
+    """Full swing over the slope at the half crossing: the width of the linear
+    ramp that EP follows there. A window shorter than its ramps leaves a
+    triangle that never reaches 90 %, so no 10-90 % time is taken."""
+    before, after = np.interp([middle - span, middle + span], time, voltage)
+    slope = (after - before) / (2 * span)
+    if not slope > 0:
+        raise spice.SimulationError(f"the gate crossing half swing at {middle * 1e9:.3f} ns does not rise")
+    return supply / slope
 
 
 def by_code(values):
