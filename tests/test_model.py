@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from korlith import model, spectrum, waveform
-from pulses import closed_form_band
+from korlith import model, model_runs, spectrum, waveform
+from pulses import closed_form_band, sampled
 
 CASES = model.ROOT / "tests" / "cases"
 
@@ -136,3 +136,52 @@ def test_garbled_capture_fails(tmp_path):
     path.write_text("# time_s vout_v code\n0 0.1\n")
     with pytest.raises(spectrum.CaptureError):
         model.read_capture(path)
+
+
+# ==== Trim and spectra on the model ===========================================
+def test_trim_on_model_keeps_nearer_code(program, tmp_path):
+    tau = 60.0 * 1.02 ** np.arange(model.CODES)
+    table = np.repeat(tau[:, None], model.WINDOWS, axis=1)
+    weights = [sign * volts for sign, volts in zip(model.SIGNS, model.RAILS)]
+    f0 = []
+    for width in tau:
+        low, high = closed_form_band(weights, width * 1e-12)
+        f0.append((low + high) / 2e9)
+    expected = min(range(model.CODES), key=lambda code: abs(f0[code] - 7.0))
+    result = model_runs.trimmed(program, rectangles(60, tau_table=table), tmp_path)
+    assert result.code == expected
+    assert result.f0_ghz == pytest.approx(f0[expected], rel=0.01)
+
+
+def test_line_spectrum_of_a_train(shapes):
+    shape = shapes["korlith_7ghz"]
+    tau, period = shape["tau_ps"] * 1e-12, 5e-9
+    step = 0.5e-12
+    single_time, single = sampled(shape["weights"], tau, step=step, before=1e-9, after=4e-9 - 6 * tau)
+    train = np.tile(single[:int(round(period / step))], 16)
+    time = np.arange(train.size) * step
+    frequency, power = model_runs.line_spectrum(time, train, period)
+    assert frequency[1] == pytest.approx(200e6, rel=1e-9)
+    peak, low, high = model_runs.band(frequency, power)
+    closed_low, closed_high = closed_form_band(shape["weights"], tau)
+    assert (low + high) / 2 == pytest.approx((closed_low + closed_high) / 2, rel=0.01)
+    # line power is 2 |X(f)|^2 / T^2 / R for a one-sided spectrum
+    line = frequency[peak]
+    spectrum_at = sum(weight * tau * np.sinc(line * tau) * np.exp(-2j * np.pi * line * (k + 0.5) * tau)
+                      for k, weight in enumerate(shape["weights"]))
+    assert power[peak] == pytest.approx(2 * abs(spectrum_at) ** 2 / period ** 2 / 50, rel=0.02)
+
+
+def test_short_or_misaligned_train_fails():
+    time = np.arange(0, 20e-9, 1e-12)
+    voltage = np.sin(2 * np.pi * 7e9 * time)
+    with pytest.raises(spectrum.CaptureError, match="few"):
+        model_runs.line_spectrum(time, voltage, 5e-9)
+    with pytest.raises(spectrum.CaptureError, match="divide"):
+        grid = np.arange(0, 200e-9, 0.3e-12)
+        model_runs.line_spectrum(grid, np.sin(2 * np.pi * 7e9 * grid), 5e-9)
+
+
+def test_missing_corner_run_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="no model parameters"):
+        model_runs.parameters_of("typical", tmp_path)
