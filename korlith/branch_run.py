@@ -14,6 +14,9 @@ RAIL_OF_TYPE = {"low": 0.22, "mid": 0.69, "high": 1.0}
 
 # The three rail values fire one after another, each through its own branch
 # (1, 2 and 3) in a full bridge of its own, so one run gives h_out and A(vm).
+# A(vm) is taken here and not from the windows run, because there each lobe
+# overlaps its neighbours and has passed through h_out, so its peak is not
+# its amplitude.
 # The stop edges follow the start edges by 92 ps, because the short stage's
 # chain and seventh NOR are faster than a start chain and its pulse gate, and
 # that leaves a window of about 70 ps at typical. A 68 ps spacing gave 45 ps

@@ -77,7 +77,7 @@ def line_spectrum(time, voltage, period_s):
     """Power of each line of a periodic train into the antenna, one-sided, in W.
 
     The record is cut to whole periods, so every line falls on a bin."""
-    grid, samples = spectrum.uniform(time, voltage)
+    grid, samples = spectrum.uniform(time, voltage, float(np.median(np.diff(time))))
     step = grid[1] - grid[0]
     per_period = int(round(period_s / step))
     if abs(per_period * step - period_s) > 1e-3 * step:

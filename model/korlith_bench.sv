@@ -65,7 +65,7 @@ module korlith_bench;
   initial begin
     #1;
     forever begin
-      $fdisplay(handle, "%.6e %.6e %0d", $realtime * 1e-15, vout, code);
+      $fdisplay(handle, "%.12e %.6e %0d", $realtime * 1e-15, vout, code);
       #(1e3 * sample_ps);
     end
   end
