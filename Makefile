@@ -11,7 +11,7 @@ REVIEW  := pulse branch powerup trigger dac_step dac_dc trigger_input
 CROSSING_BENCHES := trigger_input dac_step line branch bridge
 CROSSING_CORNERS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
 
-.PHONY: deps tables taps layout layout-figure figures pulse spectra yield test review crossings chain-trim clean
+.PHONY: deps tables taps layout layout-figure figures pulse logic-params spectra yield test review crossings chain-trim clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -55,6 +55,11 @@ $(MODEL)/%/model_params.txt: | layout
 	-$(SIGNOFF) sim signoff/korlith.toml trim --corner $(lastword $(subst /, ,$*)) -j 1 \
 	  --out $(MODEL)/$(lastword $(subst /, ,$*))
 	@test -f $@ || { echo "trim testbench wrote no $@"; exit 1; }
+
+# The logic testbench drives the model with the parameters of the typical
+# trim run, kept in tests/cases/ so that it needs no transistor run
+logic-params: $(MODEL)/typical/spec/trim/typical/model_params.txt
+	cp $< tests/cases/model_typical.txt
 
 spectra: $(MODEL_PARAMETERS)
 	@mkdir -p runs

@@ -689,3 +689,36 @@ helped. Under the default truncation tolerance the step ran nanoseconds into
 that settling and the retries collapsed. The testbench now sets trtol=1,
 which gives 2.209 uA and 0.495 mV at slow_cold in about two minutes, the same
 figures as a 0.5 ns and a 0.2 ns maximum step.
+
+9 Model and trim
+================
+
+9.1 Model f0 at the slow corners (open)
+---------------------------------------
+
+The model sums the six windows as independent lobes through h_out. It meets
+the agreement row at typical and fast_hot (0.01 % at code 14 and 2.97 % at
+code 22, ``signoff sim ... trim``), but lies 4.9 % under the transistors at
+slow_hot (code 3, 7.03 against 7.39 GHz) and about 4.6 % under at
+slow_cold. A whole-circuit run at slow_hot code 2 with the gates saved gave
+six windows that total 382 ps against 388 ps in the windows run, so tau is
+not the cause. The make-before-break overlap is. EP(n) stays on 25 ps into a
+65 ps window at typical but 39 to 51 ps into a 58 to 70 ps window at the
+slow corners, where neighbouring branches fight through the bridge, and the
+transistor pulse falls to 0.61 Vpp against the model's 1.09. Three forms
+were run: the committed one (-4.9 % at slow_hot), a per-rail onset threshold
+with a two-window fit (+1.3 % at typical with code 14 picked where the
+transistors pick 13, -5.6 % at slow_hot), and an offline copy that treats the
+overlap as dead (+1.4 % at slow_hot, +1.7 % at slow_cold, +4.1 % at
+typical). The last needs a branch run calibrated with a neighbour fighting
+it, which is not built, so the slow corners stay open in ``f0_trimmed`` and
+``model_agreement``.
+
+9.2 Model stepping through idle time
+------------------------------------
+
+The logic testbench waits 2 us after every write for ``vw`` to settle, and
+the model stepped its difference equation every picosecond throughout, so
+the bench ran for more than ten minutes. The model now clears its state once
+every term has decayed below 1 nV and waits for the next trigger, and the
+bench runs in about four seconds with the same captures.

@@ -212,6 +212,15 @@ module korlith_model (
   end
 
   // ==== Source and output response ============================================
+  localparam real QUIET_V = 1e-9;
+
+  function automatic bit settled();
+    for (int index = 0; index <= MAX_ORDER; index++)
+      if (inputs[index] > QUIET_V || inputs[index] < -QUIET_V
+          || outputs[index] > QUIET_V || outputs[index] < -QUIET_V) return 0;
+    return 1;
+  endfunction
+
   // v = h_out * sum of s(n) A(vm(n)) g(t; t(n-1), t(n)), one step of the
   // difference equation each step_fs.
   real source;
@@ -227,6 +236,17 @@ module korlith_model (
     order = (poles > zeros) ? poles : zeros;
     ready = 1;
     forever begin
+      // Between pulses the state is cleared once it has decayed, and the
+      // loop waits for the next trigger instead of stepping through the idle
+      // time, which is microseconds in the logic testbench.
+      if (!busy && settled()) begin
+        for (int index = 0; index <= MAX_ORDER; index++) begin
+          inputs[index]  = 0.0;
+          outputs[index] = 0.0;
+        end
+        vout = 0.0;
+        @(posedge busy);
+      end
       #(step_fs);
       now    = $realtime;
       source = 0.0;
