@@ -698,9 +698,9 @@ figures as a 0.5 ns and a 0.2 ns maximum step.
 
 The model sums the six windows as independent lobes through h_out. It meets
 the agreement row at typical and fast_hot (0.01 % at code 14 and 2.97 % at
-code 22, ``signoff sim ... trim``), but lies 4.9 % under the transistors at
-slow_hot (code 3, 7.03 against 7.39 GHz) and about 4.6 % under at
-slow_cold. A whole-circuit run at slow_hot code 2 with the gates saved gave
+code 22, ``signoff run`` of the model's merge), but lies 4.9 % under the
+transistors at slow_hot (code 3, 7.03 against 7.39 GHz), 4.4 % under at
+slow_cold and 5.1 % over at fast_cold (code 26, 7.03 against 6.69 GHz). A whole-circuit run at slow_hot code 2 with the gates saved gave
 six windows that total 382 ps against 388 ps in the windows run, so tau is
 not the cause. The make-before-break overlap is. EP(n) stays on 25 ps into a
 65 ps window at typical but 39 to 51 ps into a 58 to 70 ps window at the
