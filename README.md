@@ -7,9 +7,13 @@ pulse is built by elementary pulse combination. A delay line cuts six
 elementary pulses of width tau, and an H-bridge of transmission gates sums
 them into the load, each branch from its own magnitude rail, with weights
 0.22, -0.69, 1, -1, 0.69 and -0.22. A 5-bit resistor-string DAC trims tau per
-part. No static current flows through the pulse chain.
+part, a serial control block holds the code and the enable, and a
+real-number model of the pulse drives the trim search. No static current
+flows through the pulse chain.
 
 ```
+sclk, csb, sdi, rst_n --> trim_ctrl --> code[4:0], en  (pol held low)
+
 trig, en --> trigger_input (one-shot, busy flag) --> delay_line: lead cell, 6 delay cells, phantom cell, baluns
                  ^  done (E6)                             ^            |  E0..E6 and EB0..EB6
 code[4:0] --> trim_dac --> vw, vwp ------------------------+            v
@@ -22,58 +26,59 @@ vm1..vm6 --> 6 rail_filters --> bridge_branch_low, _mid, _high (one gate per sid
 
 ## Results
 
-The table below gives the figures against the specification's rows. Each
-comes from the `signoff run` named under it and says whether the delay line
-was simulated as its schematic or as the extracted layout. Rows that are not
-met stand in `signoff/pending` with their reason.
-
-The figures below come from `signoff run signoff/korlith.toml` and
-`signoff run signoff/delay_line.toml` in `.ci/run` on a clean clone on
-2026-12-22 (commit a0b4e1f, output in `runs/ci_2026-12-22.txt`, 1554 s on 8
-cores). Every whole-circuit testbench simulates the extracted delay line and
-the schematics of the other blocks.
+The table below gives the figures against the specification's rows. They
+come from `signoff run signoff/korlith.toml` in `make test` at commit 76b10a0
+on 2026-12-22 (1210 s for the sign-off of the macro on 8 cores). Every
+whole-circuit testbench simulates the extracted delay line with the
+schematics of the other blocks; the model's figures are marked. Rows that
+are not met stand in `signoff/pending` with their reason.
 
 | specification row | limit | result | worst corner | status |
 |---|---|---|---|---|
 | pulse function, typical (`pulse`) | 6 alternating lobes at code 16 | 6 | typical | met |
 | pulse function, every corner (`pulse`) | 6 alternating lobes at code 16 | 6 at all five corners | | met |
-| f0 at the trimmed code (`trim`) | 6.72 to 7.28 GHz | 6.42 to 6.68 GHz; the code still comes from a rectangle-sum prediction, and slow_cold and slow_hot stay at code 0 | fast_hot | missed, pending |
-| differential output (`trim`) | at least 0.8 Vpp | 0.64 V at slow_cold and 0.65 V at slow_hot at code 0, 1.06 to 1.19 V elsewhere | slow_cold | missed, pending |
-| stretch: differential output (`trim`) | 1.2 Vpp at typical | 1.06 V | typical | missed (stretch) |
-| 10 dB bandwidth (`trim`) | at least 3.5 GHz | 4.03 to 4.36 GHz | slow_cold | met |
+| f0 at the code the model's trim search picks (`trim`) | 6.72 to 7.28 GHz | 6.69 to 7.39 GHz; met at typical (7.01), slow_cold (7.26) and fast_hot (6.80) | slow_hot | missed, pending |
+| differential output (`trim`) | at least 0.8 Vpp | 0.634 V at slow_hot and 0.659 V at slow_cold, 1.09 to 1.22 V elsewhere | slow_hot | missed, pending |
+| stretch: differential output (`trim`) | 1.2 Vpp at typical | 1.093 V | typical | missed (stretch) |
+| 10 dB bandwidth (`trim`) | at least 3.5 GHz | 4.49 to 4.72 GHz | fast_cold | met |
 | idle supply current (`idle`) | at most 20 uA | 14.9 uA | fast_hot | met |
-| energy per pulse at 200 MHz (`energy`) | at most 40 pJ | 38.9 pJ | typical | met |
-| tau mismatch, 3 sigma before trim (`tau_mc`) | at most 6 % | 11.9 % (30 samples); worst of the fifteen pairs 15.0 % | typical | out of reach after three attempts, pending |
-| model against transistors | within 3 % | no model yet | | pending |
-| control logic bench, reset and flow | | not built yet | | pending |
+| energy per pulse at 200 MHz (`energy`) | at most 40 pJ | 38.6 pJ | typical | met |
+| tau mismatch, 3 sigma before trim (`tau_mc`) | at most 6 % | 10.5 % (30 samples); worst of the fifteen pairs 13.96 % | typical | out of reach after three attempts, pending |
+| model against transistors (`trim`) | within 3 % | 0.01 % at typical, 2.97 % at fast_hot, -4.91 % at slow_hot, -4.38 % at slow_cold, +5.13 % at fast_cold | fast_cold | missed, pending |
+| control logic bench (`logic`) | no failure | 0 failures | | met |
+| reset test (`logic`) | no unknown output | 0 | | met |
+| flow of `trim_ctrl`, setup and hold slack (`flow`) | at least 0 ns | 20.01 ns and 0.127 ns, slow and fast corners with a 5 % derate | | met |
+| flow of `trim_ctrl`, routing (`flow`) | no violation | 0 | | met |
 
 The drawn delay line passes the kit's DRC with no error and LVS, and its own
-row (tau of cell 3 at code 16 on the extracted line, 45 to 125 ps) is met at
-every corner, from 50.1 ps at fast_cold to 112.7 ps at slow_hot; the
-configuration ends SIGNOFF PASS. The line is 390 um by 25 um.
+row is met at every corner; `signoff run signoff/delay_line.toml` in the same
+`make test` ends SIGNOFF PASS. All three planted faults of the macro's
+configuration (a branch wired with the wrong polarity, a DAC select line
+swapped, a serial word applied before `csb` rises) are caught, and the
+layout fault of the drawn line is caught by LVS.
+
+The table below gives the pulse of the whole circuit at the code that the
+model's trim search picks (`trim`), f0 at codes 0 and 31 (`pulse`) and the
+model's error, per corner, from the same run.
+
+| corner | code picked | f0, GHz | Vpp, V | 10 dB bandwidth, GHz | model error, % | f0 at code 0, GHz | f0 at code 31, GHz |
+|---|---|---|---|---|---|---|---|
+| typical | 14 | 7.01 | 1.093 | 4.72 | 0.01 | 11.61 | 4.00 |
+| slow_cold | 6 | 7.26 | 0.659 | 4.54 | -4.38 | 7.82 | 2.77 |
+| slow_hot | 3 | 7.39 | 0.634 | 4.61 | -4.91 | 7.77 | 2.59 |
+| fast_hot | 22 | 6.80 | 1.153 | 4.54 | 2.97 | 5.53 | 5.34 |
+| fast_cold | 26 | 6.69 | 1.219 | 4.49 | 5.13 | 16.49 | 5.80 |
 
 The rows of the project's own that still miss are listed in
-`signoff/pending` with their figures. The largest are the spread of the six
-windows at the switch gates in the whole circuit (21 to 23 % at code 16
-against 6 %), the code range at the slow corners (6.65 GHz at code 0 at
-slow_hot against 7.3 GHz) and the rail skew of the line (up to 14.2 ps
-against 3 ps). With edges exactly 68 ps apart (`bridge`, schematic) the output stage
-gives 0.92 Vpp at slow_cold and f0 within 2.2 % of its typical 6.87 GHz at
-every corner.
-
-The tables below give the pulse of the whole circuit at the code that `trim`
-picks and at codes 0 and 31 (`pulse`), per corner, from the same run.
-
-| corner | code picked | f0, GHz | Vpp, V | 10 dB bandwidth, GHz | f0 at code 0, GHz | f0 at code 31, GHz | energy, pJ |
-|---|---|---|---|---|---|---|---|
-| typical | 13 | 6.58 | 1.06 | 4.36 | 10.26 | 3.78 | 38.9 |
-| slow_cold | 0 (range missed) | 6.68 | 0.64 | 4.03 | 6.68 | 2.57 | 30.1 |
-| slow_hot | 0 (range missed) | 6.65 | 0.65 | 4.07 | 6.65 | 2.42 | 31.5 |
-| fast_hot | 22 | 6.42 | 1.14 | 4.25 | 13.87 | 5.08 | 50.2 |
-| fast_cold | 25 | 6.50 | 1.19 | 4.33 | 14.72 | 5.52 | 47.8 |
-
-Plots of the pulse at the typical corner and code 16 (`make pulse`) and of
-the drawn line (`make layout-figure`) are in `doc/figures/`.
+`signoff/pending`. The largest are the spread of the six windows at code 0
+(21 to 25 % against 6 %), the rail skew of the line at codes 16 and 31 (up
+to 19.8 ps against 3 ps), f0 at code 0 at fast_hot (5.53 GHz against 7.3 GHz,
+a degenerate pulse of 29 ps windows) and the largest trim step (3.88 to
+4.51 % against 3.5 %, out of reach on this line). On the model, the trim
+over 200 parts per corner puts every part within 4 % of 7.0 GHz
+(`make yield`, `runs/yield.txt`), and a 200 MHz train keeps f0 within
+0.003 GHz of the single pulse (`make spectra`, `runs/spectra.txt`). The
+datasheet is `doc/datasheet.rst`.
 
 ## Set-up and use
 
@@ -81,24 +86,30 @@ Two commands do all the set-up on a fresh machine of the project's kind:
 
 | command | what it does |
 |---|---|
-| `make pulse` | installs the Python packages, draws the delay line, runs the `pulse` testbench at the typical corner (codes 0, 31 and 16), and writes `doc/figures/pulse_waveform.png` and `doc/figures/pulse_spectrum.png` from the code-16 pulse |
-| `make test` | installs the Python packages, draws the delay line, runs the product-code tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`; this is what `.ci/run` calls |
+| `make pulse` | installs the Python packages, draws the delay line, runs the `trim` testbench at the typical corner (block runs, the model's trim search, the whole circuit at the picked code), and writes `doc/figures/pulse_waveform.png` and `doc/figures/pulse_spectrum.png` from the trimmed pulse |
+| `make test` | installs the Python packages, draws the delay line, runs the product-code tests, then `signoff run` on every configuration in `signoff/`, side by side, and prints `signoff/pending`; this is what `.ci/run` calls |
 
 Other targets are `make layout` (the drawn delay line in `build/gds/`),
-`make layout-figure` (its picture in `doc/figures/`), `make tables` (design
-tables in `tables/` and the tau against `vw` sweep), `make taps` (the DAC
-string from the sweep), `make review CORNER=typical` (the testbenches of the
-design review, output kept in `runs/`) and `make crossings` (each block's
-shortest testbench at the crossing corners of `benches/crossings.toml`,
-output kept in `runs/crossings.txt`).
+`make figures` (the datasheet plots from the last sign-off run, with the
+drawn line's picture), `make spectra` and `make yield` (long records on the
+model, kept in `runs/`), `make logic-params` (the model parameters of the
+typical trim run that the logic testbench uses), `make tables` (design
+tables in `tables/` and the tau against `vw` sweep of the extracted line),
+`make taps` (the DAC string from the sweep), `make review CORNER=typical`
+(the testbenches of the design review, output kept in `runs/`), `make
+crossings` (each block's shortest testbench at the crossing corners of
+`benches/crossings.toml`, output kept in `runs/crossings.txt`) and `make
+chain-trim` (the edge-driver chains trimmed in the whole circuit).
 
 ## Tools
 
 The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout,
-Magic and Netgen, Python 3.11 with the packages of `requirements.txt`, and
-`signoff`, the project's sign-off command. `signoff run` ends with one
-verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is listed in `signoff/pending`.
+Magic and Netgen, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow
+scripts under `$FLOW_HOME`, Python 3.11 with the packages of
+`requirements.txt`, and `signoff`, the project's sign-off command. `signoff
+run` ends with one verdict line, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`.
 
 ## Layout of the repository
 
@@ -106,10 +117,13 @@ everything that failed is listed in `signoff/pending`.
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, the output stage level and the macro `korlith.sp` |
 | `layout/` | the gdstk script that draws the delay line from the kit's PCells, and its plot |
-| `benches/` | ngspice testbenches and the shared test environment |
-| `korlith/` | Python product code: spectrum, trim search, testbench figures, design tables, DAC taps |
+| `benches/` | ngspice testbenches, the shared test environment, and the SystemVerilog benches of `trim_ctrl` in `benches/logic/` |
+| `model/` | the real-number SystemVerilog model and its capture bench |
+| `rtl/` | the control block `trim_ctrl` |
+| `flow/` | the stock OpenROAD flow of `trim_ctrl`, its configuration and constraints |
+| `korlith/` | Python product code: spectrum, trim search, model runs, testbench figures, design tables, DAC taps |
 | `tests/` | pytest tests of the product code, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `tables/` | generated gm/ID, switch, inverter and line tables (`make tables`) |
 | `signoff/` | sign-off configurations (`korlith.toml` of kind models, `delay_line.toml` of kind analog), the locked limits and the pending list |
-| `doc/` | design review, design notes and plots |
+| `doc/` | datasheet, design review, design notes and plots |
 | `runs/` | recorded results of runs outside CI |
