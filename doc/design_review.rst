@@ -99,7 +99,9 @@ testbench that covers it.
      - Keep the nearer of the two codes around the target. Raise on a target
        out of range, a table that is not monotonic and a NaN or truncated
        capture.
-     - ``tests/test_trim.py`` and ``tests/test_spectrum.py``.
+     - ``tests/test_trim.py`` and ``tests/test_spectrum.py``. The search now
+       bisects before it measures an end code, so a fast part's degenerate
+       code 0 is not captured, and still raises beyond either end.
    * - R7
      - ``vw`` is driven from about 100 kohm and settles in about 0.7 us, so a
        search on a real part reads stale codes.
@@ -107,7 +109,7 @@ testbench that covers it.
      - Settling time stated (2 us). The trim procedure waits after each
        write.
      - Row ``dac_settling`` at slow_cold, code 16 to 24 with the idle line as
-       load. 0.73 us at slow_cold, met. Triggers at 200 MHz during the step are not simulated,
+       load. 0.76 us at slow_cold, met. Triggers at 200 MHz during the step are not simulated,
        because 2 us of pulses is far beyond the run time of CI.
    * - R8
      - A load node that idles high keeps charging through the subthreshold
@@ -128,8 +130,13 @@ testbench that covers it.
        alone does not see.
      - serious
      - Windows measured at the switch gates in the whole circuit, per code.
-     - Rows ``window_spread_code*`` (``pulse``) and the window run of
-       ``trim``. Missed: 21 to 23 % at code 16 in the whole circuit, against 3.8 to 5.0 % in ``bridge`` with edges exactly 68 ps apart.
+     - Rows ``window_spread_code*`` (``pulse``), the window run of ``trim``
+       that gives the model its tau(n, c), and row ``model_agreement``. With
+       the chains trimmed in the whole circuit the spread at code 16 is 1.3
+       to 3.1 %, met; code 0 misses at 21 to 25 %. The model meets 3 % at
+       typical and fast_hot and misses by 4.4 to 5.1 % at slow_cold, slow_hot
+       and fast_cold, through the overlap of neighbouring windows (design
+       note 9.1).
    * - R11
      - The short stage loads the end edges unlike the inner ones.
      - minor
@@ -194,7 +201,10 @@ The first cut was simulated at the five corners and read against the plan.
        0, 73.3 to 74.0 ps at fast_cold code 31.
      - serious
      - Range widened at both ends by the loads and the DAC span.
-     - Rows ``range_code0`` and ``range_code31``. ``range_code31`` met (5.08 GHz or less at code 31), ``range_code0`` missed at the slow corners (see P1).
+     - Rows ``range_code0`` and ``range_code31``. ``range_code31`` met (5.80
+       GHz or less at code 31). ``range_code0`` met at four corners (7.77 GHz
+       at slow_hot) and missed at fast_hot, where 29 ps windows give a
+       degenerate pulse centred at 5.53 GHz (design note 3.18).
    * - B6
      - ``rst`` follows ``en`` through a delay chain, so ``en`` falling just
        after an accepted trigger resets the line during the return wave.
@@ -287,7 +297,9 @@ The plan as revised after the first cut was read once more.
      - 31 steps of 2.5 % cannot span the corners' spread of tau.
      - serious
      - Step budget 3.5 %, taps equal in log tau.
-     - Row ``trim_step``: 3.69 to 7.77 % over the corners on the extracted line, missed.
+     - Row ``trim_step``: 3.88 to 4.51 % over the corners on the extracted
+       line with taps sized on the worst corner, missed. At least 3.66 % is
+       needed at slow_hot with any spacing (design note 2.4).
    * - D4
      - A 40 ps gate ramp at slow_cold costs about 18 pJ of drivers.
      - serious
