@@ -242,7 +242,9 @@ recorded with their energy (``runs/line_trade.txt``), and 6 % needs about
 five times the line's devices, about 50 pJ, so the row stays open. The trim
 removes the common part of this spread, and on the model, with each tau
 drawn with the sigma that ``tau_mc`` gives, 200 parts of every corner trim
-to within 4 % of 7.0 GHz (``make yield``).
+to within 4 % of 7.0 GHz (``make yield``). ``tau_mc`` reads the edges at the
+baluns, so that yield leaves out the mismatch of the edge drivers and pulse
+gates.
 
 .. image:: figures/tau_mismatch.png
 
@@ -330,7 +332,9 @@ by ``sclk``, and an output register loaded on ``csb`` rising after exactly
 eight bits. The stock OpenROAD flow of the kit places and routes it with the
 slow and fast Liberty corners and a 5 % derate, ``sclk`` at 20 MHz and
 ``csb`` as a frame clock (``flow``). The worst setup slack is 20.01 ns and
-the worst hold slack 0.127 ns, with no routing violation. The bench around
+the worst hold slack 0.127 ns, with no routing violation. The kit's Liberty
+corners (1.08 V at 125 C and 1.32 V at -40 C) lie beyond the specification's
+temperature range, so these figures are conservative. The bench around
 the model writes all 32 codes, fires a pulse after each, and checks that
 f0 falls as the code rises, that no pulse comes with ``en`` low, and that
 words of 7, 9 and 16 bits and a word cut by reset are discarded
