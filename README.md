@@ -28,7 +28,8 @@ vm1..vm6 --> 6 rail_filters --> bridge_branch_low, _mid, _high (one gate per sid
 
 The table below gives the figures against the specification's rows. They
 come from `signoff run signoff/korlith.toml` in `make test` at commit 76b10a0
-on 2026-12-22 (1210 s for the sign-off of the macro on 8 cores). Every
+on 2026-12-22, and `.ci/run` on a clean clone of commit 8acbbfb gave the same
+figures in 1135 s on 8 cores (output in `runs/ci_2026-12-22.txt`). Every
 whole-circuit testbench simulates the extracted delay line with the
 schematics of the other blocks; the model's figures are marked. Rows that
 are not met stand in `signoff/pending` with their reason.
