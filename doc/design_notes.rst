@@ -722,3 +722,16 @@ the model stepped its difference equation every picosecond throughout, so
 the bench ran for more than ten minutes. The model now clears its state once
 every term has decayed below 1 nV and waits for the next trigger, and the
 bench runs in about four seconds with the same captures.
+
+9.3 Output at the slow corners' trimmed codes (open)
+----------------------------------------------------
+
+With the model's search the slow corners trim to codes 3 to 6, where the
+windows are 58 to 70 ps against EP ramps of about 42 to 44 ps. Neighbouring
+windows then overlap by 39 to 51 ps at the switch gates, the branches fight
+through the bridge, and the whole circuit gives 0.634 V at slow_hot and
+0.659 V at slow_cold (``signoff run`` of the model's merge), against 1.05 and
+1.06 V at code 16 at the same corners (``pulse``). Faster EP ramps at the
+slow corners need stronger pulse gates, and the energy row leaves 1.4 pJ at
+typical (38.6 pJ against 40 pJ). No attempt aimed at this row has been run
+since the taps moved, so ``vpp_differential`` stays open with its figure.
