@@ -20,6 +20,10 @@ The control block ``trim_ctrl`` holds the trim code and the enable behind a
 write-only serial port. The delay line with its baluns is drawn from the
 kit's own devices, and every whole-circuit figure below simulates its
 extracted netlist (capacitance) with the schematics of the other blocks.
+Unless a figure names another run, it comes from ``signoff run
+signoff/korlith.toml`` in ``make test`` at commit 76b10a0 on 2026-12-22,
+which ``.ci/run`` on a clean clone repeated with the same figures. Figures of
+the real-number model say so, and the others are transistor simulations.
 
 2 Ports
 =======

@@ -180,7 +180,10 @@ of the slow corners' floor (0.330 vdd, where slow_hot has risen 0.6 %), and
 each step is sized on the corner whose tau rises most at that code, so every
 corner's largest step is 4.27 % in the tables. The trim testbench then gives
 3.88 to 4.51 % (worst at fast_hot), and range_code0 is met at every corner but
-fast_hot (note 3.18). Three placements are recorded in ``runs/taps.txt``.
+fast_hot (note 3.18). Three placements are recorded in ``runs/taps.txt``:
+the old taps (6.49 % at fast_cold), taps moved by the ratio of the measured
+windows to the tables (4.05 % at fast_cold and 4.18 % at fast_hot, with
+slow_cold not run) and the merged ones (3.88 to 4.51 %).
 The 3.5 % row is out of reach on this line. Code 31 must reach 76.5 ps at
 fast_cold, which needs 0.97 vdd, where slow_hot gives 189 ps, and code 0
 cannot go below slow_hot's floor of 62 ps. 31 steps must then span a ratio
