@@ -23,7 +23,8 @@ COLD_BODY = 1 - 170e-6 * 47 + 0.4e-6 * 47 ** 2
 COLD_END = 1 + 950e-6 * 47
 
 TITLE = "* ==== String, vss end first"
-LINE_BENCHES = [Path(__file__).resolve().parent.parent / "benches" / name for name in ("line.sp", "idle_time.sp")]
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+LINE_BENCHES = {BENCHES / "line.sp": (0, 16, 31), BENCHES / "idle_time.sp": (16,)}
 
 # Code 0 must stay under the slow corners' limit of about 58 ps and code 31
 # above the fast corners' 76 ps, each with 0.5 ps for the table's
@@ -286,16 +287,14 @@ def tap_levels(rows):
     return levels
 
 
-def write_levels(path, levels):
-    """Set the code 0, 16 and 31 levels that a line testbench declares."""
+def write_levels(path, codes, levels):
+    """Set the levels of the given codes in a line testbench."""
     text = Path(path).read_text()
-    found = 0
-    for code in (0, 16, 31):
+    for code in codes:
         text, count = re.subn(rf"^(\.param level_code{code}\s+= )\S+$",
                               rf"\g<1>{levels[f'w{code:02d}']:.4f}", text, flags=re.M)
-        found += count
-    if not found:
-        raise ValueError(f"{path}: no level line")
+        if count != 1:
+            raise ValueError(f"{path}: no level line for code {code}")
     Path(path).write_text(text)
 
 
@@ -327,8 +326,8 @@ def main():
     lines = table(rows)
     if args.write:
         write(args.write, lines)
-        for bench in LINE_BENCHES:
-            write_levels(bench, tap_levels(rows))
+        for bench, codes in LINE_BENCHES.items():
+            write_levels(bench, codes, tap_levels(rows))
     else:
         print("\n".join(lines))
     if args.sweep:
