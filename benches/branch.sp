@@ -27,7 +27,7 @@ xdecap4  vdd_drv  0  supply_decap
 xdecap5  vdd_drv  0  supply_decap
 
 * ============================================================================
-* Branch on the 1.0 V rail
+* Branch on the top rail
 * ============================================================================
 
 * ==== Rail ==================================================================
@@ -84,7 +84,7 @@ cbrdb_high   boardb_high 0          100f
 rant_high    boarda_high boardb_high 50
 
 * ============================================================================
-* Branch on the 0.69 V rail
+* Branch on a mid rail
 * ============================================================================
 
 * ==== Rail ==================================================================
@@ -141,7 +141,7 @@ cbrdb_mid   boardb_mid 0          100f
 rant_mid    boarda_mid boardb_mid 50
 
 * ============================================================================
-* Branch on the 0.22 V rail
+* Branch on a low rail
 * ============================================================================
 
 * ==== Rail ==================================================================
@@ -220,9 +220,9 @@ let vd_low  = v(boarda_low) - v(boardb_low)
 let e_rail_high = e_rail3
 let e_rail_mid  = e_rail2
 let e_rail_low  = e_rail1
-let vrail_high = 1.0
-let vrail_mid  = 0.69
-let vrail_low  = 0.22
+let vrail_high = vm_high
+let vrail_mid  = vm_mid
+let vrail_low  = vm_low
 
 let seg = 0
 let share_max = 0
@@ -256,7 +256,7 @@ foreach b high mid low
   let value = 100 * ep_back_$b / vdrv
   echo "ep_return_{$b}_pct = $&value"
 
-  * the 0.22 V branch has no PMOS, so its EPN drives nothing
+  * the low-rail branch has no PMOS, so its EPN drives nothing
   if seg < 2
     meas tran epn_floor_$b min v(epn_$b) from=$&ts to=$&te
     let value = 100 * epn_floor_$b / vdrv
@@ -329,19 +329,19 @@ foreach b high mid low
   alter vstart_$b  dc = $&vdrv
   alter vstartb_$b dc = 0
 end
-set set1 = 0.22
-set set2 = 0.69
-set set3 = 1.0
+set set1 = "$&vm_low"
+set set2 = "$&vm_mid"
+set set3 = "$&vm_high"
 repeat 5
   alter vrail1 dc = $set1
   alter vrail2 dc = $set2
   alter vrail3 dc = $set3
   op
-  let value = $set1 * 0.22 / v(rail_low)
+  let value = $set1 * vm_low / v(rail_low)
   set set1 = "$&value"
-  let value = $set2 * 0.69 / v(rail_mid)
+  let value = $set2 * vm_mid / v(rail_mid)
   set set2 = "$&value"
-  let value = $set3 * 1.0 / v(rail_high)
+  let value = $set3 * vm_high / v(rail_high)
   set set3 = "$&value"
 end
 foreach b high mid low

@@ -19,6 +19,7 @@ xkorlith  trig en code0 code1 code2 code3 code4 vm1 vm2 vm3 vm4 vm5 vm6
 .control
 set num_threads=1
 save vdd vdd_drv vdd_board drv_board vm1 vm2 vm3 vm4 vm5 vm6 i(vvdd) i(vvdd_drv)
++ vm1_board vm2_board vm3_board vm4_board vm5_board vm6_board
 + i(vrail1) i(vrail2) i(vrail3) i(vrail4) i(vrail5) i(vrail6) antp antn
 + i(lvdd) i(ldrv) i(lvm1) i(lvm2) i(lvm3) i(lvm4) i(lvm5) i(lvm6)
 + xkorlith.xcore.rail1 xkorlith.xcore.rail2 xkorlith.xcore.rail3
@@ -27,7 +28,8 @@ run
 
 * power from every ideal source
 let power = -(v(vdd_board)*i(vvdd) + v(drv_board)*i(vvdd_drv))
-let power = power - (0.22*i(vrail1) + 0.69*i(vrail2) + i(vrail3) + i(vrail4) + 0.69*i(vrail5) + 0.22*i(vrail6))
+let power = power - (v(vm1_board)*i(vrail1) + v(vm2_board)*i(vrail2) + v(vm3_board)*i(vrail3))
+let power = power - (v(vm4_board)*i(vrail4) + v(vm5_board)*i(vrail5) + v(vm6_board)*i(vrail6))
 meas tran energy integ power from=6.9n to=26.9n
 let e_pulse = energy / 4 * 1e12
 echo "e_pulse_pj = $&e_pulse"

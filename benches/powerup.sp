@@ -21,12 +21,13 @@ lvdd      vdd_bond       vdd            1n
 vvdd_drv  drv_board      0    pwl(0 0 {t_drv} 0 {t_drv+1u} {vdd_drv})
 rdrv      drv_board      drv_bond       0.1
 ldrv      drv_bond       vdd_drv        1n
-vrail1    vm1_board      0    pwl(0 0 {t_rails} 0 {t_rails+1u} 0.22)
-vrail2    vm2_board      0    pwl(0 0 {t_rails} 0 {t_rails+1u} 0.69)
-vrail3    vm3_board      0    pwl(0 0 {t_rails} 0 {t_rails+1u} 1.0)
-vrail4    vm4_board      0    pwl(0 0 {t_rails} 0 {t_rails+1u} 1.0)
-vrail5    vm5_board      0    pwl(0 0 {t_rails} 0 {t_rails+1u} 0.69)
-vrail6    vm6_board      0    pwl(0 0 {t_rails} 0 {t_rails+1u} 0.22)
+.include rails.sp
+vrail1    vm1_board      0    pwl(0 0 {t_rails} 0 {t_rails+1u} {vm_low})
+vrail2    vm2_board      0    pwl(0 0 {t_rails} 0 {t_rails+1u} {vm_mid})
+vrail3    vm3_board      0    pwl(0 0 {t_rails} 0 {t_rails+1u} {vm_high})
+vrail4    vm4_board      0    pwl(0 0 {t_rails} 0 {t_rails+1u} {vm_high})
+vrail5    vm5_board      0    pwl(0 0 {t_rails} 0 {t_rails+1u} {vm_mid})
+vrail6    vm6_board      0    pwl(0 0 {t_rails} 0 {t_rails+1u} {vm_low})
 rvm1      vm1_board      vm1_bond       0.1
 rvm2      vm2_board      vm2_bond       0.1
 rvm3      vm3_board      vm3_bond       0.1

@@ -16,12 +16,13 @@ rdrv      drv_board      drv_bond       0.1
 ldrv      drv_bond       vdd_drv        1n
 
 * ==== Magnitude rails =========================================================
-vrail1    vm1_board      0              0.22
-vrail2    vm2_board      0              0.69
-vrail3    vm3_board      0              1.0
-vrail4    vm4_board      0              1.0
-vrail5    vm5_board      0              0.69
-vrail6    vm6_board      0              0.22
+.include rails.sp
+vrail1    vm1_board      0              {vm_low}
+vrail2    vm2_board      0              {vm_mid}
+vrail3    vm3_board      0              {vm_high}
+vrail4    vm4_board      0              {vm_high}
+vrail5    vm5_board      0              {vm_mid}
+vrail6    vm6_board      0              {vm_low}
 cvm1      vm1_board      0              100n
 cvm2      vm2_board      0              100n
 cvm3      vm3_board      0              100n

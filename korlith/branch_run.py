@@ -6,11 +6,11 @@ import re
 
 import numpy as np
 
-from . import model, spice
+from . import environment, model, spice
 
 OUTPUT_STAGE = spice.ROOT / "circuits" / "output_stage.sp"
 BRANCH_TYPES = {1: "low", 2: "mid", 3: "high", 4: "high", 5: "mid", 6: "low"}
-RAIL_OF_TYPE = {"low": 0.22, "mid": 0.69, "high": 1.0}
+RAIL_OF_TYPE = environment.rail_values()
 
 # The three rail values fire one after another, each through its own branch
 # (1, 2 and 3) in a full bridge of its own, so one run gives h_out and A(vm).
@@ -171,12 +171,12 @@ def source_of(record, start_ps=0.0, end_ps=0.0):
 
 
 def fit(records):
-    """h_out from the 1.0 V branch, then the gain and conduction shifts of every rail value.
+    """h_out from the top-rail branch, then the gain and conduction shifts of every rail value.
 
     h_out is scaled to unit DC gain, so each rail's gain is its lobe per rail
-    volt; the 1.0 V gate defines the zero of both shifts."""
+    volt; the top rail's gate defines the zero of both shifts."""
     by_rail = {record["rail"]: record for record in records}
-    high = by_rail[1.0]
+    high = by_rail[RAIL_OF_TYPE["high"]]
     raw = model.fit_response(source_of(high), high["vant"], POLES, ZEROS)
     gain = raw.gain()
     if not np.isfinite(gain) or gain <= 0:
@@ -191,7 +191,7 @@ def fit(records):
         best = (np.inf, 0.0, 0.0, 0.0)
         shifts = np.arange(-SHIFT_LIMIT_PS, SHIFT_LIMIT_PS + 0.25, 0.5)
         start_ps = end_ps = 0.0
-        if volts != 1.0:
+        if volts != RAIL_OF_TYPE["high"]:
             for _ in range(3):
                 for which in ("start", "end"):
                     trials = []

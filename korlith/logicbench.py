@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from . import environment
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "trim_ctrl.sv"
 BENCHES = ROOT / "benches" / "logic"
@@ -70,7 +72,7 @@ def main():
     reset = figures(text, ["unknown_outputs"])
 
     # Bench around the model
-    plusargs = []
+    plusargs = [f"+vm{branch}={volts}" for branch, volts in enumerate(environment.branch_rails(), 1)]
     if options.params:
         params = ROOT / options.params
         if not params.is_file():
@@ -90,6 +92,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, OSError) as error:
+    except (BenchError, OSError, environment.RailError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         sys.exit(1)

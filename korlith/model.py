@@ -9,14 +9,14 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spectrum
+from . import environment, spectrum
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model" / "korlith.sv", ROOT / "model" / "korlith_bench.sv"]
 CODES = 32
 WINDOWS = 6
 SIGNS = (1, -1, 1, -1, 1, -1)
-RAILS = (0.22, 0.69, 1.0, 1.0, 0.69, 0.22)
+RAILS = environment.branch_rails()
 SLOT_PS = 6000.0
 LEAD_PS = 1000.0
 

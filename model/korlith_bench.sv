@@ -9,7 +9,7 @@ module korlith_bench;
   reg        trig = 0;
   reg        en   = 1;
   reg  [4:0] code = 5'd16;
-  real       vm1 = 0.22, vm2 = 0.69, vm3 = 1.0, vm4 = 1.0, vm5 = 0.69, vm6 = 0.22;
+  real       vm1, vm2, vm3, vm4, vm5, vm6;
   real       vout;
 
   korlith_model dut (.trig(trig), .en(en), .code(code),
@@ -35,12 +35,12 @@ module korlith_bench;
     void'($value$plusargs("period_ps=%f", period_ps));
     void'($value$plusargs("lead_ps=%f", lead_ps));
     void'($value$plusargs("sample_ps=%f", sample_ps));
-    void'($value$plusargs("vm1=%f", vm1));
-    void'($value$plusargs("vm2=%f", vm2));
-    void'($value$plusargs("vm3=%f", vm3));
-    void'($value$plusargs("vm4=%f", vm4));
-    void'($value$plusargs("vm5=%f", vm5));
-    void'($value$plusargs("vm6=%f", vm6));
+    if (!$value$plusargs("vm1=%f", vm1)) $fatal(1, "korlith_bench: no +vm1=VOLTS given");
+    if (!$value$plusargs("vm2=%f", vm2)) $fatal(1, "korlith_bench: no +vm2=VOLTS given");
+    if (!$value$plusargs("vm3=%f", vm3)) $fatal(1, "korlith_bench: no +vm3=VOLTS given");
+    if (!$value$plusargs("vm4=%f", vm4)) $fatal(1, "korlith_bench: no +vm4=VOLTS given");
+    if (!$value$plusargs("vm5=%f", vm5)) $fatal(1, "korlith_bench: no +vm5=VOLTS given");
+    if (!$value$plusargs("vm6=%f", vm6)) $fatal(1, "korlith_bench: no +vm6=VOLTS given");
     void'($value$plusargs("en=%d", en));
     if (!$value$plusargs("capture=%s", capture)) $fatal(1, "korlith_bench: no +capture=FILE given");
     if (first_code < 0 || last_code > 31 || last_code < first_code || pulses < 1)

@@ -18,7 +18,7 @@ def program(tmp_path_factory):
 
 def rectangles(tau_ps, step_ps=0.25, response=None, tau_table=None):
     """Rectangle windows at every code, unit gain per rail volt, h_out = identity."""
-    rails = tuple(model.Rail(volts, 1.0, 0.0, 0.0) for volts in (0.22, 0.69, 1.0))
+    rails = tuple(model.Rail(volts, 1.0, 0.0, 0.0) for volts in sorted(set(model.RAILS)))
     tau = np.full((model.CODES, model.WINDOWS), float(tau_ps)) if tau_table is None else tau_table
     return model.Parameters(step_ps=step_ps, rails=rails, response=response or model.Response((), (1.0,)),
                             d0_ps=np.full(model.CODES, 300.0), tau_ps=tau,
@@ -47,11 +47,12 @@ def test_rectangles_give_closed_form(program, shapes, tmp_path, name):
 def test_lobes_in_order_and_sign(program, tmp_path):
     time, voltage = one_pulse(program, rectangles(71), tmp_path)
     assert waveform.lobes(voltage) == [1, -1, 1, -1, 1, -1]
-    assert np.max(voltage) == pytest.approx(1.0, rel=1e-6)
-    assert np.min(voltage) == pytest.approx(-1.0, rel=1e-6)
+    top = max(model.RAILS)
+    assert np.max(voltage) == pytest.approx(top, rel=1e-6)
+    assert np.min(voltage) == pytest.approx(-top, rel=1e-6)
     start = 1e-9 + 300e-12
     assert time[np.argmax(np.abs(voltage) > 0.1)] == pytest.approx(start, abs=2e-12)
-    assert time[np.argmax(voltage > 0.9)] == pytest.approx(start + 2 * 71e-12, abs=2e-12)
+    assert time[np.argmax(voltage > 0.9 * top)] == pytest.approx(start + 2 * 71e-12, abs=2e-12)
 
 
 def test_code_picks_its_row(program, tmp_path):
@@ -108,7 +109,7 @@ def test_parameters_read_back(tmp_path):
     back = model.read_parameters(path)
     assert np.allclose(back.tau_ps, parameters.tau_ps)
     assert back.response.feedback == pytest.approx(parameters.response.feedback)
-    assert [rail.volts for rail in back.rails] == [0.22, 0.69, 1.0]
+    assert [rail.volts for rail in back.rails] == sorted(set(model.RAILS))
 
 
 @pytest.mark.parametrize("case", ["model_garbled.txt", "model_truncated.txt", "model_missing.txt"])

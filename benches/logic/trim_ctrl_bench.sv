@@ -154,12 +154,12 @@ module trim_ctrl_bench;
   initial begin
     failures = 0;
     {rst_n, sclk, csb, sdi, trig} = 5'b00100;
-    vm1 = 0.22;
-    vm2 = 0.69;
-    vm3 = 1.0;
-    vm4 = 1.0;
-    vm5 = 0.69;
-    vm6 = 0.22;
+    if (!$value$plusargs("vm1=%f", vm1)) $fatal(1, "trim_ctrl_bench: no +vm1=VOLTS given");
+    if (!$value$plusargs("vm2=%f", vm2)) $fatal(1, "trim_ctrl_bench: no +vm2=VOLTS given");
+    if (!$value$plusargs("vm3=%f", vm3)) $fatal(1, "trim_ctrl_bench: no +vm3=VOLTS given");
+    if (!$value$plusargs("vm4=%f", vm4)) $fatal(1, "trim_ctrl_bench: no +vm4=VOLTS given");
+    if (!$value$plusargs("vm5=%f", vm5)) $fatal(1, "trim_ctrl_bench: no +vm5=VOLTS given");
+    if (!$value$plusargs("vm6=%f", vm6)) $fatal(1, "trim_ctrl_bench: no +vm6=VOLTS given");
     foreach (f0_table[c]) f0_table[c] = 0.0;
 
     // Reset state
