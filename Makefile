@@ -11,7 +11,8 @@ REVIEW  := pulse branch powerup trigger dac_step dac_dc trigger_input
 CROSSING_BENCHES := trigger_input dac_step line branch bridge
 CROSSING_CORNERS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
 
-.PHONY: deps tables taps layout layout-figure figures pulse logic-params spectra yield test review crossings chain-trim clean
+.PHONY: deps tables taps layout layout-figure figures pulse logic-params spectra yield test review crossings chain-trim \
+        drift split-crossings skewed-crossings crossing-trims mismatch-split clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -104,6 +105,66 @@ crossings:
 # ==== Chain trim in the whole circuit, results kept in runs/ ==================
 chain-trim: layout
 	$(PYTHON) -m korlith.chain_trim --rounds 4
+
+# ==== Drift, split supplies and skewed process, once outside CI ==============
+# Each run leaves its output in build/cross/BENCH.CORNER.log, so corners can
+# run in parallel makes; the records in runs/ are written from those logs.
+CROSS          := build/cross
+DRIFT_TRIM     := $(CROSS)/trim.typical/spec/trim/typical/command.log
+DRIFT_CORNERS  := typical drift_low_supply drift_high_supply drift_cold drift_hot
+SPLIT_CORNERS  := typical_drive_high typical_drive_low slow_hot_split slow_cold_split
+SPLIT_BENCHES  := pulse powerup
+SKEWED_CORNERS := skewed_sf skewed_fs
+SKEWED_BENCHES := pulse branch
+TRIM_CORNERS   := $(SPLIT_CORNERS) $(SKEWED_CORNERS)
+
+cross_sim = $(SIGNOFF) sim $(1) $(2) --corner $(3) -j 1 --out $(CROSS)/$(2).$(3) $(4) \
+  > $(CROSS)/$(2).$(3).log 2>&1; cat $(CROSS)/$(2).$(3).log; \
+  grep -q "^row \|^Not a sign-off" $(CROSS)/$(2).$(3).log || { echo "$(2) at $(3) gave no figures"; exit 1; }
+
+$(DRIFT_TRIM): | layout
+	@mkdir -p $(CROSS)
+	-$(SIGNOFF) sim signoff/korlith.toml trim --corner typical -j 1 --out $(CROSS)/trim.typical
+	@test -f $@ || { echo "trim testbench wrote no $@"; exit 1; }
+
+# The code is the one that the typical trim run picked, unless CODE is given.
+drift: $(DRIFT_TRIM)
+	@code=$${CODE:-$$(sed -n 's/^code = //p' $(DRIFT_TRIM))}; \
+	test -n "$$code" || { echo "no code in $(DRIFT_TRIM)"; exit 1; }; \
+	echo "==== code $$code"; \
+	for corner in $(DRIFT_CORNERS); do \
+	  $(call cross_sim,benches/drift.toml,drift,$$corner,--at code=$$code); \
+	done
+
+split-crossings: layout
+	@mkdir -p $(CROSS)
+	@for corner in $(SPLIT_CORNERS); do for bench in $(SPLIT_BENCHES); do \
+	  $(call cross_sim,benches/crossings.toml,$$bench,$$corner); \
+	done; done
+
+skewed-crossings: layout
+	@mkdir -p $(CROSS)
+	@for corner in $(SKEWED_CORNERS); do for bench in $(SKEWED_BENCHES); do \
+	  $(call cross_sim,benches/crossings.toml,$$bench,$$corner); \
+	done; done
+
+# About 10 minutes per corner
+crossing-trims: layout
+	@mkdir -p $(CROSS)
+	@for corner in $(TRIM_CORNERS); do \
+	  $(call cross_sim,benches/crossings.toml,trim,$$corner); \
+	done
+
+# ==== Mismatch split of the extracted line, results kept in runs/ =============
+# tau_mc and its copies with the threshold or the length and width sigmas at
+# 1e-18, over the same 30 seeds
+MISMATCH_BENCHES := tau_mc tau_mc_threshold tau_mc_geometry
+
+mismatch-split: layout
+	@mkdir -p $(CROSS)
+	@for bench in $(MISMATCH_BENCHES); do \
+	  $(call cross_sim,benches/mismatch_split.toml,$$bench,typical,--samples 30); \
+	done
 
 clean:
 	rm -rf build
