@@ -620,12 +620,56 @@ with the crossing balun 14.9 % (locked figure 12.1 % at three sigma) for
 contributions in the main NMOS threshold, the balun PMOS length and threshold,
 the main PMOS length and the PMOS switch length. Neighbouring pairs sit at
 3.5 to 4.6 % sigma against about 1.9 % that 6 % at three sigma allows, so
-the variance is about five times too high. Five times the devices would cost
-about 50 pJ of line energy against a budget of 10 pJ, so the specification's
-6 % is out of reach within the energy row on this process. The first
-sensitivity run set ``delvto`` and ``factuo``, which the typical models ignore
-without a message, and was repeated with gate offset sources and a 2 nm
-length change.
+the variance is about five times too high. The first sensitivity run set
+``delvto`` and ``factuo``, which the typical models ignore without a message,
+and was repeated with gate offset sources and a 2 nm length change.
+
+The first cost estimate put 6 % at five times the devices and about 50 pJ,
+because it assumed that more devices of the same length shrink every term
+as area does. The kit draws its length and width errors (2 nm and 4 nm) per
+device instance whatever the size, so a larger device leaves them as they
+are, and only more separately drawn devices average them. A split of the
+variance on the extracted line settles the shares (``runs/line_trade.txt``,
+``make mismatch-split``: ``tau_mc`` and two copies over the same 30 seeds at
+typical, one with the threshold and mobility terms alone and one with the
+length and width terms alone). The results are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - All terms
+     - Threshold, mobility
+     - Length, width
+   * - Worst pair, mean plus 3 sigma
+     - 13.96 %
+     - 11.28 %
+     - 11.62 %
+   * - Neighbouring pairs, rms sigma
+     - 3.95 %
+     - 2.41 %
+     - 3.12 %
+   * - Share of the neighbouring variance
+     - 100 %
+     - 37 %
+     - 62 %
+   * - Locked figure, 3 sigma about the mean
+     - 8.88 %
+     - 5.45 %
+     - 8.58 %
+
+For 6 % at three sigma the neighbouring sigma must fall to about 2.0 %, a
+quarter of the present variance, and pair 1-2 carries a systematic +3 % in
+every run on top of that. Four times as many separately drawn devices per
+timing device, at the same total width, would cut the length and width
+share to a quarter. The threshold share would then still have to fall to
+about a quarter as well, which needs about 3.7 times the timing devices'
+gate area. The line's 11 pJ grows by about the same factor at equal tau,
+and longer channels instead move slow_hot code 0 out of range (twice the
+length and width moved it from 55 to 125 ps on a schematic copy), so the row stays out of reach within the energy and range rows.
+Separately drawn fingers of a timing device are kept wherever the layout
+already draws them, because each one averages the length error.
 
 7 Layout
 ========
