@@ -34,6 +34,20 @@ meas tran energy integ power from=6.9n to=26.9n
 let e_pulse = energy / 4 * 1e12
 echo "e_pulse_pj = $&e_pulse"
 
+* the same energy split by source
+let p_vdd   = -v(vdd_board)*i(vvdd)
+let p_drv   = -v(drv_board)*i(vvdd_drv)
+let p_rails = power - p_vdd - p_drv
+meas tran energy_vdd integ p_vdd from=6.9n to=26.9n
+meas tran energy_drv integ p_drv from=6.9n to=26.9n
+meas tran energy_rails integ p_rails from=6.9n to=26.9n
+let e_vdd = energy_vdd / 4 * 1e12
+let e_drv = energy_drv / 4 * 1e12
+let e_rails = energy_rails / 4 * 1e12
+echo "e_vdd_pj = $&e_vdd"
+echo "e_vdd_drv_pj = $&e_drv"
+echo "e_rails_pj = $&e_rails"
+
 * the same energy on the chip side of the bond wires, as a cross-check
 let chip = v(vdd)*i(lvdd) + v(vdd_drv)*i(ldrv)
 let chip = chip + v(vm1)*i(lvm1) + v(vm2)*i(lvm2) + v(vm3)*i(lvm3)

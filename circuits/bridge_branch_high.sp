@@ -1,5 +1,5 @@
 * ============================================================================
-* circuits/bridge_branch_high.sp    branch of a 1.0 V rail, PMOS rail gate
+* circuits/bridge_branch_high.sp    branch of the 1.08 V rails, PMOS rail gate
 * ============================================================================
 
 .subckt bridge_branch_high ep epn rail outa outb vss

@@ -1,5 +1,5 @@
 * ============================================================================
-* circuits/bridge_branch_mid.sp    branch of a 0.69 V rail, full rail gate
+* circuits/bridge_branch_mid.sp    branch of the 0.745 V rails, full rail gate
 * ============================================================================
 
 .subckt bridge_branch_mid ep epn rail outa outb vss

@@ -408,6 +408,34 @@ corrected by the measured windows gave 15.62 GHz at fast_cold, and code 0 at
 stays open at fast_hot. Because f0 does not fall with the code at the
 fast corners' lowest codes, the trim search reads the model there.
 
+3.19 Rails at the lowest supply
+-------------------------------
+
+The first rails, 0.22, 0.69 and 1.0 V, left the PMOS-only gates of the top
+branches with 0.08 V less overdrive than vdd_drv allows at the slow corners,
+and the trimmed pulse there fell to 0.634 V at slow_hot. The rails are now
+the weights times the lowest supply, 0.238, 0.745 and 1.08 V, set once in
+``benches/rails.sp``, which the decks include and ``korlith/environment.py``
+reads for the model and its testbenches. An off gate of a top branch then has
+its rail level with vdd_drv at the slow corners and about 65 mV above it
+while vdd_drv droops. No off branch conducts (``signoff sim`` of each
+testbench at each corner on the rails' commit): ``bridge_after_pulse`` 0.16
+to 0.23 %, ``repeat_tail`` at most 0.15 %, ``idle_current`` 14.98 uA at
+fast_hot and ``powerup`` at most 1.06 mV and 13.7 uA, all met at every corner
+where they are judged. ``bridge`` gives 0.853 V at slow_cold and 0.769 V at
+slow_hot against 0.65 and 0.60 V before, and its f0 now lies within 6.53 to
+7.22 GHz at every corner (7.05 GHz at typical).
+
+Energy at typical rose from 38.6 to 39.34 pJ, 11.14 pJ from vdd, 24.39 pJ
+from vdd_drv and 3.81 pJ from the rails, which leaves 0.66 pJ under the 40 pJ
+row. The rails cannot give it back without giving back the amplitude, and the
+line is sized for matching. The next picojoule would therefore come from the
+edge drivers on vdd_drv, where about 70 % of the energy charges the
+pulse-gate inputs through the NOR's series pull-up. The lobe per rail volt at
+slow_cold now spreads by 23.9 % (``branch``: the top branch gives 58.2 %
+of its rail, the mid and low branches 47.7 and 46.9 %), because the top gate
+gains more from the higher rail than the others do.
+
 4 Trigger input
 ===============
 
