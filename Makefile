@@ -108,19 +108,26 @@ chain-trim: layout
 
 # ==== Drift, split supplies and skewed process, once outside CI ==============
 # Each run leaves its output in build/cross/BENCH.CORNER.log, so corners can
-# run in parallel makes; the records in runs/ are written from those logs.
+# run in parallel makes (with -o layout, so the GDS is not rewritten under a
+# running extraction); the records in runs/ are written from those logs. The
+# split corners default to the 20 mV split; the 60 and 10 mV ones of
+# benches/crossings.toml are run by giving SPLIT_CORNERS or TRIM_CORNERS.
 CROSS          := build/cross
 DRIFT_TRIM     := $(CROSS)/trim.typical/spec/trim/typical/command.log
 DRIFT_CORNERS  := typical drift_low_supply drift_high_supply drift_cold drift_hot
-SPLIT_CORNERS  := typical_drive_high typical_drive_low slow_hot_split slow_cold_split
+SPLIT_CORNERS  := typical_drive_high_20mv typical_drive_low_20mv slow_hot_split_20mv slow_cold_split_20mv
 SPLIT_BENCHES  := pulse powerup
 SKEWED_CORNERS := skewed_sf skewed_fs
 SKEWED_BENCHES := pulse branch
 TRIM_CORNERS   := $(SPLIT_CORNERS) $(SKEWED_CORNERS)
 
+# A run that is void or judged no row leaves status at 1, after every corner
+# has run.
 cross_sim = $(SIGNOFF) sim $(1) $(2) --corner $(3) -j 1 --out $(CROSS)/$(2).$(3) $(4) \
   > $(CROSS)/$(2).$(3).log 2>&1; cat $(CROSS)/$(2).$(3).log; \
-  grep -q "^row \|^Not a sign-off" $(CROSS)/$(2).$(3).log || { echo "$(2) at $(3) gave no figures"; exit 1; }
+  if ! grep -q "^row .*, \(met\|missed\) " $(CROSS)/$(2).$(3).log \
+     || grep -q "not measured" $(CROSS)/$(2).$(3).log; then \
+    echo "$(2) at $(3) is void or incomplete"; status=1; fi
 
 $(DRIFT_TRIM): | layout
 	@mkdir -p $(CROSS)
@@ -129,31 +136,31 @@ $(DRIFT_TRIM): | layout
 
 # The code is the one that the typical trim run picked, unless CODE is given.
 drift: $(DRIFT_TRIM)
-	@code=$${CODE:-$$(sed -n 's/^code = //p' $(DRIFT_TRIM))}; \
+	@status=0; code=$${CODE:-$$(sed -n 's/^code = //p' $(DRIFT_TRIM))}; \
 	test -n "$$code" || { echo "no code in $(DRIFT_TRIM)"; exit 1; }; \
 	echo "==== code $$code"; \
 	for corner in $(DRIFT_CORNERS); do \
 	  $(call cross_sim,benches/drift.toml,drift,$$corner,--at code=$$code); \
-	done
+	done; exit $$status
 
 split-crossings: layout
 	@mkdir -p $(CROSS)
-	@for corner in $(SPLIT_CORNERS); do for bench in $(SPLIT_BENCHES); do \
+	@status=0; for corner in $(SPLIT_CORNERS); do for bench in $(SPLIT_BENCHES); do \
 	  $(call cross_sim,benches/crossings.toml,$$bench,$$corner); \
-	done; done
+	done; done; exit $$status
 
 skewed-crossings: layout
 	@mkdir -p $(CROSS)
-	@for corner in $(SKEWED_CORNERS); do for bench in $(SKEWED_BENCHES); do \
+	@status=0; for corner in $(SKEWED_CORNERS); do for bench in $(SKEWED_BENCHES); do \
 	  $(call cross_sim,benches/crossings.toml,$$bench,$$corner); \
-	done; done
+	done; done; exit $$status
 
 # About 10 minutes per corner
 crossing-trims: layout
 	@mkdir -p $(CROSS)
-	@for corner in $(TRIM_CORNERS); do \
+	@status=0; for corner in $(TRIM_CORNERS); do \
 	  $(call cross_sim,benches/crossings.toml,trim,$$corner); \
-	done
+	done; exit $$status
 
 # ==== Mismatch split of the extracted line, results kept in runs/ =============
 # tau_mc and its copies with the threshold or the length and width sigmas at
@@ -162,9 +169,9 @@ MISMATCH_BENCHES := tau_mc tau_mc_threshold tau_mc_geometry
 
 mismatch-split: layout
 	@mkdir -p $(CROSS)
-	@for bench in $(MISMATCH_BENCHES); do \
+	@status=0; for bench in $(MISMATCH_BENCHES); do \
 	  $(call cross_sim,benches/mismatch_split.toml,$$bench,typical,--samples 30); \
-	done
+	done; exit $$status
 
 clean:
 	rm -rf build
