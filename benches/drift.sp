@@ -1,6 +1,6 @@
 * Korlith pulse at one code
 * ============================================================================
-* benches/drift.sp    one pulse of the whole circuit at a given code
+* benches/drift.sp    one whole-circuit pulse at a given code
 * ============================================================================
 
 .include ../circuits/korlith.sp
