@@ -1,5 +1,5 @@
 # ============================================================================
-# korlith/branch_run.py    lone branch lobes, output response and rail fits
+# korlith/branch_run.py    lone and neighbouring-pair branch runs, model fits
 # ============================================================================
 
 import re
@@ -12,25 +12,31 @@ OUTPUT_STAGE = spice.ROOT / "circuits" / "output_stage.sp"
 BRANCH_TYPES = {1: "low", 2: "mid", 3: "high", 4: "high", 5: "mid", 6: "low"}
 RAIL_OF_TYPE = environment.rail_values()
 
-# The three rail values fire one after another, each through its own branch
-# (1, 2 and 3) in a full bridge of its own, so one run gives h_out and A(vm).
-# A(vm) is taken here and not from the windows run, because there each lobe
-# overlaps its neighbours and has passed through h_out, so its peak is not
-# its amplitude.
-# The stop edges follow the start edges by 92 ps, because the short stage's
-# chain and seventh NOR are faster than a start chain and its pulse gate, and
-# that leaves a window of about 70 ps at typical. A 68 ps spacing gave 45 ps
-# windows, and h_out fitted to those put the model 3.3 % above the
-# transistors at the trimmed code.
-SEGMENTS = (3, 2, 1)
-SEGMENT_NS = 3.0
-OPEN_NS = 1.0
-WINDOW_PS = 92.0
+# The top-rail branch fires alone to give h_out. Every other segment fires a
+# neighbouring pair of opposite sign with its edges spaced as the whole
+# circuit spaces them at the corner, because at the slow corners the two
+# windows stay on together for about 55 ps and fight through the bridge.
+# Each branch takes its start from the pair with its predecessor and its end
+# from the pair with its successor.
+LONE = (3,)
+PAIRS = ((1, 2), (2, 3), (3, 4), (4, 5), (5, 6))
+SEGMENTS = (LONE, *PAIRS)
+
+# The last branch of a segment is stopped 100 ps after its start edges,
+# because the short stage's chain and seventh NOR are faster than a start
+# chain and its pulse gate. Spaced by tau, the short stage cut the second
+# branch of a pair after 16 to 34 ps at slow_hot.
+SEGMENT_NS = 2.4
+OPEN_NS = 0.5
+LAST_WINDOW_PS = 100.0
 EDGE_PS = 100.0
-BACK_NS = 1.6
+BACK_NS = 1.5
 STEP_PS = 1.0
 RECORD_PS = (-300.0, 1300.0)
-SHIFT_LIMIT_PS = 25.0
+SHIFT_LIMIT_PS = 40.0
+SHIFT_STEP_PS = 0.5
+COARSE_STEP_PS = 2.5
+FIT_ROUNDS = 2
 POLES = 2
 ZEROS = 4
 
@@ -60,48 +66,77 @@ def edge(name, rise_ns, back_ns, rising=True):
             f"xbuf_{name} {name} src_{name} vdd 0 sg13g2_buf_4"]
 
 
-def segment(index, branch, sizes):
-    """One full bridge on its own pads with only branch n fired."""
+def edge_times(index, fired, spacing_ps):
+    """Times of E(first - 1) to E(last), ns; the short stage's E6 edge comes with the last."""
+    times = [index * SEGMENT_NS + OPEN_NS]
+    for branch in fired[:-1]:
+        times.append(times[-1] + spacing_ps[branch - 1] * 1e-3)
+    times.append(times[-1] + LAST_WINDOW_PS * 1e-3)
+    return times, times[-1]
+
+
+def segment(index, fired, sizes, spacing_ps):
+    """One full bridge on its own pads with the branches in fired conducting."""
     tag = f"s{index}"
-    opened = index * SEGMENT_NS + OPEN_NS
-    closed = opened + WINDOW_PS * 1e-3
-    back = opened + BACK_NS
-    lines = [f"* ==== Branch {branch} alone, segment {index} ===="]
+    times, closed = edge_times(index, fired, spacing_ps)
+    back = times[0] + BACK_NS
+    first = fired[0] - 1
+    lines = [f"* ==== Branches {', '.join(map(str, fired))}, segment {index} ===="]
 
-    # edges E(n-1), E(n) and the short stage's E0 and E6
-    lines += edge(f"ea_{tag}", opened, back) + edge(f"eba_{tag}", opened, back, rising=False)
-    lines += edge(f"eb_{tag}", closed, back) + edge(f"ebb_{tag}", closed, back, rising=False)
-    lines += edge(f"ez_{tag}", opened - 0.3, back) + edge(f"ex_{tag}", closed, back)
+    # edges E(k) and EB(k) of every window boundary
+    for offset, moment in enumerate(times):
+        k = first + offset
+        lines += edge(f"e{k}_{tag}", moment, back) + edge(f"eb{k}_{tag}", moment, back, rising=False)
 
-    # drivers and pulse gate of the fired branch, sized as in the output stage
-    start, stop = branch - 1, branch
-    lines += [f"xds_{tag} ea_{tag} ebs_{tag} vdd_drv 0 {sizes[f'xstart_e{start}']}",
-              f"xdsb_{tag} eba_{tag} es_{tag}_n vdd_drv 0 {sizes[f'xstart_eb{start}']}",
-              f"xdd_{tag} ebb_{tag} ed_{tag} vdd_drv 0 {sizes[f'xstop_eb{stop}']}",
-              f"xddb_{tag} eb_{tag} ebd_{tag} vdd_drv 0 {sizes[f'xstop_e{stop}']}",
-              f"xgate_{tag} es_{tag}_n ebs_{tag} ed_{tag} ebd_{tag} ep_{tag} epn_{tag} vdd_drv 0 {sizes[f'xgate{branch}']}"]
+    # start chains feed the next branch's gate, stop chains the previous one's
+    for offset in range(len(times)):
+        k = first + offset
+        if offset < len(fired):
+            lines += [f"xstart_e{k}_{tag} e{k}_{tag} ebs{k}_{tag} vdd_drv 0 {sizes[f'xstart_e{k}']}",
+                      f"xstart_eb{k}_{tag} eb{k}_{tag} es{k}_{tag} vdd_drv 0 {sizes[f'xstart_eb{k}']}"]
+        if offset > 0:
+            lines += [f"xstop_eb{k}_{tag} eb{k}_{tag} ed{k}_{tag} vdd_drv 0 {sizes[f'xstop_eb{k}']}",
+                      f"xstop_e{k}_{tag} e{k}_{tag} ebd{k}_{tag} vdd_drv 0 {sizes[f'xstop_e{k}']}"]
+    for branch in fired:
+        lines.append(f"xgate{branch}_{tag} es{branch - 1}_{tag} ebs{branch - 1}_{tag} ed{branch}_{tag} "
+                     f"ebd{branch}_{tag} ep{branch}_{tag} epn{branch}_{tag} vdd_drv 0 {sizes[f'xgate{branch}']}")
 
-    # short stage, opened by E0 and closed through the E6 chain and seventh NOR
-    lines += [f"xdz_{tag} ez_{tag} ebz_{tag} vdd_drv 0 {sizes['xstart_e0']}",
-              f"xdq_{tag} ex_{tag} ebq_{tag} vdd_drv 0 {sizes['xstart_e6']}",
+    # short stage: the E0 chain of branch 1 where it fires, else its own E0
+    # edge well before the pulse; closed through the E6 chain and seventh NOR
+    if first == 0:
+        short_open = f"ebs0_{tag}"
+    else:
+        lines += edge(f"ez_{tag}", times[0] - 0.3, back)
+        lines.append(f"xdz_{tag} ez_{tag} ebz_{tag} vdd_drv 0 {sizes['xstart_e0']}")
+        lines.append(f"cw_ebz_{tag} ebz_{tag} 0 20f")
+        short_open = f"ebz_{tag}"
+    lines += edge(f"ex_{tag}", closed, back)
+    lines += [f"xdq_{tag} ex_{tag} ebq_{tag} vdd_drv 0 {sizes['xstart_e6']}",
               f"xgq_{tag} 0 ebq_{tag} 0 vdd_drv esq_{tag} open_{tag} vdd_drv 0 {sizes['xgate7']}",
-              f"xshort_{tag} ebz_{tag} esq_{tag} outp_{tag} outn_{tag} 0 bridge_short"]
+              f"xshort_{tag} {short_open} esq_{tag} outp_{tag} outn_{tag} 0 bridge_short"]
 
     # the bridge, idle branches with their gates off
     for n in range(1, 7):
         kind = BRANCH_TYPES[n]
         outa, outb = (f"outp_{tag}", f"outn_{tag}") if n % 2 else (f"outn_{tag}", f"outp_{tag}")
         lines.append(f"xrail{n}_{tag} vm{n} rail{n}_{tag} 0 rail_filter")
-        if n == branch:
-            lines.append(f"xbranch{n}_{tag} ep_{tag} epn_{tag} rail{n}_{tag} {outa} {outb} 0 bridge_branch_{kind}")
+        if n in fired:
+            lines.append(f"xbranch{n}_{tag} ep{n}_{tag} epn{n}_{tag} rail{n}_{tag} {outa} {outb} 0 bridge_branch_{kind}")
         else:
             lines.append(f"xbranch{n}_{tag} 0 vdd_drv rail{n}_{tag} {outa} {outb} 0 bridge_branch_{kind}")
 
     # estimated wiring as in the output stage
-    for net, farad in ((f"ebs_{tag}", "20f"), (f"es_{tag}_n", "20f"), (f"ed_{tag}", "20f"), (f"ebd_{tag}", "20f"),
-                       (f"ebz_{tag}", "20f"), (f"esq_{tag}", "20f"), (f"ep_{tag}", "10f"), (f"epn_{tag}", "10f"),
-                       (f"outp_{tag}", "20f"), (f"outn_{tag}", "20f")):
-        lines.append(f"cw_{net} {net} 0 {farad}")
+    nets = [f"esq_{tag}", f"outp_{tag}", f"outn_{tag}"]
+    for offset in range(len(times)):
+        k = first + offset
+        if offset < len(fired):
+            nets += [f"ebs{k}_{tag}", f"es{k}_{tag}"]
+        if offset > 0:
+            nets += [f"ed{k}_{tag}", f"ebd{k}_{tag}"]
+    for net in nets:
+        lines.append(f"cw_{net} {net} 0 20f")
+    for branch in fired:
+        lines += [f"cw_ep{branch}_{tag} ep{branch}_{tag} 0 10f", f"cw_epn{branch}_{tag} epn{branch}_{tag} 0 10f"]
 
     # pads, bond wires and antenna as in the test environment
     lines += [f"cpadp_{tag} outp_{tag} 0 100f", f"cpadn_{tag} outn_{tag} 0 100f",
@@ -112,20 +147,31 @@ def segment(index, branch, sizes):
     return lines
 
 
-def simulate(folder, preamble):
-    """Lobe, EP and short-stage gate of each lone branch, on a uniform grid."""
+def simulate(folder, preamble, spacing_ps):
+    """Antenna, EP of every fired branch and the short stage's gate of each segment, on a uniform grid.
+
+    spacing_ps holds the six window spacings that the pairs' edges follow."""
     sizes = stage_sizes()
     lines = [preamble, f".include {spice.ROOT}/benches/supplies.sp"]
     lines += [f"xdecap{k} vdd_drv 0 supply_decap" for k in range(1, 6)]
-    for index, branch in enumerate(SEGMENTS):
-        lines += segment(index, branch, sizes)
+    for index, fired in enumerate(SEGMENTS):
+        lines += segment(index, fired, sizes, spacing_ps)
     stop = len(SEGMENTS) * SEGMENT_NS
-    vectors = []
-    for index in range(len(SEGMENTS)):
-        vectors += [f"vant_s{index}", f"v(ep_s{index})", f"v(esq_s{index})"]
-    lines += [f".tran 0.5p {stop:.3f}n 0 1p",
+    vectors, names, saved = [], [], ["vdd_drv"]
+    for index, fired in enumerate(SEGMENTS):
+        tag = f"s{index}"
+        vectors.append(f"vant_{tag}")
+        names.append(f"vant_{tag}")
+        saved += [f"antp_{tag}", f"antn_{tag}", f"esq_{tag}"]
+        for branch in fired:
+            vectors.append(f"v(ep{branch}_{tag})")
+            names.append(f"ep{branch}_{tag}")
+            saved.append(f"ep{branch}_{tag}")
+        vectors.append(f"v(esq_{tag})")
+        names.append(f"es_{tag}")
+    lines += [f".tran 1p {stop:.3f}n 0 2p",
               ".control", "set num_threads=1",
-              "save vdd_drv " + " ".join(f"antp_s{k} antn_s{k} ep_s{k} esq_s{k}" for k in range(len(SEGMENTS))),
+              "save " + " ".join(saved),
               "run",
               *[f"let vant_s{k} = v(antp_s{k}) - v(antn_s{k})" for k in range(len(SEGMENTS))],
               "let supply = v(vdd_drv)",
@@ -133,83 +179,152 @@ def simulate(folder, preamble):
               "wrdata branches.txt " + " ".join(vectors) + " supply",
               ".endc", ".end"]
     spice.run("\n".join(lines), folder / "branch")
-    names = [name for k in range(len(SEGMENTS)) for name in (f"vant{k}", f"ep{k}", f"es{k}")] + ["supply"]
-    columns = spice.read_columns(folder / "branch" / "branches.txt", names)
+    return read_records(folder / "branch" / "branches.txt")
+
+
+def read_records(path):
+    """Records of every segment from the branch run's wrdata file."""
+    names = []
+    for index, fired in enumerate(SEGMENTS):
+        names += [f"vant_s{index}", *[f"ep{branch}_s{index}" for branch in fired], f"es_s{index}"]
+    columns = spice.read_columns(path, names + ["supply"])
+    supply = columns["supply"][0]
     records = []
-    half = 0.5 * columns["supply"][0]
-    for index, branch in enumerate(SEGMENTS):
+    for index, fired in enumerate(SEGMENTS):
+        tag = f"s{index}"
         opened = (index * SEGMENT_NS + OPEN_NS) * 1e-9
         grid = opened + np.arange(RECORD_PS[0], RECORD_PS[1], STEP_PS) * 1e-12
-        record = {name: np.interp(grid, columns["x"], columns[f"{name}{index}"]) for name in ("vant", "ep", "es")}
-        # even branches drive outn, so their lobe is turned positive
-        record["vant"] = model.SIGNS[branch - 1] * record["vant"]
-        record["time"] = grid
-        record["branch"] = branch
-        record["rail"] = RAIL_OF_TYPE[BRANCH_TYPES[branch]]
-        record["ep_rise"] = crossing_ramp(grid, record["ep"], half)
-        record["es_rise"] = crossing_ramp(grid, record["es"], half)
+        record = {"fired": fired, "time": grid,
+                  "vant": np.interp(grid, columns["x"], columns[f"vant_{tag}"])}
+        # rise of each fired EP, then of the short stage's gate
+        gates = [f"ep{branch}_{tag}" for branch in fired] + [f"es_{tag}"]
+        record["rises"] = [crossing_ramp(columns["x"], columns[name], supply) for name in gates]
         records.append(record)
     return records
 
 
-def crossing_ramp(time, voltage, half):
-    """Half-swing crossing of the first rise and the full width of a linear ramp with its 10-90 % time."""
-    def first_rise(level):
-        above = np.nonzero((voltage[:-1] < level) & (voltage[1:] >= level))[0]
-        if above.size == 0:
-            raise spice.SimulationError("a gate of the branch run never rose")
-        k = above[0]
-        return time[k] + (level - voltage[k]) / (voltage[k + 1] - voltage[k]) * (time[k + 1] - time[k])
-    t50 = first_rise(half)
-    t10, t90 = first_rise(0.2 * half), first_rise(1.8 * half)
-    return t50, (t90 - t10) / 0.8
+def crossing_ramp(time, voltage, supply, span=5e-12):
+    """First rising half-swing crossing and the full width of the linear ramp
+    with the slope found there. A window shorter than its ramps leaves a
+    triangle that never reaches 90 %, so no 10-90 % time is taken."""
+    half = supply / 2
+    above = np.nonzero((voltage[:-1] < half) & (voltage[1:] >= half))[0]
+    if above.size == 0:
+        raise spice.SimulationError("a gate of the branch run never rose")
+    k = above[0]
+    middle = time[k] + (half - voltage[k]) / (voltage[k + 1] - voltage[k]) * (time[k + 1] - time[k])
+    before, after = np.interp([middle - span, middle + span], time, voltage)
+    slope = (after - before) / (2 * span)
+    if not slope > 0:
+        raise spice.SimulationError(f"the gate crossing half swing at {middle * 1e9:.3f} ns does not rise")
+    return middle, supply / slope
 
 
-def source_of(record, start_ps=0.0, end_ps=0.0):
-    (start, rise), (stop, fall) = record["ep_rise"], record["es_rise"]
-    return model.window(record["time"], start + start_ps * 1e-12, stop + end_ps * 1e-12, rise, fall)
+# ==== Fits ======================================================================
+def sources(record, shifts):
+    """g(t) of every fired branch; shifts holds (start_ps, end_ps) per fired branch."""
+    rises = record["rises"]
+    windows = []
+    for position, (start_ps, end_ps) in enumerate(shifts):
+        (start, rise), (stop, fall) = rises[position], rises[position + 1]
+        windows.append(model.window(record["time"], start + start_ps * 1e-12, stop + end_ps * 1e-12, rise, fall))
+    return windows
 
 
-def fit(records):
-    """h_out from the top-rail branch, then the gain and conduction shifts of every rail value.
-
-    h_out is scaled to unit DC gain, so each rail's gain is its lobe per rail
-    volt; the top rail's gate defines the zero of both shifts."""
-    by_rail = {record["rail"]: record for record in records}
-    high = by_rail[RAIL_OF_TYPE["high"]]
-    raw = model.fit_response(source_of(high), high["vant"], POLES, ZEROS)
+def response_of(record):
+    """h_out from the lone branch with unshifted windows, scaled to unit DC gain."""
+    branch = record["fired"][0]
+    target = model.SIGNS[branch - 1] * record["vant"]
+    raw = model.fit_response(sources(record, [(0.0, 0.0)])[0], target, POLES, ZEROS)
     gain = raw.gain()
     if not np.isfinite(gain) or gain <= 0:
         raise model.ModelError(f"fitted output response has DC gain {gain}")
-    response = model.Response(raw.feedback, tuple(value / gain for value in raw.feedforward))
-    impulse = response.apply(np.eye(1, high["time"].size)[0])
-
-    rails, errors = [], {}
-    for volts in sorted(by_rail):
-        record = by_rail[volts]
-        target = record["vant"]
-        best = (np.inf, 0.0, 0.0, 0.0)
-        shifts = np.arange(-SHIFT_LIMIT_PS, SHIFT_LIMIT_PS + 0.25, 0.5)
-        start_ps = end_ps = 0.0
-        if volts != RAIL_OF_TYPE["high"]:
-            for _ in range(3):
-                for which in ("start", "end"):
-                    trials = []
-                    for shift in shifts:
-                        trial = (shift, end_ps) if which == "start" else (start_ps, shift)
-                        trials.append((residual(impulse, record, target, *trial), *trial))
-                    _, start_ps, end_ps = min(trials)[:3]
-        error, amplitude = residual(impulse, record, target, start_ps, end_ps, with_amplitude=True)
-        if abs(start_ps) >= SHIFT_LIMIT_PS or abs(end_ps) >= SHIFT_LIMIT_PS:
-            raise model.ModelError(f"conduction shift of the {volts} V branch runs to the fit's limit")
-        rails.append(model.Rail(volts=volts, gain=amplitude / volts, start_ps=start_ps, end_ps=end_ps))
-        errors[volts] = error
-    return response, tuple(rails), errors
+    return model.Response(raw.feedback, tuple(value / gain for value in raw.feedforward))
 
 
-def residual(impulse, record, target, start_ps, end_ps, with_amplitude=False):
-    """RMS misfit against the lobe's peak, in %, with the best amplitude."""
-    shape = np.convolve(source_of(record, start_ps, end_ps), impulse)[:target.size]
-    amplitude = float(np.dot(shape, target) / np.dot(shape, shape))
-    error = 100 * np.sqrt(np.mean((amplitude * shape - target) ** 2)) / np.max(np.abs(target))
-    return (error, amplitude) if with_amplitude else error
+def through(impulse, source):
+    """source filtered by h_out, by FFT; the record is zero-padded, so no wrap-around."""
+    size = 2 * source.size
+    return np.fft.irfft(np.fft.rfft(source, size) * np.fft.rfft(impulse, size), size)[:source.size]
+
+
+def residual(impulse, record, shifts):
+    """RMS misfit against the record's peak in %, with the best amplitude of every fired branch."""
+    target = record["vant"]
+    shapes = []
+    for branch, window in zip(record["fired"], sources(record, shifts)):
+        shapes.append(model.SIGNS[branch - 1] * through(impulse, window))
+    matrix = np.column_stack(shapes)
+    amplitudes, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    error = 100 * np.sqrt(np.mean((matrix @ amplitudes - target) ** 2)) / np.max(np.abs(target))
+    return error, amplitudes
+
+
+def fit_record(impulse, record):
+    """Conduction shifts and amplitudes of every fired branch.
+
+    The end of one branch and the start of the next trade against each other
+    where they overlap, and a search over one shift at a time stopped in a
+    false minimum with the two windows crossed. Each such pair of shifts is
+    therefore searched together, on a coarse grid and then a fine one."""
+    count = len(record["fired"])
+    shifts = [[0.0, 0.0] for _ in range(count)]
+
+    def error(trial):
+        return residual(impulse, record, trial)[0]
+
+    def search(cells, grids):
+        best = (np.inf, None)
+        for values in np.array(np.meshgrid(*grids)).reshape(len(cells), -1).T:
+            trial = [list(pair) for pair in shifts]
+            for (position, side), value in zip(cells, values):
+                trial[position][side] = value
+            best = min(best, (error(trial), tuple(values)), key=lambda item: item[0])
+        for (position, side), value in zip(cells, best[1]):
+            shifts[position][side] = float(value)
+
+    coarse = np.arange(-SHIFT_LIMIT_PS, SHIFT_LIMIT_PS + 0.1, COARSE_STEP_PS)
+    groups = [[(0, 0)]] + [[(k, 1), (k + 1, 0)] for k in range(count - 1)] + [[(count - 1, 1)]]
+    for _ in range(FIT_ROUNDS):
+        for cells in groups:
+            search(cells, [coarse] * len(cells))
+            fine = [shifts[position][side] + np.arange(-COARSE_STEP_PS, COARSE_STEP_PS + 0.01, SHIFT_STEP_PS)
+                    for position, side in cells]
+            search(cells, fine)
+    error_pct, amplitudes = residual(impulse, record, shifts)
+    if any(abs(value) >= SHIFT_LIMIT_PS for pair in shifts for value in pair):
+        raise model.ModelError(f"a conduction shift of branches {record['fired']} runs to the fit's limit")
+    if not np.all(amplitudes > 0):
+        raise model.ModelError(f"branches {record['fired']} fit a lobe of the wrong sign")
+    return [tuple(pair) for pair in shifts], list(amplitudes), error_pct
+
+
+def fit(records, rails=None):
+    """h_out from the lone branch, then every branch's gain and shifts from its two pairs.
+
+    Returns the response, the six model.Branch entries and the fit error of
+    each pair in %."""
+    rails = rails or model.RAILS
+    by_fired = {record["fired"]: record for record in records}
+    missing = [fired for fired in SEGMENTS if fired not in by_fired]
+    if missing:
+        raise model.ModelError(f"branch run lacks segments {missing}")
+    response = response_of(by_fired[LONE])
+    impulse = response.apply(np.eye(1, by_fired[LONE]["time"].size)[0])
+
+    starts, ends, amplitudes, errors = {}, {}, {n: [] for n in range(1, 7)}, {}
+    for pair in PAIRS:
+        shifts, values, error = fit_record(impulse, by_fired[pair])
+        first, second = pair
+        ends[first] = shifts[0][1]
+        starts[second] = shifts[1][0]
+        if first == 1:
+            starts[first] = shifts[0][0]
+        if second == 6:
+            ends[second] = shifts[1][1]
+        amplitudes[first].append(values[0])
+        amplitudes[second].append(values[1])
+        errors[pair] = error
+    branches = tuple(model.Branch(gain=float(np.mean(amplitudes[n])) / rails[n - 1],
+                                  start_ps=float(starts[n]), end_ps=float(ends[n])) for n in range(1, 7))
+    return response, branches, errors

@@ -17,6 +17,7 @@ CODES = 32
 WINDOWS = 6
 SIGNS = (1, -1, 1, -1, 1, -1)
 RAILS = environment.branch_rails()
+FORMAT = 2
 SLOT_PS = 6000.0
 LEAD_PS = 1000.0
 
@@ -26,8 +27,7 @@ class ModelError(RuntimeError):
 
 
 @dataclass(frozen=True)
-class Rail:
-    volts: float
+class Branch:
     gain: float          # lobe amplitude per rail volt
     start_ps: float      # conduction starts this much after EP(n) rises
     end_ps: float        # and ends this much after the next window opens
@@ -52,7 +52,7 @@ class Response:
 @dataclass(frozen=True)
 class Parameters:
     step_ps: float
-    rails: tuple
+    branches: tuple                      # Branch of windows 1 to 6
     response: Response
     d0_ps: np.ndarray                    # per code
     tau_ps: np.ndarray                   # code by window
@@ -71,19 +71,21 @@ def write_parameters(path, parameters):
     d0 = np.asarray(parameters.d0_ps, dtype=float)
     if tau.shape != (CODES, WINDOWS) or ramp.shape != (CODES, WINDOWS + 1) or d0.shape != (CODES,):
         raise ModelError("parameter tables must hold 32 codes of 6 windows and 7 ramps")
+    if len(parameters.branches) != WINDOWS:
+        raise ModelError(f"the model needs {WINDOWS} branches, not {len(parameters.branches)}")
     numbers = [parameters.step_ps, *tau.ravel(), *ramp.ravel(), *d0,
                *parameters.response.feedback, *parameters.response.feedforward]
-    numbers += [value for rail in parameters.rails for value in (rail.volts, rail.gain, rail.start_ps, rail.end_ps)]
+    numbers += [value for branch in parameters.branches for value in (branch.gain, branch.start_ps, branch.end_ps)]
     if not all(math.isfinite(value) for value in numbers):
         raise ModelError("a model parameter is not a finite number")
     if np.any(tau <= 0):
         raise ModelError("a window of the model is not positive")
     lines = [f"# written by python3 -m korlith.trimbench{': ' + parameters.source if parameters.source else ''}",
-             "korlith_model_parameters 1",
+             f"korlith_model_parameters {FORMAT}",
              f"step_fs {1e3 * parameters.step_ps:.6g}",
-             f"rails {len(parameters.rails)}"]
-    for rail in sorted(parameters.rails, key=lambda rail: rail.volts):
-        lines.append(f"rail {rail.volts:.6g} {rail.gain:.8g} {rail.start_ps:.6g} {rail.end_ps:.6g}")
+             f"branches {WINDOWS}"]
+    for number, branch in enumerate(parameters.branches, 1):
+        lines.append(f"branch {number} {branch.gain:.8g} {branch.start_ps:.6g} {branch.end_ps:.6g}")
     response = parameters.response
     lines.append(f"filter {len(response.feedback)} {len(response.feedforward) - 1}")
     lines.append("feedback " + " ".join(f"{value:.12g}" for value in response.feedback))
@@ -253,14 +255,18 @@ def read_parameters(path):
         return value
 
     take("korlith_model_parameters")
-    take("1")
+    take(str(FORMAT))
     take("step_fs")
     step_ps = number() / 1e3
-    take("rails")
-    rails = []
-    for _ in range(int(number())):
-        take("rail")
-        rails.append(Rail(*(number() for _ in range(4))))
+    take("branches")
+    if int(number()) != WINDOWS:
+        raise ModelError(f"{path} does not hold {WINDOWS} branches")
+    branches = []
+    for index in range(1, WINDOWS + 1):
+        take("branch")
+        if int(number()) != index:
+            raise ModelError(f"{path} lists branches out of order")
+        branches.append(Branch(*(number() for _ in range(3))))
     take("filter")
     poles, zeros = int(number()), int(number())
     take("feedback")
@@ -279,5 +285,5 @@ def read_parameters(path):
         tau[code] = [number() for _ in range(WINDOWS)]
         ramps[code] = [number() for _ in range(WINDOWS + 1)]
     take("end")
-    return Parameters(step_ps=step_ps, rails=tuple(rails), response=Response(feedback, feedforward),
+    return Parameters(step_ps=step_ps, branches=tuple(branches), response=Response(feedback, feedforward),
                       d0_ps=d0, tau_ps=tau, ramp_ps=ramps)

@@ -6,11 +6,12 @@ import argparse
 import os
 import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
-from . import branch_run, model, spectrum, spice, trim, waveform
+from . import branch_run, model, spectrum, spice, switch_windows, trim, waveform
 
 ROOT = spice.ROOT
 WEIGHTS = (0.22, -0.69, 1.0, -1.0, 0.69, -0.22)
@@ -19,6 +20,10 @@ PERIOD_NS = 5.0
 KIT_CELLS = ("sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_nor2_1")
 FIRST_TRIGGER_NS = 2.0
 TRIGGER_HALF_NS = 0.05
+BIAS_OHM = 100.0
+DAC = ROOT / "circuits" / "trim_dac.sp"
+AROUND = 3
+PAIR_TAU_PS = 64.0
 
 # Each window opens where EP(n) rises at the switch gates; the sixth closes
 # where the gate of the short stage rises.
@@ -87,6 +92,20 @@ def dac_table(folder):
     return table
 
 
+def dac_decoupling():
+    """The DAC's own decoupling of vw and vwp, read from its netlist, as bench lines."""
+    text = DAC.read_text()
+    parameters = dict(re.findall(r"(?m)^\.param\s+(\w+)\s*=\s*(\S+)", text))
+    found = re.findall(r"(?m)^(x\S+)\s+(vw|vwp)\s+(vss|vdd)\s+(cap_cmim)\s+(.*)$", text)
+    if sorted(node for _, node, *_ in found) != ["vw", "vwp"]:
+        raise spice.SimulationError(f"{DAC} does not decouple vw and vwp once each")
+    lines = []
+    for name, node, other, device, rest in found:
+        rest = re.sub(r"\{(\w+)\}", lambda match: parameters[match[1]], rest.split("$")[0]).strip()
+        lines.append(f"{name}_bias {node} {'0' if other == 'vss' else 'vdd'} {device} {rest}")
+    return lines
+
+
 def window_table(folder, table):
     """Start of every window at the switch gates and its ramp, one trigger per vw step."""
     times = [FIRST_TRIGGER_NS + PERIOD_NS * index for index in range(len(WINDOW_CODES))]
@@ -110,7 +129,8 @@ def window_table(folder, table):
              f".include {ROOT}/benches/environment.sp",
              f"vwsource vw_source 0 pwl({' '.join(vw_points)})",
              f"vwpsource vwp_source 0 pwl({' '.join(vwp_points)})",
-             "rvw vw_source vw 1k", "rvwp vwp_source vwp 1k",
+             f"rvw vw_source vw {BIAS_OHM:g}", f"rvwp vwp_source vwp {BIAS_OHM:g}",
+             *dac_decoupling(),
              "xcore trig en vw vwp vm1 vm2 vm3 vm4 vm5 vm6 outp outn vdd vdd_drv 0 korlith_core",
              reset_state("xcore"),
              f".tran 2p {stop:.3f}n 0 50p",
@@ -179,6 +199,8 @@ def largest_step(windows):
 
 
 def whole_circuit(folder, code, name="pulse"):
+    """Pulse figures, lobe signs and the windows at the switch gates of one whole-circuit run."""
+    gates = [f"xkorlith.{node}" for node in WINDOW_NODES]
     lines = [preamble(folder),
              f".param code = {code}", ".param en_level = 1",
              "vtrig trig_source 0 pwl(0 0 2n 0 2.1n {vdd} 4.1n {vdd} 4.2n 0)",
@@ -186,22 +208,34 @@ def whole_circuit(folder, code, name="pulse"):
              "xkorlith trig en code0 code1 code2 code3 code4 vm1 vm2 vm3 vm4 vm5 vm6 outp outn vdd vdd_drv 0 korlith",
              reset_state("xkorlith.xcore"),
              ".tran 1p 7n 0 2p",
-             ".control", "set num_threads=1", "save v(antp) v(antn)", "run",
+             ".control", "set num_threads=1", "save v(antp) v(antn) vdd_drv " + " ".join(gates), "run",
+             "wrdata gates.txt " + " ".join(f"v({node})" for node in gates) + " v(vdd_drv)",
              "let vant = v(antp) - v(antn)", "linearize vant", "wrdata antenna.txt vant", ".endc", ".end"]
     spice.run("\n".join(lines), folder / name)
     time, voltage = spectrum.read_capture(folder / name / "antenna.txt")
-    return spectrum.measure(time, voltage), waveform.lobes(voltage)
+    columns = spice.read_columns(folder / name / "gates.txt", [f"gate{edge}" for edge in range(7)] + ["supply"])
+    starts, stops = switch_windows.gate_windows(columns["x"], [columns[f"gate{edge}"] for edge in range(7)],
+                                                columns["supply"][0] / 2, after=FIRST_TRIGGER_NS * 1e-9)
+    return spectrum.measure(time, voltage), waveform.lobes(voltage), (starts, stops)
+
+
+def pair_spacing(widths):
+    """Window spacings that the neighbouring pairs are driven with: those of
+    the code whose mean tau is nearest the operating tau of every corner."""
+    code = int(np.argmin(np.abs(widths.mean(axis=1) - PAIR_TAU_PS * 1e-12)))
+    return code, 1e12 * widths[code]
 
 
 def model_parameters(folder, edges, ramps, delays):
     """Block runs into the parameter file of korlith_model."""
-    records = branch_run.simulate(folder, preamble(folder))
-    response, rails, errors = branch_run.fit(records)
     widths = widths_by_code(np.diff(edges, axis=1))
-    parameters = model.Parameters(step_ps=branch_run.STEP_PS, rails=rails, response=response,
+    pair_code, spacing = pair_spacing(widths)
+    records = branch_run.simulate(folder, preamble(folder), spacing)
+    response, branches, errors = branch_run.fit(records)
+    parameters = model.Parameters(step_ps=branch_run.STEP_PS, branches=branches, response=response,
                                   d0_ps=1e12 * by_code(delays), tau_ps=1e12 * widths, ramp_ps=1e12 * by_code(ramps),
                                   source=f"trim testbench at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}")
-    return parameters, errors
+    return parameters, errors, pair_code
 
 
 def model_search(folder, parameters):
@@ -231,6 +265,24 @@ def transistor_search(folder):
         return error.nearest, figures
 
 
+class Clock:
+    """Seconds spent in each part of the testbench, reported on stderr."""
+
+    def __init__(self):
+        self.mark = time.monotonic()
+        self.parts = []
+
+    def lap(self, name):
+        now = time.monotonic()
+        self.parts.append((name, now - self.mark))
+        self.mark = now
+
+    def report(self):
+        for name, seconds in self.parts:
+            print(f"trim testbench: {name} took {seconds:.0f} s", file=sys.stderr)
+        print(f"trim testbench: {sum(seconds for _, seconds in self.parts):.0f} s in all", file=sys.stderr)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="trim testbench")
     parser.add_argument("--transistor-search", action="store_true",
@@ -239,19 +291,34 @@ def main(arguments=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
 
     # block runs and the model's parameters
+    clock = Clock()
     table = dac_table(folder)
+    clock.lap("DAC table")
     edges, ramps, delays = window_table(folder, table)
-    parameters, errors = model_parameters(folder, edges, ramps, delays)
+    clock.lap("window run")
+    parameters, errors, pair_code = model_parameters(folder, edges, ramps, delays)
+    clock.lap("branch and pair runs with fits")
 
-    # search on the model, then the transistors at its code
+    # search on the model, then the transistors at its code and three codes either side
     # A part whose range misses the target fails its trim. The testbench
     # still simulates the end code nearest the target, so the pulse figures
     # of that corner are known, and says plainly that the target was missed.
     result, code, model_figures = model_search(folder, parameters)
-    figures, signs = whole_circuit(folder, code)
+    clock.lap("model search")
+    figures, signs, (starts, stops) = whole_circuit(folder, code)
+    clock.lap("whole circuit at the picked code")
+    around = {}
+    for side, other in (("minus", max(code - AROUND, 0)), ("plus", min(code + AROUND, trim.CODES - 1))):
+        around[side] = (other, whole_circuit(folder, other, f"pulse_{side}{AROUND}")[0])
+        clock.lap(f"whole circuit at code {other}")
+
     error_pct = 100 * (model_figures[code].f0_ghz - figures.f0_ghz) / figures.f0_ghz
+    vpp_error_pct = 100 * (model_figures[code].vpp_v - figures.vpp_v) / figures.vpp_v
     neighbour = code + 1 if code < trim.CODES - 1 else code - 1
     step_pct = 100 * abs(model_figures[code].f0_ghz - model_figures[neighbour].f0_ghz) / model_figures[code].f0_ghz
+    spacings = np.diff(starts)
+    window_error_pct = 100 * (parameters.tau_ps[code].mean() - 1e12 * spacings.mean()) / (1e12 * spacings.mean())
+    overlap_ps = 1e12 * switch_windows.overlaps(starts, stops)
 
     with open(folder / "trim_table.txt", "w") as handle:
         handle.write("# code vw_v vwp_v tau1..tau6_ps model_f0_ghz\n")
@@ -274,11 +341,28 @@ def main(arguments=None):
     print(f"bw10_ghz = {figures.bw10_ghz:.4g}")
     print(f"lobes = {len(signs)}")
     print(f"model_error_pct = {error_pct:.4g}")
-    for rail, name in zip(parameters.rails, ("low", "mid", "high")):
-        print(f"lobe_per_volt_{name} = {rail.gain:.4g}")
-        print(f"conduction_start_{name}_ps = {rail.start_ps:.4g}")
-        print(f"conduction_end_{name}_ps = {rail.end_ps:.4g}")
-        print(f"lobe_fit_error_{name}_pct = {errors[rail.volts]:.4g}")
+    print(f"model_vpp_error_pct = {vpp_error_pct:.4g}")
+    for side, (other, other_figures) in around.items():
+        other_error = 100 * (model_figures[other].f0_ghz - other_figures.f0_ghz) / other_figures.f0_ghz
+        print(f"code_{side}{AROUND} = {other}")
+        print(f"f0_{side}{AROUND}_ghz = {other_figures.f0_ghz:.5g}")
+        print(f"model_f0_{side}{AROUND}_ghz = {model_figures[other].f0_ghz:.5g}")
+        print(f"model_error_{side}{AROUND}_pct = {other_error:.4g}")
+    print(f"window_tau_ps = {1e12 * spacings.mean():.4g}")
+    print(f"model_tau_ps = {parameters.tau_ps[code].mean():.4g}")
+    print(f"window_tau_error_pct = {window_error_pct:.4g}")
+    print(f"window_spread_pct = {switch_windows.spread_pct(starts):.4g}")
+    print(f"window_overlap_worst_ps = {overlap_ps.max():.4g}")
+    for number, value in enumerate(overlap_ps, 1):
+        print(f"window_overlap_{number}{number + 1}_ps = {value:.4g}")
+    print(f"pair_code = {pair_code}")
+    for number, branch in enumerate(parameters.branches, 1):
+        print(f"branch{number}_lobe_per_volt = {branch.gain:.4g}")
+        print(f"branch{number}_start_ps = {branch.start_ps:.4g}")
+        print(f"branch{number}_end_ps = {branch.end_ps:.4g}")
+    for (first, second), value in errors.items():
+        print(f"pair_fit_error_{first}{second}_pct = {value:.4g}")
+    clock.report()
 
     if options.transistor_search:
         transistor_code, transistor_figures = transistor_search(folder)
@@ -292,6 +376,7 @@ def main(arguments=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, spectrum.CaptureError, trim.TrimError, model.ModelError) as error:
+    except (spice.SimulationError, spectrum.CaptureError, trim.TrimError, model.ModelError,
+            switch_windows.WindowError) as error:
         print(f"trim testbench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -14,16 +14,14 @@ module korlith_model (
 
   localparam int CODES     = 32;
   localparam int WINDOWS   = 6;
-  localparam int MAX_RAILS = 8;
+  localparam int FORMAT    = 2;
   localparam int MAX_ORDER = 8;
 
   // ==== Parameters read from the file ======================================
   real    step_fs;
-  int     rail_count;
-  real    rail_v       [MAX_RAILS];
-  real    rail_gain    [MAX_RAILS];    // lobe amplitude per rail volt
-  real    rail_start_ps[MAX_RAILS];
-  real    rail_end_ps  [MAX_RAILS];
+  real    gain          [1:WINDOWS];    // lobe amplitude per rail volt
+  real    shift_start_ps[1:WINDOWS];
+  real    shift_end_ps  [1:WINDOWS];
   int     poles, zeros;
   real    feedback   [MAX_ORDER + 1];
   real    feedforward[MAX_ORDER + 1];
@@ -95,23 +93,21 @@ module korlith_model (
     if (handle == 0) $fatal(1, "korlith_model: cannot open %s", path);
 
     expect_word("korlith_model_parameters");
-    void'(count("format", 1, 1));
+    void'(count("format", FORMAT, FORMAT));
 
     expect_word("step_fs");
     step_fs = number("step_fs");
     if (step_fs < 1.0) $fatal(1, "korlith_model: step_fs %g is below 1 fs", step_fs);
 
-    // rails
-    expect_word("rails");
-    rail_count = count("rails", 1, MAX_RAILS);
-    for (index = 0; index < rail_count; index++) begin
-      expect_word("rail");
-      rail_v[index]        = number("rail voltage");
-      rail_gain[index]     = number("rail gain");
-      rail_start_ps[index] = number("rail start shift");
-      rail_end_ps[index]   = number("rail end shift");
-      if (index > 0 && rail_v[index] <= rail_v[index - 1])
-        $fatal(1, "korlith_model: %s lists rails out of order", path);
+    // branches
+    expect_word("branches");
+    void'(count("branches", WINDOWS, WINDOWS));
+    for (index = 1; index <= WINDOWS; index++) begin
+      expect_word("branch");
+      if (count("branch", 1, WINDOWS) != index) $fatal(1, "korlith_model: %s lists branches out of order", path);
+      gain[index]           = number("branch gain");
+      shift_start_ps[index] = number("branch start shift");
+      shift_end_ps[index]   = number("branch end shift");
     end
 
     // output response
@@ -140,29 +136,6 @@ module korlith_model (
     $fclose(handle);
   endtask
 
-  // ==== Rail tables ===========================================================
-  // Linear between the measured rail values, held at the end values outside.
-  function automatic real by_rail(input real volts, input int which);
-    real low, high, share;
-    int  index;
-    if (rail_count == 1 || volts <= rail_v[0]) return pick(0, which);
-    if (volts >= rail_v[rail_count - 1]) return pick(rail_count - 1, which);
-    index = 0;
-    while (volts > rail_v[index + 1]) index++;
-    share = (volts - rail_v[index]) / (rail_v[index + 1] - rail_v[index]);
-    low   = pick(index, which);
-    high  = pick(index + 1, which);
-    return low + share * (high - low);
-  endfunction
-
-  function automatic real pick(input int index, input int which);
-    case (which)
-      0:       return rail_gain[index];
-      1:       return rail_start_ps[index];
-      default: return rail_end_ps[index];
-    endcase
-  endfunction
-
   // ==== Window g(t; start, stop) ==============================================
   function automatic real ramp(input real now, input real centre, input real width);
     real share;
@@ -179,11 +152,14 @@ module korlith_model (
   endfunction
 
   // ==== Branch amplitudes and shifts ===========================================
+  // Gain and shifts are per branch, each measured with its neighbours of
+  // opposite sign conducting, so branches 2 and 5 differ although they share
+  // a rail value.
   task automatic set_branch(input int branch, input real volts);
     // odd branches drive outp, even ones outn
-    amplitude[branch] = ((branch % 2) ? 1.0 : -1.0) * volts * by_rail(volts, 0);
-    start_fs[branch]  = 1e3 * by_rail(volts, 1);
-    end_fs[branch]    = 1e3 * by_rail(volts, 2);
+    amplitude[branch] = ((branch % 2) ? 1.0 : -1.0) * volts * gain[branch];
+    start_fs[branch]  = 1e3 * shift_start_ps[branch];
+    end_fs[branch]    = 1e3 * shift_end_ps[branch];
   endtask
 
   always @(vm1, vm2, vm3, vm4, vm5, vm6, ready) begin

@@ -2,6 +2,8 @@
 # tests/test_model.py    real-number model, output response fit, parameters
 # ============================================================================
 
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
@@ -18,9 +20,9 @@ def program(tmp_path_factory):
 
 def rectangles(tau_ps, step_ps=0.25, response=None, tau_table=None):
     """Rectangle windows at every code, unit gain per rail volt, h_out = identity."""
-    rails = tuple(model.Rail(volts, 1.0, 0.0, 0.0) for volts in sorted(set(model.RAILS)))
+    branches = tuple(model.Branch(1.0, 0.0, 0.0) for _ in range(model.WINDOWS))
     tau = np.full((model.CODES, model.WINDOWS), float(tau_ps)) if tau_table is None else tau_table
-    return model.Parameters(step_ps=step_ps, rails=rails, response=response or model.Response((), (1.0,)),
+    return model.Parameters(step_ps=step_ps, branches=branches, response=response or model.Response((), (1.0,)),
                             d0_ps=np.full(model.CODES, 300.0), tau_ps=tau,
                             ramp_ps=np.zeros((model.CODES, model.WINDOWS + 1)))
 
@@ -109,7 +111,34 @@ def test_parameters_read_back(tmp_path):
     back = model.read_parameters(path)
     assert np.allclose(back.tau_ps, parameters.tau_ps)
     assert back.response.feedback == pytest.approx(parameters.response.feedback)
-    assert [rail.volts for rail in back.rails] == sorted(set(model.RAILS))
+    assert back.branches == parameters.branches
+
+
+def test_branches_keep_their_own_shifts(program, tmp_path):
+    """Branch 2 shifted late and branch 5 early, the same rail value: each lobe moves alone."""
+    plain = rectangles(71)
+    shifted = replace(plain, branches=tuple(model.Branch(1.0, 10.0, 0.0) if number == 2 else
+                                            model.Branch(1.0, -10.0, 0.0) if number == 5 else
+                                            model.Branch(1.0, 0.0, 0.0) for number in range(1, 7)))
+    time, before = one_pulse(program, plain, tmp_path)
+    _, after = one_pulse(program, shifted, tmp_path)
+    start = 1e-9 + 300e-12
+    second = (time > start + 71e-12 + 1e-12) & (time < start + 81e-12 - 1e-12)
+    fifth = (time > start + 4 * 71e-12 - 10e-12 + 1e-12) & (time < start + 4 * 71e-12 - 1e-12)
+    # branch 2 not yet on, branch 5 already on beside branch 4
+    assert np.all(after[second] == 0.0)
+    assert np.all(before[second] == pytest.approx(-model.RAILS[1], rel=1e-6))
+    assert np.all(after[fifth] == pytest.approx(model.RAILS[4] - model.RAILS[3], rel=1e-6))
+    assert np.all(before[fifth] == pytest.approx(-model.RAILS[3], rel=1e-6))
+
+
+def test_branch_gain_scales_its_lobe(program, tmp_path):
+    halved = replace(rectangles(71), branches=tuple(model.Branch(0.5 if number == 3 else 1.0, 0.0, 0.0)
+                                                    for number in range(1, 7)))
+    time, voltage = one_pulse(program, halved, tmp_path)
+    start = 1e-9 + 300e-12
+    third = (time > start + 2 * 71e-12 + 1e-12) & (time < start + 3 * 71e-12 - 1e-12)
+    assert np.all(voltage[third] == pytest.approx(0.5 * model.RAILS[2], rel=1e-6))
 
 
 @pytest.mark.parametrize("case", ["model_garbled.txt", "model_truncated.txt", "model_missing.txt"])
