@@ -26,16 +26,16 @@ SEGMENTS = (LONE, *PAIRS)
 # because the short stage's chain and seventh NOR are faster than a start
 # chain and its pulse gate. Spaced by tau, the short stage cut the second
 # branch of a pair after 16 to 34 ps at slow_hot.
-SEGMENT_NS = 2.4
-OPEN_NS = 0.5
+SEGMENT_NS = 2.0
+OPEN_NS = 0.4
 LAST_WINDOW_PS = 100.0
 EDGE_PS = 100.0
-BACK_NS = 1.5
+BACK_NS = 1.4
 STEP_PS = 1.0
 RECORD_PS = (-300.0, 1300.0)
-SHIFT_LIMIT_PS = 40.0
+SHIFT_LIMIT_PS = 60.0
 SHIFT_STEP_PS = 0.5
-COARSE_STEP_PS = 2.5
+COARSE_STEP_PS = 5.0
 FIT_ROUNDS = 2
 POLES = 2
 ZEROS = 4
@@ -248,59 +248,98 @@ def through(impulse, source):
     return np.fft.irfft(np.fft.rfft(source, size) * np.fft.rfft(impulse, size), size)[:source.size]
 
 
-def residual(impulse, record, shifts):
-    """RMS misfit against the record's peak in %, with the best amplitude of every fired branch."""
-    target = record["vant"]
-    shapes = []
-    for branch, window in zip(record["fired"], sources(record, shifts)):
-        shapes.append(model.SIGNS[branch - 1] * through(impulse, window))
-    matrix = np.column_stack(shapes)
-    amplitudes, *_ = np.linalg.lstsq(matrix, target, rcond=None)
-    error = 100 * np.sqrt(np.mean((matrix @ amplitudes - target) ** 2)) / np.max(np.abs(target))
-    return error, amplitudes
-
-
-def fit_record(impulse, record):
-    """Conduction shifts and amplitudes of every fired branch.
+def fit_records(impulse, records, outer=None):
+    """Conduction shifts of every fired branch in every record, with one
+    amplitude per branch shared by all the records it fires in.
 
     The end of one branch and the start of the next trade against each other
     where they overlap, and a search over one shift at a time stopped in a
     false minimum with the two windows crossed. Each such pair of shifts is
-    therefore searched together, on a coarse grid and then a fine one."""
-    count = len(record["fired"])
-    shifts = [[0.0, 0.0] for _ in range(count)]
+    therefore searched together, on a coarse grid and then finer ones.
 
-    def error(trial):
-        return residual(impulse, record, trial)[0]
+    outer holds, per record, whether the start of its first branch and the
+    end of its last are fitted or held at zero. A pair's first branch starts
+    and its last ends with no neighbour conducting, unlike the whole
+    circuit, and left free these two shifts ran to the limit of the search
+    with the amplitudes trading against them."""
+    outer = outer or [(True, True)] * len(records)
+    shifts = [[[0.0, 0.0] for _ in record["fired"]] for record in records]
+    peaks = [np.max(np.abs(record["vant"])) for record in records]
+    if not all(np.isfinite(peak) and peak > 0 for peak in peaks):
+        raise model.ModelError("a branch run record is empty or not finite")
+    columns = sorted({branch for record in records for branch in record["fired"]})
 
-    def search(cells, grids):
+    def shapes_of(index, trial):
+        record = records[index]
+        return [model.SIGNS[branch - 1] * through(impulse, window) / peaks[index]
+                for branch, window in zip(record["fired"], sources(record, trial))]
+
+    shapes = [shapes_of(index, shifts[index]) for index in range(len(records))]
+
+    def solve(candidate):
+        matrix = np.zeros((sum(record["time"].size for record in records), len(columns)))
+        target = np.concatenate([record["vant"] / peak for record, peak in zip(records, peaks)])
+        row = 0
+        for record, record_shapes in zip(records, candidate):
+            for branch, shape in zip(record["fired"], record_shapes):
+                matrix[row:row + shape.size, columns.index(branch)] = shape
+            row += record["time"].size
+        amplitudes, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+        misfit = matrix @ amplitudes - target
+        return float(np.sqrt(np.mean(misfit ** 2))), amplitudes, misfit
+
+    def search(index, cells, grids):
         best = (np.inf, None)
         for values in np.array(np.meshgrid(*grids)).reshape(len(cells), -1).T:
-            trial = [list(pair) for pair in shifts]
+            trial = [list(pair) for pair in shifts[index]]
             for (position, side), value in zip(cells, values):
                 trial[position][side] = value
-            best = min(best, (error(trial), tuple(values)), key=lambda item: item[0])
-        for (position, side), value in zip(cells, best[1]):
-            shifts[position][side] = float(value)
+            candidate = list(shapes)
+            candidate[index] = shapes_of(index, trial)
+            error = solve(candidate)[0]
+            if error < best[0]:
+                best = (error, trial)
+        shifts[index] = best[1]
+        shapes[index] = shapes_of(index, shifts[index])
 
-    coarse = np.arange(-SHIFT_LIMIT_PS, SHIFT_LIMIT_PS + 0.1, COARSE_STEP_PS)
-    groups = [[(0, 0)]] + [[(k, 1), (k + 1, 0)] for k in range(count - 1)] + [[(count - 1, 1)]]
+    grids = [np.arange(-SHIFT_LIMIT_PS, SHIFT_LIMIT_PS + 0.01, COARSE_STEP_PS),
+             np.arange(-COARSE_STEP_PS, COARSE_STEP_PS + 0.01, 1.0),
+             np.arange(-1.0, 1.01, SHIFT_STEP_PS)]
     for _ in range(FIT_ROUNDS):
-        for cells in groups:
-            search(cells, [coarse] * len(cells))
-            fine = [shifts[position][side] + np.arange(-COARSE_STEP_PS, COARSE_STEP_PS + 0.01, SHIFT_STEP_PS)
-                    for position, side in cells]
-            search(cells, fine)
-    error_pct, amplitudes = residual(impulse, record, shifts)
-    if any(abs(value) >= SHIFT_LIMIT_PS for pair in shifts for value in pair):
-        raise model.ModelError(f"a conduction shift of branches {record['fired']} runs to the fit's limit")
+        for index, record in enumerate(records):
+            count = len(record["fired"])
+            fit_start, fit_end = outer[index]
+            groups = [[(k, 1), (k + 1, 0)] for k in range(count - 1)]
+            groups = ([[(0, 0)]] if fit_start else []) + groups + ([[(count - 1, 1)]] if fit_end else [])
+            for cells in groups:
+                search(index, cells, [grids[0]] * len(cells))
+                for grid in grids[1:]:
+                    search(index, cells, [shifts[index][position][side] + grid for position, side in cells])
+
+    _, amplitudes, misfit = solve(shapes)
+    errors, row = [], 0
+    for record in records:
+        part = misfit[row:row + record["time"].size]
+        errors.append(100 * float(np.sqrt(np.mean(part ** 2))))
+        row += record["time"].size
+    for record, record_shifts in zip(records, shifts):
+        if any(abs(value) >= SHIFT_LIMIT_PS for pair in record_shifts for value in pair):
+            raise model.ModelError(f"a conduction shift of branches {record['fired']} runs to the fit's limit")
     if not np.all(amplitudes > 0):
-        raise model.ModelError(f"branches {record['fired']} fit a lobe of the wrong sign")
-    return [tuple(pair) for pair in shifts], list(amplitudes), error_pct
+        raise model.ModelError("a branch fits a lobe of the wrong sign")
+    return ([[tuple(pair) for pair in record_shifts] for record_shifts in shifts],
+            dict(zip(columns, (float(value) for value in amplitudes))), errors)
 
 
 def fit(records, rails=None):
-    """h_out from the lone branch, then every branch's gain and shifts from its two pairs.
+    """h_out from the lone branch, then every branch's start from the pair with
+    its predecessor, its end from the pair with its successor and its
+    amplitude from both.
+
+    Each pair is fitted on its own. One amplitude per branch shared by its two
+    pairs raised the misfit of every pair to 1.5 to 4.9 % and sent the 0.238 V
+    gains to 1.4 and 2.6 per rail volt at slow_hot, because the amplitude
+    that a branch shows depends on the neighbour it fights.
 
     Returns the response, the six model.Branch entries and the fit error of
     each pair in %."""
@@ -313,18 +352,17 @@ def fit(records, rails=None):
     impulse = response.apply(np.eye(1, by_fired[LONE]["time"].size)[0])
 
     starts, ends, amplitudes, errors = {}, {}, {n: [] for n in range(1, 7)}, {}
-    for pair in PAIRS:
-        shifts, values, error = fit_record(impulse, by_fired[pair])
-        first, second = pair
-        ends[first] = shifts[0][1]
-        starts[second] = shifts[1][0]
+    for first, second in PAIRS:
+        shifts, values, error = fit_records(impulse, [by_fired[(first, second)]], [(first == 1, second == 6)])
+        ends[first] = shifts[0][0][1]
+        starts[second] = shifts[0][1][0]
         if first == 1:
-            starts[first] = shifts[0][0]
+            starts[first] = shifts[0][0][0]
         if second == 6:
-            ends[second] = shifts[1][1]
-        amplitudes[first].append(values[0])
-        amplitudes[second].append(values[1])
-        errors[pair] = error
+            ends[second] = shifts[0][1][1]
+        amplitudes[first].append(values[first])
+        amplitudes[second].append(values[second])
+        errors[(first, second)] = error[0]
     branches = tuple(model.Branch(gain=float(np.mean(amplitudes[n])) / rails[n - 1],
                                   start_ps=float(starts[n]), end_ps=float(ends[n])) for n in range(1, 7))
     return response, branches, errors

@@ -23,6 +23,9 @@ TRIGGER_HALF_NS = 0.05
 BIAS_OHM = 100.0
 DAC = ROOT / "circuits" / "trim_dac.sp"
 AROUND = 3
+# The pulse and the return wave are over 4.2 ns after the trigger at slow_hot
+# code 4, and the capture must be quiet in its last 5 %.
+WHOLE_NS = 5.5
 PAIR_TAU_PS = 64.0
 
 # Each window opens where EP(n) rises at the switch gates; the sixth closes
@@ -207,7 +210,7 @@ def whole_circuit(folder, code, name="pulse"):
              f".include {ROOT}/benches/environment.sp",
              "xkorlith trig en code0 code1 code2 code3 code4 vm1 vm2 vm3 vm4 vm5 vm6 outp outn vdd vdd_drv 0 korlith",
              reset_state("xkorlith.xcore"),
-             ".tran 1p 7n 0 2p",
+             f".tran 1p {WHOLE_NS:g}n 0 2p",
              ".control", "set num_threads=1", "save v(antp) v(antn) vdd_drv " + " ".join(gates), "run",
              "wrdata gates.txt " + " ".join(f"v({node})" for node in gates) + " v(vdd_drv)",
              "let vant = v(antp) - v(antn)", "linearize vant", "wrdata antenna.txt vant", ".endc", ".end"]

@@ -31,16 +31,25 @@ def record(fired, shifts, amplitudes, spacing=68e-12, ramp=45e-12):
 def test_pair_fit_recovers_shifts_and_amplitudes(fired):
     shifts = [(-6.0, -14.5), (9.0, 3.5)]
     amplitudes = [0.31, 0.52]
-    found, values, error = branch_run.fit_record(impulse(), record(fired, shifts, amplitudes))
-    assert np.array(found) == pytest.approx(np.array(shifts), abs=0.6)
-    assert values == pytest.approx(amplitudes, rel=0.02)
-    assert error < 0.5
+    found, values, errors = branch_run.fit_records(impulse(), [record(fired, shifts, amplitudes)])
+    assert np.array(found[0]) == pytest.approx(np.array(shifts), abs=0.6)
+    assert [values[branch] for branch in fired] == pytest.approx(amplitudes, rel=0.02)
+    assert errors[0] < 0.5
+
+
+def test_outer_shifts_held_at_zero():
+    shifts = [(0.0, -14.5), (9.0, 0.0)]
+    found, _, errors = branch_run.fit_records(impulse(), [record((3, 4), shifts, [0.6, 0.5])], [(False, False)])
+    assert found[0][0][0] == 0.0 and found[0][1][1] == 0.0
+    assert np.array(found[0]) == pytest.approx(np.array(shifts), abs=0.6)
+    assert errors[0] < 0.5
 
 
 def test_shift_at_the_limit_fails():
     far = branch_run.SHIFT_LIMIT_PS + 20.0
+    entry = record((3, 4), [(0.0, -far), (0.0, 0.0)], [0.5, 0.5], spacing=150e-12)
     with pytest.raises(model.ModelError, match="limit"):
-        branch_run.fit_record(impulse(), record((3, 4), [(0.0, -far), (0.0, 0.0)], [0.5, 0.5], spacing=150e-12))
+        branch_run.fit_records(impulse(), [entry])
 
 
 def test_lone_branch_gives_unit_gain_response():
@@ -52,11 +61,12 @@ def test_lone_branch_gives_unit_gain_response():
 # ==== Each branch from its two pairs ============================================
 def test_start_from_predecessor_end_from_successor(monkeypatch):
     """Every pair reports shifts that name it, so the assembly shows which pair each came from."""
-    def fake(_, entry):
-        first, second = entry["fired"]
-        return [(first * 10 + 1.0, first * 10 + 2.0), (second * 10 + 3.0, second * 10 + 4.0)], \
-               [first * 0.1, second * 0.1 + 0.01], 0.0
-    monkeypatch.setattr(branch_run, "fit_record", fake)
+    def fake(_, entries, outer):
+        first, second = entries[0]["fired"]
+        assert outer == [(first == 1, second == 6)]
+        shifts = [(first * 10 + 1.0, first * 10 + 2.0), (second * 10 + 3.0, second * 10 + 4.0)]
+        return [shifts], {first: first * 0.1, second: second * 0.1 + 0.01}, [0.0]
+    monkeypatch.setattr(branch_run, "fit_records", fake)
     records = [record((3,), [(0.0, 0.0)], [0.6])]
     records += [dict(record(pair, [(0.0, 0.0)] * 2, [0.5, 0.5]), fired=pair) for pair in branch_run.PAIRS]
     rails = (0.2, 0.7, 1.0, 1.0, 0.7, 0.2)
@@ -76,3 +86,10 @@ def test_missing_pair_fails():
     records += [record(pair, [(0.0, 0.0)] * 2, [0.5, 0.5]) for pair in branch_run.PAIRS[:-1]]
     with pytest.raises(model.ModelError, match="lacks"):
         branch_run.fit(records)
+
+
+def test_empty_record_fails():
+    entry = record((3, 4), [(0.0, 0.0)] * 2, [0.5, 0.5])
+    entry["vant"] = np.zeros_like(entry["vant"])
+    with pytest.raises(model.ModelError, match="empty"):
+        branch_run.fit_records(impulse(), [entry])
