@@ -37,6 +37,7 @@ SHIFT_LIMIT_PS = 60.0
 SHIFT_STEP_PS = 0.5
 COARSE_STEP_PS = 5.0
 FIT_ROUNDS = 2
+RIDGE_PCT_PER_PS2 = 2e-4
 POLES = 2
 ZEROS = 4
 
@@ -257,6 +258,11 @@ def fit_records(impulse, records, outer=None):
     false minimum with the two windows crossed. Each such pair of shifts is
     therefore searched together, on a coarse grid and then finer ones.
 
+    Where a pair's output fixes only the sum of the two boundary shifts, the
+    misfit runs along a flat valley with false minima up to 60 ps out, so
+    every shift carries a small cost (RIDGE_PCT_PER_PS2, 0.45 % of misfit at
+    30 ps) and the fit takes the smallest shifts that the record supports.
+
     outer holds, per record, whether the start of its first branch and the
     end of its last are fitted or held at zero. A pair's first branch starts
     and its last ends with no neighbour conducting, unlike the whole
@@ -296,7 +302,7 @@ def fit_records(impulse, records, outer=None):
                 trial[position][side] = value
             candidate = list(shapes)
             candidate[index] = shapes_of(index, trial)
-            error = solve(candidate)[0]
+            error = 100 * solve(candidate)[0] + RIDGE_PCT_PER_PS2 * sum(value ** 2 for pair in trial for value in pair)
             if error < best[0]:
                 best = (error, trial)
         shifts[index] = best[1]
