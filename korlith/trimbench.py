@@ -26,7 +26,7 @@ AROUND = 3
 # The pulse and the return wave are over 4.2 ns after the trigger at slow_hot
 # code 4, and the capture must be quiet in its last 5 %.
 WHOLE_NS = 5.5
-PAIR_TAU_PS = 64.0
+PAIR_TAU_PS = 66.0
 
 # Each window opens where EP(n) rises at the switch gates; the sixth closes
 # where the gate of the short stage rises.
