@@ -13,26 +13,19 @@ BRANCH_TYPES = {1: "low", 2: "mid", 3: "high", 4: "high", 5: "mid", 6: "low"}
 RAIL_OF_TYPE = environment.rail_values()
 
 # The top-rail branch fires alone to give h_out. Every other segment fires a
-# neighbouring pair of opposite sign, timed as the whole circuit times it at
-# the corner, because at the slow corners the two windows stay on together
-# for about 45 ps and fight through the bridge. Each branch takes its start
-# from the pair with its predecessor and its end from the pair with its
-# successor.
-#
-# Kit buffers give sharper edges than the baluns, and the chains were sized
-# against the baluns' edges. Driven from one buffer per edge, the pairs
-# overlapped by 16 to 41 ps where the whole circuit overlaps by 41 to 50 ps
-# at slow_hot, and their windows ran from 55 to 88 ps. Every chain therefore
-# has its own buffer, and a first run measures each chain's delay so that a
-# second run places the edges for the window run's starts and stops.
+# neighbouring pair of opposite sign with its edges spaced as the whole
+# circuit spaces them at the corner, because at the slow corners the two
+# windows stay on together for about 55 ps and fight through the bridge.
+# Each branch takes its start from the pair with its predecessor and its end
+# from the pair with its successor.
 LONE = (3,)
 PAIRS = ((1, 2), (2, 3), (3, 4), (4, 5), (5, 6))
 SEGMENTS = (LONE, *PAIRS)
 
-# In the first run the last branch of a segment is stopped 100 ps after its
-# start edges, because the short stage's chain and seventh NOR are faster
-# than a start chain and its pulse gate. Spaced by tau, the short stage cut
-# the second branch of a pair after 16 to 34 ps at slow_hot.
+# The last branch of a segment is stopped 100 ps after its start edges,
+# because the short stage's chain and seventh NOR are faster than a start
+# chain and its pulse gate. Spaced by tau, the short stage cut the second
+# branch of a pair after 16 to 34 ps at slow_hot.
 SEGMENT_NS = 2.0
 OPEN_NS = 0.4
 LAST_WINDOW_PS = 100.0
@@ -74,67 +67,37 @@ def edge(name, rise_ns, back_ns, rising=True):
             f"xbuf_{name} {name} src_{name} vdd 0 sg13g2_buf_4"]
 
 
-def nominal(index, fired, spacing_ps):
-    """Edge times in ns of one segment: start chains of E(k) by k, stop chains
-    of E(k) by k, and the short stage's E6 chain. The last branch is stopped
-    LAST_WINDOW_PS after its start edges."""
-    opened = index * SEGMENT_NS + OPEN_NS
-    start, stop = {fired[0] - 1: opened}, {}
+def edge_times(index, fired, spacing_ps):
+    """Times of E(first - 1) to E(last), ns; the short stage's E6 edge comes with the last."""
+    times = [index * SEGMENT_NS + OPEN_NS]
     for branch in fired[:-1]:
-        start[branch] = stop[branch] = start[branch - 1] + spacing_ps[branch - 1] * 1e-3
-    stop[fired[-1]] = start[fired[-1] - 1] + LAST_WINDOW_PS * 1e-3
-    return {"start": start, "stop": stop, "short": stop[fired[-1]]}
+        times.append(times[-1] + spacing_ps[branch - 1] * 1e-3)
+    times.append(times[-1] + LAST_WINDOW_PS * 1e-3)
+    return times, times[-1]
 
 
-def placed(index, fired, timing, record, target):
-    """Edge times for the window run's starts and stops, from the chain delays
-    that record shows under timing. target holds the starts of EP(1..6) and
-    of the short stage's gate and the stops of EP(1..6), in s."""
-    first, last = fired
-    rises, falls = [1e9 * value for value, _ in record["rises"]], [1e9 * value for value in record["falls"]]
-    start_delay = {first - 1: rises[0] - timing["start"][first - 1], first: rises[1] - timing["start"][first]}
-    stop_delay = {first: falls[0] - timing["stop"][first], last: falls[1] - timing["stop"][last]}
-    short_delay = rises[2] - timing["short"]
-    starts, stops = 1e9 * np.asarray(target["starts"]), 1e9 * np.asarray(target["stops"])
-
-    opened = index * SEGMENT_NS + OPEN_NS
-    first_rise = opened + start_delay[first - 1]
-    last_rise = first_rise + starts[last - 1] - starts[first - 1]
-    after_rise = last_rise + starts[last] - starts[last - 1]
-    return {"start": {first - 1: opened, first: last_rise - start_delay[first]},
-            "stop": {first: last_rise + stops[first - 1] - starts[last - 1] - stop_delay[first],
-                     last: after_rise + stops[last - 1] - starts[last] - stop_delay[last]},
-            "short": after_rise - short_delay}
-
-
-def timing_error_ps(record, target):
-    """Largest difference, ps, between a pair's window and overlap and the window run's."""
-    first, last = record["fired"]
-    rises = [value for value, _ in record["rises"]]
-    starts, stops = np.asarray(target["starts"]), np.asarray(target["stops"])
-    achieved = [rises[1] - rises[0], record["falls"][0] - rises[1], rises[2] - rises[1], record["falls"][1] - rises[2]]
-    wanted = [starts[last - 1] - starts[first - 1], stops[first - 1] - starts[last - 1],
-              starts[last] - starts[last - 1], stops[last - 1] - starts[last]]
-    return 1e12 * max(abs(a - b) for a, b in zip(achieved, wanted))
-
-
-def segment(index, fired, sizes, timing):
+def segment(index, fired, sizes, spacing_ps):
     """One full bridge on its own pads with the branches in fired conducting."""
     tag = f"s{index}"
-    opened = index * SEGMENT_NS + OPEN_NS
-    back = opened + BACK_NS
+    times, closed = edge_times(index, fired, spacing_ps)
+    back = times[0] + BACK_NS
     first = fired[0] - 1
     lines = [f"* ==== Branches {', '.join(map(str, fired))}, segment {index} ===="]
 
+    # edges E(k) and EB(k) of every window boundary
+    for offset, moment in enumerate(times):
+        k = first + offset
+        lines += edge(f"e{k}_{tag}", moment, back) + edge(f"eb{k}_{tag}", moment, back, rising=False)
+
     # start chains feed the next branch's gate, stop chains the previous one's
-    for k, moment in timing["start"].items():
-        lines += edge(f"se{k}_{tag}", moment, back) + edge(f"seb{k}_{tag}", moment, back, rising=False)
-        lines += [f"xstart_e{k}_{tag} se{k}_{tag} ebs{k}_{tag} vdd_drv 0 {sizes[f'xstart_e{k}']}",
-                  f"xstart_eb{k}_{tag} seb{k}_{tag} es{k}_{tag} vdd_drv 0 {sizes[f'xstart_eb{k}']}"]
-    for k, moment in timing["stop"].items():
-        lines += edge(f"pe{k}_{tag}", moment, back) + edge(f"peb{k}_{tag}", moment, back, rising=False)
-        lines += [f"xstop_eb{k}_{tag} peb{k}_{tag} ed{k}_{tag} vdd_drv 0 {sizes[f'xstop_eb{k}']}",
-                  f"xstop_e{k}_{tag} pe{k}_{tag} ebd{k}_{tag} vdd_drv 0 {sizes[f'xstop_e{k}']}"]
+    for offset in range(len(times)):
+        k = first + offset
+        if offset < len(fired):
+            lines += [f"xstart_e{k}_{tag} e{k}_{tag} ebs{k}_{tag} vdd_drv 0 {sizes[f'xstart_e{k}']}",
+                      f"xstart_eb{k}_{tag} eb{k}_{tag} es{k}_{tag} vdd_drv 0 {sizes[f'xstart_eb{k}']}"]
+        if offset > 0:
+            lines += [f"xstop_eb{k}_{tag} eb{k}_{tag} ed{k}_{tag} vdd_drv 0 {sizes[f'xstop_eb{k}']}",
+                      f"xstop_e{k}_{tag} e{k}_{tag} ebd{k}_{tag} vdd_drv 0 {sizes[f'xstop_e{k}']}"]
     for branch in fired:
         lines.append(f"xgate{branch}_{tag} es{branch - 1}_{tag} ebs{branch - 1}_{tag} ed{branch}_{tag} "
                      f"ebd{branch}_{tag} ep{branch}_{tag} epn{branch}_{tag} vdd_drv 0 {sizes[f'xgate{branch}']}")
@@ -144,11 +107,11 @@ def segment(index, fired, sizes, timing):
     if first == 0:
         short_open = f"ebs0_{tag}"
     else:
-        lines += edge(f"ez_{tag}", opened - 0.3, back)
+        lines += edge(f"ez_{tag}", times[0] - 0.3, back)
         lines.append(f"xdz_{tag} ez_{tag} ebz_{tag} vdd_drv 0 {sizes['xstart_e0']}")
         lines.append(f"cw_ebz_{tag} ebz_{tag} 0 20f")
         short_open = f"ebz_{tag}"
-    lines += edge(f"ex_{tag}", timing["short"], back)
+    lines += edge(f"ex_{tag}", closed, back)
     lines += [f"xdq_{tag} ex_{tag} ebq_{tag} vdd_drv 0 {sizes['xstart_e6']}",
               f"xgq_{tag} 0 ebq_{tag} 0 vdd_drv esq_{tag} open_{tag} vdd_drv 0 {sizes['xgate7']}",
               f"xshort_{tag} {short_open} esq_{tag} outp_{tag} outn_{tag} 0 bridge_short"]
@@ -165,8 +128,12 @@ def segment(index, fired, sizes, timing):
 
     # estimated wiring as in the output stage
     nets = [f"esq_{tag}", f"outp_{tag}", f"outn_{tag}"]
-    nets += [f"{net}{k}_{tag}" for k in timing["start"] for net in ("ebs", "es")]
-    nets += [f"{net}{k}_{tag}" for k in timing["stop"] for net in ("ed", "ebd")]
+    for offset in range(len(times)):
+        k = first + offset
+        if offset < len(fired):
+            nets += [f"ebs{k}_{tag}", f"es{k}_{tag}"]
+        if offset > 0:
+            nets += [f"ed{k}_{tag}", f"ebd{k}_{tag}"]
     for net in nets:
         lines.append(f"cw_{net} {net} 0 20f")
     for branch in fired:
@@ -181,54 +148,50 @@ def segment(index, fired, sizes, timing):
     return lines
 
 
-def simulate(folder, preamble, target):
-    """Records of the lone branch and of every pair timed as target gives
-    (starts of EP(1..6) and of the short stage's gate, stops of EP(1..6), s),
-    with the largest timing error of the pairs in ps."""
-    spacing_ps = 1e12 * np.diff(target["starts"])
-    first = [(fired, nominal(index, fired, spacing_ps)) for index, fired in enumerate(SEGMENTS)]
-    measured = run_segments(folder / "branch_first", preamble, first)
-    second = [(fired, placed(index, fired, timing, record, target))
-              for index, ((fired, timing), record) in enumerate(zip(first[1:], measured[1:]))]
-    pairs = run_segments(folder / "branch", preamble, second)
-    return [measured[0], *pairs], max(timing_error_ps(record, target) for record in pairs)
+def simulate(folder, preamble, spacing_ps):
+    """Antenna, EP of every fired branch and the short stage's gate of each segment, on a uniform grid.
 
-
-def run_segments(folder, preamble, segments):
-    """One run of the segments, each a (fired, timing) entry, back to back."""
+    spacing_ps holds the six window spacings that the pairs' edges follow."""
     sizes = stage_sizes()
     lines = [preamble, f".include {spice.ROOT}/benches/supplies.sp"]
     lines += [f"xdecap{k} vdd_drv 0 supply_decap" for k in range(1, 6)]
-    for index, (fired, timing) in enumerate(segments):
-        lines += segment(index, fired, sizes, timing)
-    stop = len(segments) * SEGMENT_NS
-    vectors, saved = [], ["vdd_drv"]
-    for index, (fired, _) in enumerate(segments):
+    for index, fired in enumerate(SEGMENTS):
+        lines += segment(index, fired, sizes, spacing_ps)
+    stop = len(SEGMENTS) * SEGMENT_NS
+    vectors, names, saved = [], [], ["vdd_drv"]
+    for index, fired in enumerate(SEGMENTS):
         tag = f"s{index}"
-        vectors += [f"vant_{tag}", *[f"v(ep{branch}_{tag})" for branch in fired], f"v(esq_{tag})"]
-        saved += [f"antp_{tag}", f"antn_{tag}", f"esq_{tag}", *[f"ep{branch}_{tag}" for branch in fired]]
+        vectors.append(f"vant_{tag}")
+        names.append(f"vant_{tag}")
+        saved += [f"antp_{tag}", f"antn_{tag}", f"esq_{tag}"]
+        for branch in fired:
+            vectors.append(f"v(ep{branch}_{tag})")
+            names.append(f"ep{branch}_{tag}")
+            saved.append(f"ep{branch}_{tag}")
+        vectors.append(f"v(esq_{tag})")
+        names.append(f"es_{tag}")
     lines += [f".tran 1p {stop:.3f}n 0 2p",
               ".control", "set num_threads=1",
               "save " + " ".join(saved),
               "run",
-              *[f"let vant_s{k} = v(antp_s{k}) - v(antn_s{k})" for k in range(len(segments))],
+              *[f"let vant_s{k} = v(antp_s{k}) - v(antn_s{k})" for k in range(len(SEGMENTS))],
               "let supply = v(vdd_drv)",
               "linearize " + " ".join(vectors) + " supply",
               "wrdata branches.txt " + " ".join(vectors) + " supply",
               ".endc", ".end"]
-    spice.run("\n".join(lines), folder)
-    return read_records(folder / "branches.txt", [fired for fired, _ in segments])
+    spice.run("\n".join(lines), folder / "branch")
+    return read_records(folder / "branch" / "branches.txt")
 
 
-def read_records(path, segments=SEGMENTS):
+def read_records(path):
     """Records of every segment from the branch run's wrdata file."""
     names = []
-    for index, fired in enumerate(segments):
+    for index, fired in enumerate(SEGMENTS):
         names += [f"vant_s{index}", *[f"ep{branch}_s{index}" for branch in fired], f"es_s{index}"]
     columns = spice.read_columns(path, names + ["supply"])
     supply = columns["supply"][0]
     records = []
-    for index, fired in enumerate(segments):
+    for index, fired in enumerate(SEGMENTS):
         tag = f"s{index}"
         opened = (index * SEGMENT_NS + OPEN_NS) * 1e-9
         grid = opened + np.arange(RECORD_PS[0], RECORD_PS[1], STEP_PS) * 1e-12
@@ -237,20 +200,8 @@ def read_records(path, segments=SEGMENTS):
         # rise of each fired EP, then of the short stage's gate
         gates = [f"ep{branch}_{tag}" for branch in fired] + [f"es_{tag}"]
         record["rises"] = [crossing_ramp(columns["x"], columns[name], supply) for name in gates]
-        record["falls"] = [first_fall(columns["x"], columns[name], supply, rise)
-                           for name, (rise, _) in zip(gates[:-1], record["rises"])]
         records.append(record)
     return records
-
-
-def first_fall(time, voltage, supply, after):
-    """First falling half-swing crossing after time after."""
-    half = supply / 2
-    below = np.nonzero((voltage[:-1] >= half) & (voltage[1:] < half) & (time[1:] > after))[0]
-    if below.size == 0:
-        raise spice.SimulationError("a gate of the branch run never fell")
-    k = below[0]
-    return time[k] + (half - voltage[k]) / (voltage[k + 1] - voltage[k]) * (time[k + 1] - time[k])
 
 
 def crossing_ramp(time, voltage, supply, span=5e-12):

@@ -15,7 +15,7 @@ from . import branch_run, model, spectrum, spice, switch_windows, trim, waveform
 
 ROOT = spice.ROOT
 WEIGHTS = (0.22, -0.69, 1.0, -1.0, 0.69, -0.22)
-WINDOW_CODES = (0, 3, 7, 10, 14, 17, 21, 24, 28, 31)
+WINDOW_CODES = (0, 2, 4, 7, 10, 13, 16, 19, 22, 25, 28, 31)
 PERIOD_NS = 5.0
 KIT_CELLS = ("sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_nor2_1")
 FIRST_TRIGGER_NS = 2.0
@@ -145,21 +145,13 @@ def window_table(folder, table):
         for edge in range(7):
             lines.append(f"meas tran edge_{index}_{edge} when v({WINDOW_NODES[edge]})=half rise={index + 1}")
             lines.append(f"echo \"EDGE {index} {edge} $&edge_{index}_{edge}\"")
-        for edge in range(6):
-            lines.append(f"meas tran stop_{index}_{edge} when v({WINDOW_NODES[edge]})=half fall={index + 1}")
-            lines.append(f"echo \"STOP {index} {edge} $&stop_{index}_{edge}\"")
     lines += [".endc", ".end"]
     log = spice.run("\n".join(lines), folder / "windows")
     edges = np.full((len(WINDOW_CODES), 7), np.nan)
     for index, edge, value in re.findall(r"^EDGE (\d+) (\d+) (\S+)$", log, re.M):
         edges[int(index), int(edge)] = float(value)
-    stops = np.full((len(WINDOW_CODES), 6), np.nan)
-    for index, edge, value in re.findall(r"^STOP (\d+) (\d+) (\S+)$", log, re.M):
-        stops[int(index), int(edge)] = float(value)
-    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(stops))):
+    if not np.all(np.isfinite(edges)):
         raise spice.SimulationError("an edge of the window run was not found")
-    if not np.all((stops > edges[:, :6]) & (stops < edges[:, 1:] + PERIOD_NS * 1e-9 / 4)):
-        raise spice.SimulationError("a window of the window run stops outside its own pulse")
     for index, moment in enumerate(times):
         if not (moment * 1e-9 < edges[index, 0] < (moment + PERIOD_NS / 2) * 1e-9):
             raise spice.SimulationError(f"edges of trigger {index} fall outside its period")
@@ -169,7 +161,7 @@ def window_table(folder, table):
         for edge in range(7):
             ramps[index, edge] = ramp_width(gates["x"], gates[f"gate{edge}"], edges[index, edge], gates["supply"][0])
     delays = edges[:, 0] - (np.array(times) + TRIGGER_HALF_NS) * 1e-9
-    return edges, stops, ramps, delays
+    return edges, ramps, delays
 
 
 def ramp_width(time, voltage, middle, supply, span=5e-12):
@@ -230,24 +222,23 @@ def whole_circuit(folder, code, name="pulse"):
     return spectrum.measure(time, voltage), waveform.lobes(voltage), (starts, stops)
 
 
-def pair_target(edges, stops):
-    """Starts and stops at the switch gates that the neighbouring pairs are
-    timed to: those of the window code whose mean tau is nearest the
-    operating tau of every corner."""
-    index = int(np.argmin(np.abs(np.diff(edges, axis=1).mean(axis=1) - PAIR_TAU_PS * 1e-12)))
-    return WINDOW_CODES[index], {"starts": edges[index], "stops": stops[index]}
+def pair_spacing(widths):
+    """Window spacings that the neighbouring pairs are driven with: those of
+    the code whose mean tau is nearest the operating tau of every corner."""
+    code = int(np.argmin(np.abs(widths.mean(axis=1) - PAIR_TAU_PS * 1e-12)))
+    return code, 1e12 * widths[code]
 
 
-def model_parameters(folder, edges, stops, ramps, delays):
+def model_parameters(folder, edges, ramps, delays):
     """Block runs into the parameter file of korlith_model."""
-    pair_code, target = pair_target(edges, stops)
-    records, timing_error_ps = branch_run.simulate(folder, preamble(folder), target)
-    response, branches, errors = branch_run.fit(records)
     widths = widths_by_code(np.diff(edges, axis=1))
+    pair_code, spacing = pair_spacing(widths)
+    records = branch_run.simulate(folder, preamble(folder), spacing)
+    response, branches, errors = branch_run.fit(records)
     parameters = model.Parameters(step_ps=branch_run.STEP_PS, branches=branches, response=response,
                                   d0_ps=1e12 * by_code(delays), tau_ps=1e12 * widths, ramp_ps=1e12 * by_code(ramps),
                                   source=f"trim testbench at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}")
-    return parameters, errors, pair_code, timing_error_ps
+    return parameters, errors, pair_code
 
 
 def model_search(folder, parameters):
@@ -306,9 +297,9 @@ def main(arguments=None):
     clock = Clock()
     table = dac_table(folder)
     clock.lap("DAC table")
-    edges, stops, ramps, delays = window_table(folder, table)
+    edges, ramps, delays = window_table(folder, table)
     clock.lap("window run")
-    parameters, errors, pair_code, timing_error_ps = model_parameters(folder, edges, stops, ramps, delays)
+    parameters, errors, pair_code = model_parameters(folder, edges, ramps, delays)
     clock.lap("branch and pair runs with fits")
 
     # search on the model, then the transistors at its code and three codes either side
@@ -368,7 +359,6 @@ def main(arguments=None):
     for number, value in enumerate(overlap_ps, 1):
         print(f"window_overlap_{number}{number + 1}_ps = {value:.4g}")
     print(f"pair_code = {pair_code}")
-    print(f"pair_timing_error_ps = {timing_error_ps:.3g}")
     for number, branch in enumerate(parameters.branches, 1):
         print(f"branch{number}_lobe_per_volt = {branch.gain:.4g}")
         print(f"branch{number}_start_ps = {branch.start_ps:.4g}")

@@ -93,32 +93,3 @@ def test_empty_record_fails():
     entry["vant"] = np.zeros_like(entry["vant"])
     with pytest.raises(model.ModelError, match="empty"):
         branch_run.fit_records(impulse(), [entry])
-
-
-# ==== Pair timing ================================================================
-DELAYS = {"start": {2: 0.121, 3: 0.153}, "stop": {3: 0.104, 4: 0.118}, "short": 0.083}
-
-
-def bench(timing, fired=(3, 4)):
-    """The record that chains of the DELAYS give under timing, times in s."""
-    first, last = fired
-    rise = lambda k: 1e-9 * (timing["start"][k] + DELAYS["start"][k])
-    return {"fired": fired,
-            "rises": [(rise(first - 1), 50e-12), (rise(first), 50e-12),
-                      (1e-9 * (timing["short"] + DELAYS["short"]), 50e-12)],
-            "falls": [1e-9 * (timing["stop"][k] + DELAYS["stop"][k]) for k in fired]}
-
-
-def test_placed_edges_give_the_target_windows_and_overlaps():
-    starts = 2e-9 + np.array([0, 66, 131, 198, 263, 330, 397]) * 1e-12
-    stops = starts[1:] + np.array([48, 47, 44, 43, 41, 12]) * 1e-12
-    target = {"starts": starts, "stops": stops}
-    first = branch_run.nominal(2, (3, 4), 1e12 * np.diff(starts))
-    measured = bench(first)
-    assert branch_run.timing_error_ps(measured, target) > 20
-    second = branch_run.placed(2, (3, 4), first, measured, target)
-    assert branch_run.timing_error_ps(bench(second), target) == pytest.approx(0, abs=1e-6)
-    # window 3 of 67 ps, and branch 3 stops 44 ps after window 4 opens
-    result = bench(second)
-    assert 1e12 * (result["rises"][1][0] - result["rises"][0][0]) == pytest.approx(67)
-    assert 1e12 * (result["falls"][0] - result["rises"][1][0]) == pytest.approx(44)
