@@ -15,9 +15,16 @@ RAIL_OF_TYPE = environment.rail_values()
 # The top-rail branch fires alone to give h_out. Every other segment fires a
 # neighbouring pair of opposite sign with its edges spaced as the whole
 # circuit spaces them at the corner, because at the slow corners the two
-# windows stay on together for about 55 ps and fight through the bridge.
+# windows stay on together for about 45 ps and fight through the bridge.
 # Each branch takes its start from the pair with its predecessor and its end
 # from the pair with its successor.
+#
+# The kit buffers' edges are sharper than the baluns', so the pairs overlap
+# by less than the whole circuit does (16 to 41 ps against 41 to 50 ps at
+# slow_hot). Pairs timed to the whole circuit's starts and stops, each chain
+# on its own buffer, put the summed model about 6 % under the transistors at
+# slow_hot, so the fight of a branch with both neighbours is not the sum of
+# its two pair fits, and the buffer timing is kept.
 LONE = (3,)
 PAIRS = ((1, 2), (2, 3), (3, 4), (4, 5), (5, 6))
 SEGMENTS = (LONE, *PAIRS)

@@ -20,13 +20,20 @@ PERIOD_NS = 5.0
 KIT_CELLS = ("sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_nor2_1")
 FIRST_TRIGGER_NS = 2.0
 TRIGGER_HALF_NS = 0.05
-BIAS_OHM = 100.0
 DAC = ROOT / "circuits" / "trim_dac.sp"
 AROUND = 3
-# The pulse and the return wave are over 4.2 ns after the trigger at slow_hot
-# code 4, and the capture must be quiet in its last 5 %.
-WHOLE_NS = 5.5
 PAIR_TAU_PS = 66.0
+
+# The window run holds vw and vwp on the DAC's own 3 pF and feeds them
+# through 100 ohm, so each step settles (0.3 ns) long before the next
+# trigger. Through 1 kohm with no decoupling the windows came out 3 to 6 %
+# short at the long codes, because the line's kick cancellers were sized
+# behind that decoupling.
+BIAS_OHM = 100.0
+
+# At slow_hot code 4 the antenna stays under 0.2 % of its peak from 2 ns
+# after the trigger on, so 5.5 ns leaves the last 5 % of a capture quiet.
+WHOLE_NS = 5.5
 
 # Each window opens where EP(n) rises at the switch gates; the sixth closes
 # where the gate of the short stage rises.
