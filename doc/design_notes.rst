@@ -724,26 +724,32 @@ figures as a 0.5 ns and a 0.2 ns maximum step.
 9 Model and trim
 ================
 
-9.1 Model f0 at the slow corners (open)
----------------------------------------
+9.1 Model f0 at the slow corners
+--------------------------------
 
-The model sums the six windows as independent lobes through h_out. It meets
-the agreement row at typical and fast_hot (0.01 % at code 14 and 2.97 % at
-code 22, ``signoff run`` of the model's merge), but lies 4.9 % under the
-transistors at slow_hot (code 3, 7.03 against 7.39 GHz), 4.4 % under at
-slow_cold and 5.1 % over at fast_cold (code 26, 7.03 against 6.69 GHz). A whole-circuit run at slow_hot code 2 with the gates saved gave
-six windows that total 382 ps against 388 ps in the windows run, so tau is
-not the cause. The make-before-break overlap is. EP(n) stays on 25 ps into a
-65 ps window at typical but 39 to 51 ps into a 58 to 70 ps window at the
-slow corners, where neighbouring branches fight through the bridge, and the
-transistor pulse falls to 0.61 Vpp against the model's 1.09. Three forms
-were run: the committed one (-4.9 % at slow_hot), a per-rail onset threshold
-with a two-window fit (+1.3 % at typical with code 14 picked where the
-transistors pick 13, -5.6 % at slow_hot), and an offline copy that treats the
-overlap as dead (+1.4 % at slow_hot, +1.7 % at slow_cold, +4.1 % at
-typical). The last needs a branch run calibrated with a neighbour fighting
-it, which is not built, so the slow corners stay open in ``f0_trimmed`` and
-``model_agreement``.
+The first model summed six independent lobes, one lobe table per rail value
+from lone branches, and its windows came from a run that biased the line
+through 1 kohm from ideal sources. Its f0 lay 4.9 % under the transistors at
+slow_hot and 5.1 % over at fast_cold, and its Vpp 73 to 76 % over at the slow
+corners (form A in ``runs/model_forms.txt``). The window run now holds ``vw``
+and ``vwp`` on the DAC's own 3 pF cap_cmim through 100 ohm, which brings its
+mean tau within 1 % of the whole circuit's at the picked code. Each branch
+now takes its start from a run of the pair with its predecessor, its end
+from the pair with its successor and its amplitude as the mean of the two,
+fitted with a small cost on every shift (form D). It meets 3 % at the picked
+code at every corner, -1.64 to +2.24 %, and its Vpp lies within 8.2 %. The
+trim testbench also scores the model three codes either side, where slow_hot
+code 1 gives -3.79 %.
+
+The pairs are driven from one kit buffer per edge and overlap by 16 to 41 ps
+at slow_hot, where the whole circuit overlaps by 41 to 50 ps. A copy that
+timed every pair to the whole circuit's starts and stops within 5 ps (form
+E) put the model 5.6 % under the transistors at slow_hot code 4, however the
+pairs were combined. While two neighbours of opposite sign conduct, the
+antenna follows the conductance-weighted mean of their rails, not the sum of
+two lobes, and windows fitted on one neighbour at a time cannot hold a
+branch that fights both. The agreement of form D at the slow corners
+therefore rests on pair runs that overlap less than the whole circuit.
 
 9.2 Model stepping through idle time
 ------------------------------------
@@ -754,15 +760,33 @@ the bench ran for more than ten minutes. The model now clears its state once
 every term has decayed below 1 nV and waits for the next trigger, and the
 bench runs in about four seconds with the same captures.
 
-9.3 Output at the slow corners' trimmed codes (open)
-----------------------------------------------------
+9.3 Output at the slow corners' trimmed codes
+---------------------------------------------
 
-With the model's search the slow corners trim to codes 3 to 6, where the
-windows are 58 to 70 ps against EP ramps of about 42 to 44 ps. Neighbouring
-windows then overlap by 39 to 51 ps at the switch gates, the branches fight
-through the bridge, and the whole circuit gives 0.634 V at slow_hot and
-0.659 V at slow_cold (``signoff run`` of the model's merge), against 1.05 and
-1.06 V at code 16 at the same corners (``pulse``). Faster EP ramps at the
-slow corners need stronger pulse gates, and the energy row leaves 1.4 pJ at
-typical (38.6 pJ against 40 pJ). No attempt aimed at this row has been run
-since the taps moved, so ``vpp_differential`` stays open with its figure.
+With the first rails and model the slow corners trimmed to codes 3 to 6, where
+neighbouring windows overlap by 39 to 51 ps at the switch gates and the
+branches fight through the bridge, and the whole circuit gave 0.634 V at
+slow_hot and 0.659 V at slow_cold. Two changes brought the row in. The rails
+moved to the lowest supply (note 3.19), which gives the top gates their full
+drive, and the model calibrated with neighbouring pairs picks the code that
+gives 7.0 GHz (note 9.1). The trim testbench then gives 0.864 V at slow_hot
+code 4 and 0.918 V at slow_cold code 7 (form D in ``runs/model_forms.txt``).
+
+9.4 Pair runs and their fit
+---------------------------
+
+Spaced by tau, the short stage of a pair segment ended its second branch
+after 16 to 34 ps, because the short stage's chain is faster than a start
+chain. The last branch of a segment now stops 100 ps after its start edges.
+A fit that moved one shift at a time settled with two windows crossed, so
+the end of one branch and the start of the next are searched together,
+coarse then fine. Only the sum of those two shifts is fixed by a pair, and
+the fit wandered along that valley to its limit until the outer shifts were
+held at zero and every shift carried a small cost (2e-4 % of misfit per ps
+squared). One amplitude per branch shared by both of its pairs sent the low
+rail's gain to 1.4 and 2.6 per rail volt, so each pair is fitted on its own
+and the two amplitudes are averaged. With 3 ns segments at a 1 ps step the
+pair runs took 6 minutes; 2 ns segments at a 2 ps step take about 110 s, and
+the whole-circuit captures were cut from 7 to 5.5 ns, which keeps the trim
+testbench at 9.4 to 11.5 minutes per corner against the 12 allowed.
+
