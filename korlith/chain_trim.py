@@ -332,6 +332,8 @@ def main(arguments=None):
     parser.add_argument("--codes", default="16", help="trim codes of the whole circuit, with commas between them")
     parser.add_argument("--bridge-weight", type=float, default=0.0,
                         help="weight of the bridge windows against the whole circuit's, 0 leaves bridge out")
+    parser.add_argument("--corner-code", action="append", default=[], metavar="CORNER=CODE",
+                        help="a further run of one corner at its own code, such as its trimmed code")
     parser.add_argument("--label", default="chain-trim", help="run name written beside each trimmed width")
     options = parser.parse_args(arguments)
 
@@ -340,13 +342,19 @@ def main(arguments=None):
     (WORK / "chain_trim.toml").write_text(CONFIG)
     codes = [int(code) for code in options.codes.split(",")]
     runs = [("chain_trim", code, corner) for code in codes for corner in CORNERS]
+    for entry in options.corner_code:
+        corner, _, code = entry.partition("=")
+        if corner not in CORNERS or not code.isdigit() or not 0 <= int(code) <= 31:
+            parser.error(f"--corner-code {entry} names no corner and code")
+        runs.append(("chain_trim", int(code), corner))
     if options.bridge_weight > 0:
         runs += [("bridge", None, corner) for corner in CORNERS]
 
     gains = {corner: dict(GAIN_PS_PER_UM[corner]) for corner in CORNERS}
     history = []
     with open(RECORD, "a") as log:
-        log.write(f"# {options.label}: {options.rounds} rounds, codes {options.codes}, damping {options.damping:g}, "
+        log.write(f"# {options.label}: {options.rounds} rounds, codes {options.codes}, "
+                  f"corner codes {' '.join(options.corner_code) or 'none'}, damping {options.damping:g}, "
                   f"bridge weight {options.bridge_weight:g}\n")
         for rounds in range(1, options.rounds + 1):
             results = simulate_all(runs, options.jobs)
