@@ -282,16 +282,19 @@ def fit_gains(history, gains):
     return fitted
 
 
-def steps(errors, gains, widths, damping, weight):
+def steps(errors, gains, widths, damping, weight, corner_runs=(), corner_weight=1.0):
     """Least-squares width step of each chain over every run that times it."""
     changes = {}
     for chain in sorted({chain for found in errors.values() for chain in found}):
         needed, gain = [], []
-        for (bench, _, corner), found in errors.items():
+        for run, found in errors.items():
             if chain not in found:
                 continue
+            bench, corner = run[0], run[2]
             key, error = found[chain]
             scale = weight if bench == "bridge" else 1.0
+            if run in corner_runs:
+                scale = corner_weight
             needed.append(-scale * error)
             gain.append(scale * gains[corner][key])
         needed, gain = np.array(needed), np.array(gain)
@@ -334,6 +337,8 @@ def main(arguments=None):
                         help="weight of the bridge windows against the whole circuit's, 0 leaves bridge out")
     parser.add_argument("--corner-code", action="append", default=[], metavar="CORNER=CODE",
                         help="a further run of one corner at its own code, such as its trimmed code")
+    parser.add_argument("--corner-code-weight", type=float, default=1.0,
+                        help="weight of the --corner-code runs against the others")
     parser.add_argument("--label", default="chain-trim", help="run name written beside each trimmed width")
     options = parser.parse_args(arguments)
 
@@ -342,11 +347,13 @@ def main(arguments=None):
     (WORK / "chain_trim.toml").write_text(CONFIG)
     codes = [int(code) for code in options.codes.split(",")]
     runs = [("chain_trim", code, corner) for code in codes for corner in CORNERS]
+    corner_runs = set()
     for entry in options.corner_code:
         corner, _, code = entry.partition("=")
         if corner not in CORNERS or not code.isdigit() or not 0 <= int(code) <= 31:
             parser.error(f"--corner-code {entry} names no corner and code")
         runs.append(("chain_trim", int(code), corner))
+        corner_runs.add(runs[-1])
     if options.bridge_weight > 0:
         runs += [("bridge", None, corner) for corner in CORNERS]
 
@@ -354,7 +361,8 @@ def main(arguments=None):
     history = []
     with open(RECORD, "a") as log:
         log.write(f"# {options.label}: {options.rounds} rounds, codes {options.codes}, "
-                  f"corner codes {' '.join(options.corner_code) or 'none'}, damping {options.damping:g}, "
+                  f"corner codes {' '.join(options.corner_code) or 'none'} weighted {options.corner_code_weight:g}, "
+                  f"damping {options.damping:g}, "
                   f"bridge weight {options.bridge_weight:g}\n")
         for rounds in range(1, options.rounds + 1):
             results = simulate_all(runs, options.jobs)
@@ -367,7 +375,8 @@ def main(arguments=None):
             if rounds == options.rounds:
                 break
             gains = fit_gains(history, gains)
-            changes = steps(errors, gains, widths, options.damping, options.bridge_weight)
+            changes = steps(errors, gains, widths, options.damping, options.bridge_weight,
+                            corner_runs, options.corner_code_weight)
             for chain, (key, width) in sorted(changes.items()):
                 log.write(f"round {rounds}  {chain:<12} {key} {widths[chain][key]:g} -> {width:g}\n")
             log.write("round {}  gains {}\n".format(rounds, " ".join(
