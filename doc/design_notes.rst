@@ -436,6 +436,34 @@ slow_cold now spreads by 23.9 % (``branch``: the top branch gives 58.2 %
 of its rail, the mid and low branches 47.7 and 46.9 %), because the top gate
 gains more from the higher rail than the others do.
 
+3.20 Windows at the trimmed codes
+---------------------------------
+
+The chains were trimmed at code 16, where the windows spread by 1.3 to
+3.1 %, but the slow corners trim to codes 4 to 7, where the same chains
+spread them by 18 to 22 % at code 4 (``runs/operating_windows.txt``). The
+balun edges were even at code 4 and uneven at the high codes, where the
+first cell ran 5.6 % slower than the sixth at typical code 31. vdd dipped by
+23 mV at the trigger, behind two decoupling units, and recovered during a
+long pulse, so the later cells ran faster, and the chains trimmed at code 16
+carried that unevenness to the low codes. Four units on vdd hold the dip to
+about 15 mV and the edges at code 31 within 1.2 %.
+
+Three trims of the chains followed, each with runs at code 16 and at each
+corner's own code (slow_hot 5, slow_cold 8, fast_hot 21, fast_cold 24). With
+both weighted alike (chain-trim H in ``runs/chain_trim.txt``) the spread at
+the slow corners' own codes stayed at 8.7 and 7.8 % while code 16 held 1.6 to
+4.0 %. Weighted three to one for the own codes (chain-trim I) the slow
+corners gave 5.6 % at slow_hot code 4 and 5.4 % at slow_cold code 7, but code
+16 rose to 6.9 and 6.5 % there. A weight of 1.8 (chain-trim J) left both at
+5.7 to 7.3 %. The two codes pull the first and the last windows in opposite
+directions at the slow corners, because the chain delays depend on the code
+through the balun edges and the vdd_drv droop, so no weight holds both. The
+chains of chain-trim I are kept, since the trimmed codes are where a part
+runs. Ten units on vdd_drv instead of five, tried first with the code-16
+chains, gave 20.4 % at slow_hot code 4 against 18.2 % with five, and would
+have cost 0.05 mm2, so vdd_drv keeps five.
+
 4 Trigger input
 ===============
 
