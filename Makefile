@@ -110,12 +110,13 @@ chain-trim: layout
 # Each run leaves its output in build/cross/BENCH.CORNER.log, so corners can
 # run in parallel makes (with -o layout, so the GDS is not rewritten under a
 # running extraction); the records in runs/ are written from those logs. The
-# split corners default to the 20 mV split; the 60 and 10 mV ones of
-# benches/crossings.toml are run by giving SPLIT_CORNERS or TRIM_CORNERS.
+# split corners default to the datasheet's 4 mV split; the 60, 20 and 10 mV
+# ones of benches/crossings.toml are run by giving SPLIT_CORNERS or
+# TRIM_CORNERS.
 CROSS          := build/cross
 DRIFT_TRIM     := $(CROSS)/trim.typical/spec/trim/typical/command.log
 DRIFT_CORNERS  := typical drift_low_supply drift_high_supply drift_cold drift_hot
-SPLIT_CORNERS  := typical_drive_high_20mv typical_drive_low_20mv slow_hot_split_20mv slow_cold_split_20mv
+SPLIT_CORNERS  := typical_drive_high_4mv typical_drive_low_4mv slow_hot_split_4mv slow_cold_split_4mv
 SPLIT_BENCHES  := pulse powerup
 SKEWED_CORNERS := skewed_sf skewed_fs
 SKEWED_BENCHES := pulse branch
