@@ -46,14 +46,8 @@ xout      e0 e1 e2 e3 e4 e5 e6  eb0 eb1 eb2 eb3 eb4 eb5 eb6
 +         rail1 rail2 rail3 rail4 rail5 rail6  outp  outn  vdd_drv  vss  output_stage
 
 * ==== Decoupling ===============================================================
-* Four units on vdd hold its dip at the trigger to about 15 mV. With two, vdd
-* fell 23 mV at the trigger and recovered during a long pulse, so the later
-* cells ran 5.6 % faster at typical code 31 and the chains trimmed at code 16
-* spread the windows at the low codes.
 xdecap1   vdd      vss  supply_decap
 xdecap2   vdd      vss  supply_decap
-xdecap8   vdd      vss  supply_decap
-xdecap9   vdd      vss  supply_decap
 * Five units on vdd_drv hold its droop to about 6 % during a pulse, which
 * keeps the later windows from stretching at the slow corners.
 xdecap3   vdd_drv  vss  supply_decap

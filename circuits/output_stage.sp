@@ -32,19 +32,19 @@
 * typical, so each chain's delay depends on its own net's edge and on
 * vdd_drv at the moment it fires. Widths trimmed against fast kit edges
 * spread the windows by 21 to 23 % in the whole circuit.
-xstart_e0   e0   ebs0          vdd_drv  vss  edge_driver  n_stage2=14.4    p_stage2=5.25    n_stage3=23.25   p_stage3=9.75    $ idle N, chain-trim I, corner codes weighted 3 round 1
+xstart_e0   e0   ebs0          vdd_drv  vss  edge_driver  n_stage2=15.15   p_stage2=5.25    n_stage3=23.25   p_stage3=9.75    $ idle N, chain-trim F round 1
 xstart_eb0  eb0  es0           vdd_drv  vss  edge_driver  n_stage2=0.5     p_stage2=0.5     n_stage3=0.5     p_stage3=1.5     $ minimum, NAND of a 0.22 V branch
-xstart_e1   e1   ebs1          vdd_drv  vss  edge_driver  n_stage2=11.7    p_stage2=20      n_stage3=66.75   p_stage3=28.75   $ idle N, chain-trim I, corner codes weighted 3 round 1
-xstart_eb1  eb1  es1           vdd_drv  vss  edge_driver  n_stage2=8.75    p_stage2=24.8    n_stage3=10.75   p_stage3=39      $ idle P, chain-trim I, corner codes weighted 3 round 2
-xstart_e2   e2   ebs2          vdd_drv  vss  edge_driver  n_stage2=15.4    p_stage2=5.5     n_stage3=22.75   p_stage3=9.75    $ idle N, chain-trim I, corner codes weighted 3 round 1
-xstart_eb2  eb2  es2           vdd_drv  vss  edge_driver  n_stage2=6.5     p_stage2=23.6    n_stage3=8.25    p_stage3=29.25   $ idle P, chain-trim I, corner codes weighted 3 round 3
-xstart_e3   e3   ebs3          vdd_drv  vss  edge_driver  n_stage2=14.35   p_stage2=5.5     n_stage3=22.75   p_stage3=9.75    $ idle N, chain-trim I, corner codes weighted 3 round 1
-xstart_eb3  eb3  es3           vdd_drv  vss  edge_driver  n_stage2=6.5     p_stage2=21.65   n_stage3=8.25    p_stage3=29.25   $ idle P, chain-trim I, corner codes weighted 3 round 2
-xstart_e4   e4   ebs4          vdd_drv  vss  edge_driver  n_stage2=9       p_stage2=20      n_stage3=66.75   p_stage3=28.75   $ idle N, chain-trim I, corner codes weighted 3 round 2
-xstart_eb4  eb4  es4           vdd_drv  vss  edge_driver  n_stage2=8.75    p_stage2=19.15   n_stage3=10.75   p_stage3=39      $ idle P, chain-trim I, corner codes weighted 3 round 3
-xstart_e5   e5   ebs5          vdd_drv  vss  edge_driver  n_stage2=10.25   p_stage2=4       n_stage3=17.25   p_stage3=7.5     $ idle N, chain-trim I, corner codes weighted 3 round 2
+xstart_e1   e1   ebs1          vdd_drv  vss  edge_driver  n_stage2=11.6    p_stage2=20      n_stage3=66.75   p_stage3=28.75   $ idle N, chain-trim G round 2
+xstart_eb1  eb1  es1           vdd_drv  vss  edge_driver  n_stage2=8.75    p_stage2=25.95   n_stage3=10.75   p_stage3=39      $ idle P, chain-trim G round 3
+xstart_e2   e2   ebs2          vdd_drv  vss  edge_driver  n_stage2=15.1    p_stage2=5.5     n_stage3=22.75   p_stage3=9.75    $ idle N, chain-trim F round 1
+xstart_eb2  eb2  es2           vdd_drv  vss  edge_driver  n_stage2=6.5     p_stage2=24.05   n_stage3=8.25    p_stage3=29.25   $ idle P, chain-trim G round 3
+xstart_e3   e3   ebs3          vdd_drv  vss  edge_driver  n_stage2=13.8    p_stage2=5.5     n_stage3=22.75   p_stage3=9.75    $ idle N, chain-trim F round 1
+xstart_eb3  eb3  es3           vdd_drv  vss  edge_driver  n_stage2=6.5     p_stage2=21.45   n_stage3=8.25    p_stage3=29.25   $ idle P, chain-trim G round 2
+xstart_e4   e4   ebs4          vdd_drv  vss  edge_driver  n_stage2=8.4     p_stage2=20      n_stage3=66.75   p_stage3=28.75   $ idle N, chain-trim G round 2
+xstart_eb4  eb4  es4           vdd_drv  vss  edge_driver  n_stage2=8.75    p_stage2=18.6    n_stage3=10.75   p_stage3=39      $ idle P, chain-trim G round 2
+xstart_e5   e5   ebs5          vdd_drv  vss  edge_driver  n_stage2=10.35   p_stage2=4       n_stage3=17.25   p_stage3=7.5     $ idle N, chain-trim F round 2
 xstart_eb5  eb5  es5           vdd_drv  vss  edge_driver  n_stage2=0.5     p_stage2=0.5     n_stage3=0.5     p_stage3=1.5     $ minimum, NAND of a 0.22 V branch
-xstart_e6   e6   ebs6          vdd_drv  vss  edge_driver  n_stage2=8.45    p_stage2=2.4     n_stage3=8       p_stage3=3.5     $ idle N, chain-trim I, corner codes weighted 3 round 1
+xstart_e6   e6   ebs6          vdd_drv  vss  edge_driver  n_stage2=9.1     p_stage2=2.4     n_stage3=8       p_stage3=3.5     $ idle N, chain-trim G round 1
 xstart_eb6  eb6  open_start6   vdd_drv  vss  edge_driver  n_stage2=1       p_stage2=2       n_stage3=2       p_stage3=4       $ minimum, open output
 
 * ==== Stop chains =============================================================
@@ -54,17 +54,17 @@ xstart_eb6  eb6  open_start6   vdd_drv  vss  edge_driver  n_stage2=1       p_sta
 * They are trimmed with the start chains in the whole circuit.
 xstop_eb0   eb0  open_stop_eb0 vdd_drv  vss  edge_driver  n_stage2=1       p_stage2=2       n_stage3=2       p_stage3=4       $ minimum, open output
 xstop_e0    e0   open_stop_e0  vdd_drv  vss  edge_driver  n_stage2=1       p_stage2=2       n_stage3=2       p_stage3=4       $ minimum, open output
-xstop_eb1   eb1  ed1           vdd_drv  vss  edge_driver  n_stage2=6.75    p_stage2=31.45   n_stage3=10.5    p_stage3=37.5    $ idle P, chain-trim I, corner codes weighted 3 round 3
+xstop_eb1   eb1  ed1           vdd_drv  vss  edge_driver  n_stage2=6.75    p_stage2=32.35   n_stage3=10.5    p_stage3=37.5    $ idle P, chain-trim G round 3
 xstop_e1    e1   ebd1          vdd_drv  vss  edge_driver  n_stage2=0.5     p_stage2=0.5     n_stage3=1.25    p_stage3=0.5     $ minimum, NAND of a 0.22 V branch
-xstop_eb2   eb2  ed2           vdd_drv  vss  edge_driver  n_stage2=17.25   p_stage2=19.5    n_stage3=32.5    p_stage3=117.25  $ idle P, chain-trim I, corner codes weighted 3 round 2
-xstop_e2    e2   ebd2          vdd_drv  vss  edge_driver  n_stage2=18.9    p_stage2=17.75   n_stage3=66.5    p_stage3=28.5    $ idle N, chain-trim I, corner codes weighted 3 round 1
-xstop_eb3   eb3  ed3           vdd_drv  vss  edge_driver  n_stage2=8.75    p_stage2=27.1    n_stage3=14      p_stage3=50      $ idle P, chain-trim I, corner codes weighted 3 round 2
-xstop_e3    e3   ebd3          vdd_drv  vss  edge_driver  n_stage2=19.7    p_stage2=12.75   n_stage3=47.5    p_stage3=20.5    $ idle N, chain-trim I, corner codes weighted 3 round 2
-xstop_eb4   eb4  ed4           vdd_drv  vss  edge_driver  n_stage2=8.75    p_stage2=25.15   n_stage3=14      p_stage3=50      $ idle P, chain-trim I, corner codes weighted 3 round 1
-xstop_e4    e4   ebd4          vdd_drv  vss  edge_driver  n_stage2=18.85   p_stage2=12.75   n_stage3=47.5    p_stage3=20.5    $ idle N, chain-trim I, corner codes weighted 3 round 1
-xstop_eb5   eb5  ed5           vdd_drv  vss  edge_driver  n_stage2=17.25   p_stage2=12.75   n_stage3=32.5    p_stage3=117.25  $ idle P, chain-trim I, corner codes weighted 3 round 1
-xstop_e5    e5   ebd5          vdd_drv  vss  edge_driver  n_stage2=16.15   p_stage2=17.75   n_stage3=66.5    p_stage3=28.5    $ idle N, chain-trim I, corner codes weighted 3 round 1
-xstop_eb6   eb6  ed6           vdd_drv  vss  edge_driver  n_stage2=6.75    p_stage2=22.85   n_stage3=10.5    p_stage3=37.5    $ idle P, chain-trim I, corner codes weighted 3 round 3
+xstop_eb2   eb2  ed2           vdd_drv  vss  edge_driver  n_stage2=17.25   p_stage2=19.85   n_stage3=32.5    p_stage3=117.25  $ idle P, chain-trim G round 3
+xstop_e2    e2   ebd2          vdd_drv  vss  edge_driver  n_stage2=18.25   p_stage2=17.75   n_stage3=66.5    p_stage3=28.5    $ idle N, chain-trim G round 2
+xstop_eb3   eb3  ed3           vdd_drv  vss  edge_driver  n_stage2=8.75    p_stage2=26.65   n_stage3=14      p_stage3=50      $ idle P, chain-trim G round 3
+xstop_e3    e3   ebd3          vdd_drv  vss  edge_driver  n_stage2=18.85   p_stage2=12.75   n_stage3=47.5    p_stage3=20.5    $ idle N, chain-trim G round 2
+xstop_eb4   eb4  ed4           vdd_drv  vss  edge_driver  n_stage2=8.75    p_stage2=24.5    n_stage3=14      p_stage3=50      $ idle P, chain-trim G round 2
+xstop_e4    e4   ebd4          vdd_drv  vss  edge_driver  n_stage2=18.15   p_stage2=12.75   n_stage3=47.5    p_stage3=20.5    $ idle N, chain-trim G round 2
+xstop_eb5   eb5  ed5           vdd_drv  vss  edge_driver  n_stage2=17.25   p_stage2=12.45   n_stage3=32.5    p_stage3=117.25  $ idle P, chain-trim G round 2
+xstop_e5    e5   ebd5          vdd_drv  vss  edge_driver  n_stage2=16.05   p_stage2=17.75   n_stage3=66.5    p_stage3=28.5    $ idle N, chain-trim G round 2
+xstop_eb6   eb6  ed6           vdd_drv  vss  edge_driver  n_stage2=6.75    p_stage2=23.35   n_stage3=10.5    p_stage3=37.5    $ idle P, chain-trim G round 2
 xstop_e6    e6   ebd6          vdd_drv  vss  edge_driver  n_stage2=0.5     p_stage2=0.5     n_stage3=1.25    p_stage3=0.5     $ minimum, NAND of a 0.22 V branch
 
 * ==== Pulse gates =============================================================
