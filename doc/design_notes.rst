@@ -446,7 +446,7 @@ balun edges were even at code 4 and uneven at the high codes, where the
 first cell ran 5.6 % slower than the sixth at typical code 31. vdd dipped by
 23 mV at the trigger, behind two decoupling units, and recovered during a
 long pulse, so the later cells ran faster, and the chains trimmed at code 16
-carried that unevenness to the low codes. Four units on vdd hold the dip to
+carried that unevenness to the low codes. Four units on vdd held the dip to
 about 15 mV and the edges at code 31 within 1.2 %.
 
 Three trims of the chains followed, each with runs at code 16 and at each
@@ -458,11 +458,20 @@ corners gave 5.6 % at slow_hot code 4 and 5.4 % at slow_cold code 7, but code
 16 rose to 6.9 and 6.5 % there. A weight of 1.8 (chain-trim J) left both at
 5.7 to 7.3 %. The two codes pull the first and the last windows in opposite
 directions at the slow corners, because the chain delays depend on the code
-through the balun edges and the vdd_drv droop, so no weight holds both. The
-chains of chain-trim I are kept, since the trimmed codes are where a part
-runs. Ten units on vdd_drv instead of five, tried first with the code-16
-chains, gave 20.4 % at slow_hot code 4 against 18.2 % with five, and would
-have cost 0.05 mm2, so vdd_drv keeps five.
+through the balun edges and the vdd_drv droop, so no weight holds both. Ten
+units on vdd_drv instead of five, tried first with the code-16 chains, gave
+20.4 % at slow_hot code 4 against 18.2 % with five.
+
+None of these was kept. With the chains of chain-trim I and four units on
+vdd the whole sign-off (``make test``) moved the model's calibration: the
+search picked code 2 at slow_hot, where the transistors give 7.36 GHz and
+the model lies 4.2 % under them, so ``f0_trimmed`` and ``model_agreement``
+missed again, the windows at the picked codes spread by 8.6 and 8.7 % at the
+slow corners, and EP against EPN reached 5.7 ps at typical. The chains of
+chain-trim G and two units on vdd are back, and ``window_spread_trimmed``
+stays open at the slow corners. Holding the windows at the low codes needs
+chains whose delay does not depend on the edge rate and the droop, or a
+model that follows the pick when the windows move.
 
 4 Trigger input
 ===============
