@@ -20,10 +20,8 @@ The control block ``trim_ctrl`` holds the trim code and the enable behind a
 write-only serial port. The delay line with its baluns is drawn from the
 kit's own devices, and every whole-circuit figure below simulates its
 extracted netlist (capacitance) with the schematics of the other blocks.
-Unless a figure names another run, it comes from ``signoff run
-signoff/korlith.toml`` in ``make test`` at commit 76b10a0 on 2026-12-22,
-which ``.ci/run`` on a clean clone repeated with the same figures. Figures of
-the real-number model say so, and the others are transistor simulations.
+Unless a figure names another run, it comes from ``.ci/run`` on a clean clone of commit 2384ae2 on 2026-12-23 (``signoff run signoff/korlith.toml``). Figures of the
+real-number model say so, and the others are transistor simulations.
 
 2 Ports
 =======
@@ -50,8 +48,8 @@ The macro ``korlith`` has the ports below.
      - Trim code, code 0 gives the shortest tau.
    * - ``vm1`` to ``vm6``
      - supply
-     - Magnitude rails, 0.22, 0.69, 1.0, 1.0, 0.69 and 0.22 V, never above
-       ``vdd_drv``.
+     - Magnitude rails, 0.238, 0.745, 1.08, 1.08, 0.745 and 0.238 V, the
+       weights times the lowest supply. Never above ``vdd_drv``.
    * - ``outp``, ``outn``
      - output
      - Differential pulse to the pads.
@@ -60,7 +58,8 @@ The macro ``korlith`` has the ports below.
      - 1.2 V for the trigger input, delay line, baluns and DAC.
    * - ``vdd_drv``
      - supply
-     - 1.2 V for the edge drivers and the bridge.
+     - 1.2 V for the edge drivers and the bridge. From the same source as
+       ``vdd``, joined to it on the board, and never below the top rail.
    * - ``vss``
      - ground
      - Common ground.
@@ -91,11 +90,25 @@ The control block ``trim_ctrl`` has the ports below.
 3 Operation
 ===========
 
-The supplies ``vdd`` and ``vdd_drv`` ramp together, and the rails must rise
-only after both are up and fall before them. Otherwise the rails
-forward-bias the bridge's PMOS wells, or undriven edges turn branches on.
-With the permitted order the antenna stays within 1.06 mV and the supplies
-settle at 2.2 to 13.7 uA (``powerup``, every corner).
+The supplies ``vdd`` and ``vdd_drv`` come from one source on separate pads
+and ramp together, and the rails must rise only after both are up and fall
+before them. Otherwise the rails forward-bias the bridge's PMOS wells, or
+undriven edges turn branches on. With the permitted order the antenna stays
+within 1.06 mV and the supplies settle at 2.2 to 13.7 uA (``powerup``, every
+corner).
+
+``vdd`` and ``vdd_drv`` must be joined on the board, so that they differ by
+at most 4 mV at the pads, and ``vdd_drv`` must never fall below the top
+rail, 1.08 V. The first stage of each edge driver runs on ``vdd_drv`` while
+its input edges come from the baluns on ``vdd``, so a split moves EP against
+EPN by 0.3 ps per mV at typical and 0.5 ps per mV at slow_cold, and the
+pulse at the slow corners loses 14 to 18 mV per mV of split. With ``vdd``
+10 mV above ``vdd_drv`` the trimmed pulse falls from 0.918 to 0.740 Vpp at
+slow_cold (code 7) and from 0.863 to 0.724 Vpp at slow_hot (code 4); at
+20 mV the trim at slow_cold gives 0.720 Vpp (``runs/crossings_supply.txt``,
+extracted line). At the 4 mV limit the trim gives 6.96 to 7.08 GHz and 0.851
+to 1.254 Vpp over the split corners and power-up is met
+(``runs/crossings_split_4mv.txt``).
 
 ``en`` must be high 1 ns before the rising edge of ``trig`` that it enables.
 ``trigger`` fires six whole lobes with ``en`` raised 1 ns ahead, and none
@@ -110,7 +123,8 @@ corner (``dac_step``), against 2 us that the trim procedure waits.
 =========
 
 The table below gives every row of the specification at the corners where
-it is judged. The figures come from ``signoff run signoff/korlith.toml`` in ``make test`` at commit 76b10a0 on 2026-12-22, with the extracted delay line and the schematics of the other blocks, unless a figure names the model. Rows that miss stand in ``signoff/pending``.
+it is judged, with the extracted delay line and the schematics of the other
+blocks. Rows that miss stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -126,37 +140,37 @@ it is judged. The figures come from ``signoff run signoff/korlith.toml`` in ``ma
      - met
    * - f0 at the code the model's search picks (``trim``)
      - 6.72 to 7.28 GHz
-     - 7.01 (typical), 7.26 (slow_cold), 7.39 (slow_hot), 6.80 (fast_hot),
-       6.69 GHz (fast_cold)
-     - missed at slow_hot and fast_cold
+     - 6.965 (typical), 7.010 (slow_cold), 7.148 (slow_hot), 6.965
+       (fast_hot), 6.846 GHz (fast_cold)
+     - met
    * - Differential output (``trim``)
      - at least 0.8 Vpp
-     - 1.093, 0.659, 0.634, 1.153, 1.219 V in the same order
-     - missed at slow_cold and slow_hot
+     - 1.246, 0.918, 0.864, 1.272, 1.346 V in the same order
+     - met
    * - Stretch: differential output at typical (``trim``)
      - 1.2 Vpp
-     - 1.093 V
-     - missed, stretch
+     - 1.246 V
+     - met, stretch
    * - 10 dB bandwidth (``trim``)
      - at least 3.5 GHz
-     - 4.72, 4.54, 4.61, 4.54, 4.49 GHz
+     - 4.81, 4.77, 4.78, 4.72, 4.67 GHz
      - met
    * - Idle supply current at fast_hot (``idle``)
      - at most 20 uA
-     - 14.9 uA
+     - 14.98 uA
      - met
    * - Energy per pulse at 200 MHz, typical (``energy``)
      - at most 40 pJ
-     - 38.6 pJ
+     - 39.34 pJ
      - met
    * - tau mismatch, 3 sigma before trim (``tau_mc``)
      - at most 6 %
      - 10.5 %
-     - missed, out of reach within the energy row
-   * - Model against transistors (``trim``)
+     - missed, out of reach within the energy and range rows
+   * - Model against transistors at the picked code (``trim``)
      - within 3 %
-     - 0.01, -4.38, -4.91, 2.97, 5.13 %
-     - missed at three corners
+     - +1.64, -0.34, -1.64, +0.90, +2.24 %
+     - met
    * - Control logic bench and reset test (``logic``)
      - no failure, no unknown output
      - 0 and 0
@@ -169,81 +183,162 @@ it is judged. The figures come from ``signoff run signoff/korlith.toml`` in ``ma
 5 Pulse after trim
 ==================
 
-The trim testbench runs the DAC table, the windows at the switch gates and
-one branch per rail value at the corner, writes the model's parameters,
-runs the production trim search on the model, and fires the whole circuit
-at the code that the search picks. The table below gives that pulse per
-corner. The figures come from ``signoff run signoff/korlith.toml`` in ``make test`` at commit 76b10a0 on 2026-12-22, with the extracted delay line and the schematics of the other blocks, unless a figure names the model.
+The trim testbench runs the DAC table, the windows at the switch gates with
+``vw`` and ``vwp`` on the DAC's decoupling, and the neighbouring pairs of
+branches at the corner, writes the model's parameters, runs the production
+trim search on the model, and fires the whole circuit at the code that the
+search picks and at three codes either side. The table below gives the pulse
+at the picked code per corner, with the model's f0 error there and three
+codes either side, its Vpp error, and the spread of the six windows at the
+switch gates.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 10 12 12 16 14 22
+   :widths: 12 7 9 9 10 11 11 11 10 10
 
    * - Corner
      - Code
      - f0, GHz
      - Vpp, V
      - 10 dB band, GHz
-     - Model f0, GHz
-     - Step at the code, %
+     - Model f0 error, %
+     - At code - 3, %
+     - At code + 3, %
+     - Model Vpp error, %
+     - Window spread, %
    * - typical
      - 14
-     - 7.01
-     - 1.093
-     - 4.72
-     - 7.02
-     - 2.95
+     - 6.965
+     - 1.246
+     - 4.81
+     - +1.64
+     - +0.09
+     - +2.84
+     - -4.4
+     - 2.1
    * - slow_cold
-     - 6
-     - 7.26
-     - 0.659
-     - 4.54
-     - 6.94
-     - 1.79
+     - 7
+     - 7.010
+     - 0.918
+     - 4.77
+     - -0.34
+     - -2.26
+     - +1.72
+     - +8.2
+     - 16.4
    * - slow_hot
-     - 3
-     - 7.39
-     - 0.634
-     - 4.61
-     - 7.03
-     - 1.72
+     - 4
+     - 7.148
+     - 0.864
+     - 4.78
+     - -1.64
+     - -3.79
+     - +0.37
+     - +5.2
+     - 18.3
    * - fast_hot
-     - 22
-     - 6.80
-     - 1.153
-     - 4.54
-     - 7.01
-     - 2.38
+     - 21
+     - 6.965
+     - 1.272
+     - 4.72
+     - +0.90
+     - +0.63
+     - +1.21
+     - -3.1
+     - 2.9
    * - fast_cold
-     - 26
-     - 6.69
-     - 1.219
-     - 4.49
-     - 7.03
-     - 2.60
+     - 25
+     - 6.846
+     - 1.346
+     - 4.67
+     - +2.24
+     - +2.13
+     - +2.31
+     - +3.6
+     - 4.7
 
-The model reaches 7.0 GHz within 0.06 GHz at every corner, so the misses
-of f0 after trim at slow_hot and fast_cold are the model's error there
-(Section 9). At the slow corners neighbouring windows overlap by 39 to 51 ps
-at the switch gates, the branches fight through the bridge, and the output
-falls to 0.63 to 0.66 Vpp. The plots below show the trimmed pulse and its
-spectrum at every corner, f0 after trim against the row's band, and the
-mean tau at the switch gates against the code (``make figures``).
+f0 after trim lies within 2.2 % of 7.0 GHz at every corner. At the slow
+corners the trimmed codes give windows of 60 to 72 ps, and neighbouring
+switch gates stay above half swing together for up to 50 ps (27.5 ps at
+typical), so the branches fight through the bridge during the
+make-before-break overlap. The windows there spread by 16 to 18 %, because
+the chains are trimmed at code 16 (Section 13). The model is within 3 % of
+the transistors at the picked code at every corner and misses by 3.79 % three
+codes below it at slow_hot (Section 10). The plots below show the trimmed
+pulse and its spectrum at every corner, f0 after trim against the row's band,
+and the mean tau at the switch gates against the code (``make figures``).
 
 .. image:: figures/pulse_corners.png
 
 .. image:: figures/trim_corners.png
 
-6 Matching before trim
+6 Drift after trim
+==================
+
+A part trimmed at 1.2 V and 27 C keeps its code as supply and temperature
+move, and ``vw`` is a fraction of ``vdd`` while the line runs on ``vdd``, so
+f0 moves by 1.2 to 1.4 % per 1 % of supply. The table below gives the
+typical part at its trimmed code 14 with both supplies moved together
+(``make drift``, ``runs/drift.txt``, extracted line).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14
+
+   * - Condition
+     - f0, GHz
+     - Change
+     - Vpp, V
+     - 10 dB band, GHz
+   * - 1.20 V, 27 C
+     - 6.965
+     - 
+     - 1.246
+     - 4.809
+   * - 1.08 V, 27 C
+     - 6.004
+     - -13.8 %
+     - 1.257
+     - 4.260
+   * - 1.32 V, 27 C
+     - 7.798
+     - +12.0 %
+     - 1.209
+     - 5.268
+   * - 1.20 V, -20 C
+     - 7.279
+     - +4.5 %
+     - 1.237
+     - 5.036
+   * - 1.20 V, 85 C
+     - 6.588
+     - -5.4 %
+     - 1.234
+     - 4.523
+
+f0 stays within 4 % of 7.0 GHz from 1.169 to 1.245 V at 27 C, and from
+-20 C to about 65 C at 1.2 V (both interpolated between the points above).
+Outside these bands the part must be trimmed again at its operating supply
+and temperature. A line whose tau does not follow the supply is later work.
+
+7 Matching before trim
 ======================
 
 ``tau_mc`` runs the extracted line with its baluns and the DAC at code 16
 over 30 fixed-seed mismatch samples at typical. (tau6 - tau1) / mean tau is
 -1.64 % on average, and its mean plus or minus three sigma spans -10.5 to
 7.2 %, against the specification's 6 %. The worst of the fifteen pairs of
-cells reaches 13.96 % (cells 1 and 2). Three sizings of the line are
-recorded with their energy (``runs/line_trade.txt``), and 6 % needs about
-five times the line's devices, about 50 pJ, so the row stays open. The trim
+cells reaches 13.96 % (cells 1 and 2). The row stands unmet, out of reach
+within the energy and range rows. Three sizings of the line are recorded
+with their energy (``runs/line_trade.txt``), and a split of the variance over
+the same 30 seeds (``make mismatch-split``) gives a worst pair of 11.28 % from
+the kit's threshold and mobility terms alone and 11.62 % from its length and
+width terms alone, which carry 62 % of the neighbouring variance. The kit
+draws its length and width errors per device instance whatever the size, so
+only more separately drawn devices average them, and the threshold term then
+needs about 3.7 times the timing devices' gate area, about three times the
+line's 11 pJ at equal tau. Longer channels instead move slow_hot code 0 out
+of range (design note 6.2). The trim
 removes the common part of this spread, and on the model, with each tau
 drawn with the sigma that ``tau_mc`` gives, 200 parts of every corner trim
 to within 4 % of 7.0 GHz (``make yield``). ``tau_mc`` reads the edges at the
@@ -252,7 +347,7 @@ gates.
 
 .. image:: figures/tau_mismatch.png
 
-7 Energy and idle current
+8 Energy and idle current
 =========================
 
 The table below gives the energy and current figures.
@@ -266,26 +361,33 @@ The table below gives the energy and current figures.
      - Limit
      - Testbench, corner
    * - Energy per pulse at 200 MHz, all supplies and rails
-     - 38.6 pJ
+     - 39.34 pJ
      - 40 pJ
      - ``energy``, typical
-   * - The same, read on the chip side of the bond wires
-     - 38.5 pJ
+   * - Of which from ``vdd``, ``vdd_drv`` and the rails
+     - 11.14, 24.39 and 3.81 pJ
+     - 
+     - ``energy``, typical
+   * - The same total, read on the chip side of the bond wires
+     - 39.29 pJ
      - 
      - ``energy``, typical
    * - Idle current, all supplies and rails
-     - 14.9 uA
+     - 14.98 uA
      - 20 uA
      - ``idle``, fast_hot
    * - Rail droop during a window
-     - 13.1 % at most
+     - 12.7 % at most
      - 15 %
      - ``energy``, every corner
 
 Energy is read at the ideal sources, which supply every coulomb that reaches
-the chip, over four pulses at 200 MHz.
+the chip, over four pulses at 200 MHz. The rails at the lowest supply raised
+it from 38.6 to 39.34 pJ, which leaves 0.66 pJ under the row. The next
+picojoule would come from the edge drivers on ``vdd_drv``, where about 70 %
+of the energy charges the pulse-gate inputs (design note 3.19).
 
-8 Trim procedure
+9 Trim procedure
 ================
 
 The trim procedure is ``korlith.trim``. On a part it writes a code through
@@ -299,36 +401,42 @@ capture that holds NaN or is cut short. A part takes five to seven
 captures, each after 2 us of settling.
 
 The DAC taps step tau evenly in log tau, each step sized on the corner whose
-tau rises most at that code. The largest step at the switch gates is 3.88 to
-4.51 % over the corners (``trim``, worst at fast_hot) against the 3.5 % row.
+tau rises most at that code. The largest step at the switch gates is 4.24 to
+4.69 % over the corners (``trim``, worst at fast_hot) against the 3.5 % row.
 Code 31 must reach 76.5 ps at fast_cold and code 0 cannot go below slow_hot's
 floor of 62 ps, so 31 steps span a ratio of 3.04 at slow_hot, at least
-3.66 % each. The step at the code that the search picks is 1.7 to 3.0 %.
+3.66 % each. The step at the code that the search picks is 2.4 to 3.2 %.
 
-9 Model
-=======
+10 Model
+========
 
 The real-number model ``model/korlith.sv`` computes the edge times
 t(n) = t_trig + d0 + tau(1, c) + ... + tau(n, c) from the windows measured
-at the switch gates, shapes each window with the measured ramps of EP(n) and
-the conduction of its rail value's gate, sums the signed lobes
-s(n) A(vm(n)) g(t) and passes them through h_out, a fixed-step difference
-equation fitted to one branch's response into the pad network. Every
-parameter comes from the trim testbench's block runs at the same corner, so
-the model holds no figure of its own.
+at the switch gates with ``vw`` and ``vwp`` on the DAC's decoupling, shapes
+each window with the measured ramps of EP(n) and the conduction of its
+branch, sums the signed lobes s(n) A(n) g(t) and passes them through h_out,
+a fixed-step difference equation fitted to one branch's response into the
+pad network. Each branch takes its start from a block run of the pair with
+its predecessor, its end from the pair with its successor, and its amplitude
+as the mean of the two, so the fight of neighbouring branches of opposite
+sign is measured where it happens. Every parameter comes from the trim
+testbench's block runs at the same corner, so the model holds no figure of
+its own.
 
-The table in Section 5 gives the model's f0 at the picked code. The model
-agrees with the transistors within 0.01 % at typical and 2.97 % at
-fast_hot, but lies 4.9 % and 4.4 % under them at slow_hot and slow_cold and
-5.1 % over at fast_cold, because it adds neighbouring lobes where the
-branches in fact fight through the bridge during the make-before-break
-overlap. A search on transistor captures at typical picked the same code as
-the model's search (``runs/trim_check.txt``, before the taps were moved).
+The table in Section 5 gives the model's errors. Its f0 lies within 3 % of
+the transistors at the picked code at every corner (-1.64 to +2.24 %) and at
+three codes either side everywhere but slow_hot code 1 (-3.79 %), and its
+Vpp within 8.2 %. The window run's mean tau lies within 0.95 % of the whole
+circuit's at the picked code. The pairs are driven from one kit buffer per
+edge and overlap by less than the whole circuit at the slow corners, and a
+copy timed exactly to the whole circuit put the model 5.6 % low at slow_hot,
+so the agreement there rests on that drive (design note 9.1).
 On the model, a 200 MHz train of pulses at each corner's trimmed code keeps
-f0 within 0.003 GHz of the single pulse with a 10 dB band of 4.57 to
-4.83 GHz (``make spectra``, ``runs/spectra.txt``).
+f0 within 0.003 GHz of the single pulse, with a 10 dB band of 4.84 to
+5.35 GHz (``make spectra``, ``runs/spectra.txt``, parameters of the same
+run).
 
-10 Control logic and its flow
+11 Control logic and its flow
 =============================
 
 ``trim_ctrl`` is an 8-bit shift register and a saturating bit count clocked
@@ -344,7 +452,7 @@ f0 falls as the code rises, that no pulse comes with ``en`` low, and that
 words of 7, 9 and 16 bits and a word cut by reset are discarded
 (``logic``, 0 failures). The reset test finds no unknown output.
 
-11 Drawn delay line
+12 Drawn delay line
 ===================
 
 The delay line with its baluns is drawn by ``layout/delay_line.py`` from the
@@ -355,15 +463,20 @@ every corner.
 
 .. image:: figures/delay_line_layout.png
 
-12 Open rows
+13 Open rows
 ============
 
-Every row that misses stands in ``signoff/pending`` with its figure. Besides
-the specification's rows above, the rows of the project's own that miss are
-the spread of the windows at code 0 (21 to 25 %) and at code 31 at typical
-and fast_cold (6.05 and 6.51 %) against 6 %, the rail skew of the line at
-codes 16 and 31 (up to 19.8 ps against 3 ps) and its rise against fall
-delay there (up to 23.7 ps against 6 ps), f0 at code 0 at fast_hot (5.53 GHz
-against 7.3 GHz), the largest trim step, the 0.69 V branch's resistance and
-lobe per volt at slow_cold, and the rows of ``bridge`` fed with kit-buffer
-edges at the slow corners.
+Every row that misses stands in ``signoff/pending`` with its figure. Of the
+specification's rows only the mismatch before trim misses, out of reach
+within the energy and range rows (Section 7). The rows of the project's own
+that miss are the spread of the windows at the slow corners' trimmed codes
+(16.4 and 18.3 %) and at code 0 (21.5 to 25.5 %) and at code 31 at typical
+and fast_cold (6.09 and 6.45 %) against 6 %, the model three codes below the
+pick at slow_hot (-3.79 % against 3 %), the rail skew of the line at codes
+16 and 31 (up to 19.8 ps against 3 ps) and its rise against fall delay there
+(up to 23.7 ps against 6 ps), the largest trim step (4.24 to 4.69 % against
+3.5 %), the mid-rail branch's resistance and the lobe per rail volt at
+slow_cold (50.4 ohm and 23.9 %), and the rows of ``bridge`` fed with
+kit-buffer edges at the slow corners. The crossings that miss rows, at the
+skewed process corners and with the supplies 4 mV apart, are listed there
+too.

@@ -391,8 +391,8 @@ and slow_hot the buf_1 edges are slower than the balun's and E crosses 12 to
 Vpp falls to 0.74 to 0.81 V, while the whole circuit gives 1.06 to 1.09 V
 at code 16.
 
-3.18 Code 0 at fast_hot (open)
-------------------------------
+3.18 Code 0 at fast_hot
+-----------------------
 
 At fast_hot code 0 gives windows of 29 ps at the switch gates, about one EP
 ramp. The pad network passes little at the 17 GHz that such a pulse would
@@ -405,8 +405,10 @@ near its floor. Three tap placements were run (``runs/taps.txt``): code 0 at
 0.05 vdd gave 5.85 GHz at fast_hot and 6.20 GHz at fast_cold, a placement
 corrected by the measured windows gave 15.62 GHz at fast_cold, and code 0 at
 0.330 vdd gives 5.53 GHz at fast_hot and 16.49 GHz at fast_cold. The row
-stays open at fast_hot. Because f0 does not fall with the code at the
-fast corners' lowest codes, the trim search reads the model there.
+stayed open at fast_hot. Because f0 does not fall with the code at the
+fast corners' lowest codes, the trim search reads the model there. With the
+rails at the lowest supply (note 3.19) the code-0 lump at fast_hot centres
+at 15.06 GHz, and the row is met at every corner (CI run of commit 2384ae2).
 
 3.19 Rails at the lowest supply
 -------------------------------
@@ -871,3 +873,49 @@ pair runs took 6 minutes; 2 ns segments at a 2 ps step take about 110 s, and
 the whole-circuit captures were cut from 7 to 5.5 ns, which keeps the trim
 testbench at 9.4 to 11.5 minutes per corner against the 12 allowed.
 
+
+10 Crossings
+============
+
+10.1 Supplies apart (open)
+--------------------------
+
+The first stage of every edge driver runs on vdd_drv while its input edges,
+71 to 154 ps long, come from the baluns on vdd, so a split of the two
+supplies moves the level at which each edge is read. EP against EPN moves by
+about 0.3 ps per mV at typical and 0.5 ps per mV at slow_cold, and the
+trimmed pulse at the slow corners loses 14 to 18 mV per mV of split. At
+60 mV EPN of branches 2 and 3 never fell at slow_cold code 0, and at 20 mV
+the trim at slow_cold gave 0.720 Vpp (``runs/crossings_supply.txt``). The
+datasheet therefore asks for both supplies joined on the board within 4 mV,
+where the specification's rows hold but EP against EPN reaches 5.83 ps at
+slow_cold (``runs/crossings_split_4mv.txt``). Moving the first stage onto
+the baluns' supply would remove the dependence.
+
+10.2 Trim testbench void at the split corners
+---------------------------------------------
+
+With the first model the conduction shift of the 0.238 V branch ran past the
+fit's 25 ps limit at the slow corners with a 20 mV split (29.0 and 27.5 ps
+against 22 and 20 ps with equal supplies), so the testbench stopped. The
+model fitted on neighbouring pairs runs there.
+
+10.3 Skewed process corners (open)
+----------------------------------
+
+The chains are trimmed at the balanced corners, and at the kit's mos_sf and
+mos_fs EP against EPN reaches 14.3 and 21.6 ps and the windows spread by 13.8
+and 15.4 % at code 16. The model's pairs then misplace the picked code by
+one to two codes, and f0 after trim comes out at 7.374 and 6.668 GHz
+(``runs/crossings_skewed.txt``). The cases are listed in ``signoff/pending``.
+A chain trim that includes the skewed corners, or chains whose NOR and NAND
+paths are matched device for device, would be the next attempt.
+
+10.4 Drift after trim
+---------------------
+
+``vw`` is a fraction of vdd and the line runs on vdd, so a part trimmed at
+1.2 V and 27 C drifts by 1.2 to 1.4 % of f0 per 1 % of supply and by -5.4 %
+from 27 to 85 C (``make drift``). The datasheet states the supply and
+temperature bands that hold 4 %. A line whose tau does not follow the supply
+is later work.

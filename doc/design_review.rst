@@ -12,8 +12,9 @@ on the kit before the review. The first transistor-level cut was then
 simulated at the five corners and read against the plan (B1 to B8), three
 cases from a second reading of the plan were checked against it (C1 to C3),
 the revised plan was read once more (D1 to D8), and its hardest budgets were
-tried on copies of the first cut (E1 to E3). No limit of the specification
-was eased.
+tried on copies of the first cut (E1 to E3). Once every part was built, the
+whole design was read again against its runs (F1 to F9). No limit of the
+specification was eased.
 
 Every result below names the testbench or row that made it. All are
 schematic simulations unless the extracted delay line is named. Rows are
@@ -41,7 +42,7 @@ testbench that covers it.
      - serious
      - One inverting pseudo-differential stage per tau.
      - Row ``range_code0`` (``pulse``, f0 of the whole circuit at code 0,
-       every corner). Met at the fast end (``range_code31``), missed at the slow end: 6.65 GHz at slow_hot and 6.68 GHz at slow_cold against 7.3 on the extracted line, because the drawn wiring adds 17 to 21 % to tau at code 0 (design note 1.10).
+       every corner). Met at both ends on the extracted line: 7.71 GHz or more at code 0 and 5.78 GHz or less at code 31 (``range_code31``).
    * - P2
      - A 67 ps pulse fed through fan-out-of-three inverters vanishes after
        two stages at the slow corners.
@@ -49,7 +50,7 @@ testbench that covers it.
      - Only edges are buffered. Pulses are formed in the last driver stage
        at the switch gates (``pulse_gate``, B1).
      - Rows ``branch_gate_swing_*`` at slow_cold (EP peak within its
-       window): 96.0, 97.0 and 94.3 %, met.
+       window): 95.2, 97.4 and 94.4 %, met.
    * - R1
      - An NMOS switch loads rising nodes only, so tau alternates from cell to
        cell and the end-to-end mismatch reaches 30 to 118 %.
@@ -58,7 +59,7 @@ testbench that covers it.
        PMOS-switched cap_cmim at ``vwp`` on the rail that idles high, rails
        swapped between cells, keepers that hold the rails together.
      - ``pulse`` rows on rail skew and rise minus fall at codes 0, 16
-       and 31, every corner, measured on the pulse testbench's own runs. Missed on the extracted line: rail skew up to 4.7, 8.6 and 14.2 ps and rise minus fall up to 8.6, 13.1 and 9.9 ps at codes 0, 16 and 31, worst at slow_cold.
+       and 31, every corner, measured on the pulse testbench's own runs. On the extracted line code 0 meets both (1.5 and 2.5 ps); codes 16 and 31 miss, with rail skew up to 8.3 and 19.8 ps and rise minus fall up to 7.6 and 23.7 ps (design note 1.13).
    * - R2
      - Edges taken from one rail accumulate mismatch along the line
        (3 sigma of 16 % at slow).
@@ -66,7 +67,7 @@ testbench that covers it.
      - Locked rails, each edge the crossing of the rails, baluns sized for
        matching.
      - Rows ``tau_mismatch`` and ``tau_pair_*`` (``tau_mc``, 30 fixed-seed
-       samples). Missed: 11.9 % at three sigma on the extracted line, worst pair 15.0 %.
+       samples). Missed: 10.5 % at three sigma on the extracted line, worst pair 13.96 %, out of reach (F7).
    * - R3
      - A NOR combiner cannot form the pulse within tau at the slow corners.
      - serious
@@ -74,7 +75,8 @@ testbench that covers it.
        fail. The pulse is now formed by a NOR and a NAND per branch whose
        stop inputs lag by about one gate ramp (E1).
      - ``branch`` and ``bridge`` at slow_cold: EP within 10 % of the rail
-       and 0.92 Vpp (row ``bridge_vpp``).
+       (94.4 % or more) and 0.853 Vpp (row ``bridge_vpp``, met at slow_cold,
+       0.769 V at slow_hot).
    * - R4
      - With vdd_drv and the rails up and vdd at 0, undriven edges turn every
        branch on. Rails above vdd_drv forward bias the PMOS wells.
@@ -83,7 +85,7 @@ testbench that covers it.
        latch.
      - Rows ``powerup_output_quiet`` and ``powerup_idle_current`` at every
        corner, permitted order with ``trig`` high. The forbidden order
-       (rails with vdd_drv, vdd off) is printed by ``powerup``. Met at four corners. At slow_cold ngspice stops with "timestep too small" during the vdd ramp, so both rows stand pending there.
+       (rails with vdd_drv, vdd off) is printed by ``powerup``. Met at every corner: at most 1.06 mV and 13.7 uA.
    * - R5
      - ``trig`` high for 300 ps ends the window early and gives 4 or 5 lobes;
        a 300 ps low time shorts lobe 1.
@@ -109,14 +111,14 @@ testbench that covers it.
      - Settling time stated (2 us). The trim procedure waits after each
        write.
      - Row ``dac_settling`` at slow_cold, code 16 to 24 with the idle line as
-       load. 0.76 us at slow_cold, met. Triggers at 200 MHz during the step are not simulated,
+       load. 0.764 us at slow_cold, met. Triggers at 200 MHz during the step are not simulated,
        because 2 us of pulses is far beyond the run time of CI.
    * - R8
      - A load node that idles high keeps charging through the subthreshold
        switch, so the first pulse after a long idle is slow.
      - serious
      - Both plates of every load rest at a full rail while the line is idle.
-     - Row ``idle_time`` on the line alone, bounded time step: 0.83 % at typical, met at typical and fast_hot.
+     - Row ``idle_time`` on the line alone, bounded time step: 0.31 and 0.35 % at typical and fast_hot, met.
    * - R9
      - The decoupling first planned does not fit the core, leaks at fast_hot
        and rings into the next pulse.
@@ -124,7 +126,7 @@ testbench that covers it.
      - Damped thick-oxide MOS with cap_cmim above it, about 10 pF and an
        rppd damping resistor per rail.
      - Rows ``idle_current`` at fast_hot and ``rail_droop`` at every
-       corner. 14.9 uA at fast_hot, met. Rail droop 10.2 to 14.7 %, met.
+       corner. 14.98 uA at fast_hot, met. Rail droop 8.0 to 12.7 %, met.
    * - R10
      - vdd_drv droop stretches the later windows, which a table of the line
        alone does not see.
@@ -132,17 +134,16 @@ testbench that covers it.
      - Windows measured at the switch gates in the whole circuit, per code.
      - Rows ``window_spread_code*`` (``pulse``), the window run of ``trim``
        that gives the model its tau(n, c), and row ``model_agreement``. With
-       the chains trimmed in the whole circuit the spread at code 16 is 1.3
-       to 3.1 %, met; code 0 misses at 21 to 25 %. The model meets 3 % at
-       typical and fast_hot and misses by 4.4 to 5.1 % at slow_cold, slow_hot
-       and fast_cold, through the overlap of neighbouring windows (design
-       note 9.1).
+       the chains trimmed in the whole circuit the spread at code 16 is 1.0
+       to 3.1 %, met; code 0 misses at 21.5 to 25.5 % and code 31 at 6.09
+       and 6.45 % (typical, fast_cold). The model meets 3 % at the picked
+       code at every corner (F1, F2).
    * - R11
      - The short stage loads the end edges unlike the inner ones.
      - minor
      - Every balun output drives the same first driver stage and one kit
        inverter. Each driver chain is sized to its own load after that.
-     - Row ``ep_epn_skew``. Missed: 4.9 to 8.9 ps over the corners.
+     - Row ``ep_epn_skew``. 1.9 to 3.7 ps over the corners, met.
    * - R12
      - 32 codes at 20 s each make the trim testbench 13 minutes per corner.
      - minor
@@ -173,20 +174,20 @@ The first cut was simulated at the five corners and read against the plan.
        branches sized per rail value from a trade curve
        (``runs/branch_trade.txt``).
      - ``bridge`` 0.92 Vpp at slow_cold (row ``bridge_vpp``), whole circuit
-       in row ``vpp_differential``. Met in ``bridge`` at every corner. In the whole circuit 0.64 and 0.65 V at slow_cold and slow_hot, where the trim stays at code 0, and 1.06 to 1.19 V elsewhere.
+       in row ``vpp_differential``. ``bridge`` gives 0.853 V at slow_cold and misses at slow_hot (0.769 V) with its kit-buffer edges; the whole circuit after trim gives 0.864 V at slow_hot, 0.918 V at slow_cold and 1.25 to 1.35 V elsewhere, met (F3).
    * - B2
      - The outputs' low-pass lowers f0 by 7 to 23 % and distorts the
        weights, so the trim cannot reach 7.0 GHz at slow_hot.
      - serious
      - B1, with the amplitude of each branch linear in its rail.
-     - Row ``bridge_f0`` (6.72 to 6.93 GHz over the corners against 6.87 at
-       typical) and ``branch_lobe_per_volt``. The lobe per rail volt spreads by 16.1 % at slow_cold against 10 %, missed, set by the 0.69 V gate (D5).
+     - Row ``bridge_f0`` (7.05 to 7.20 GHz over the corners against 7.05 at
+       typical, met) and ``branch_lobe_per_volt``. The lobe per rail volt spreads by 23.9 % at slow_cold against 10 %, missed, set by the mid-rail gate (D5).
    * - B3
      - Per-cell tau mismatch is 5 % sigma, dominated by the baluns.
      - serious
      - Skewed balun, each edge timed by one strong device split into two
        separately drawn devices; main inverters sized for matching.
-     - Rows ``tau_mismatch`` and ``tau_pair_*``. Missed: 11.9 % at three sigma, worst pair 15.0 %, after three attempts (``runs/line_trade.txt``).
+     - Rows ``tau_mismatch`` and ``tau_pair_*``. Missed: 10.5 % at three sigma, worst pair 13.96 %, after three attempts (``runs/line_trade.txt``), out of reach (F7).
    * - B4
      - The windows at the driver outputs run from 56 to 72 ps in one pulse
        at slow_cold.
@@ -195,16 +196,16 @@ The first cut was simulated at the five corners and read against the plan.
        loads and trimmed over the five corners, five decoupling units on
        vdd_drv.
      - Rows ``window_spread_code0``, ``_code16``, ``_code31`` and
-       ``bridge_window_spread``. The last is met at every corner (3.8 to 5.0 %). The whole-circuit rows miss, 21 to 23 % at code 16.
+       ``bridge_window_spread``. At code 16 the whole circuit gives 1.0 to 3.1 %, met; code 0 misses (21.5 to 25.5 %), and ``bridge`` misses with its kit-buffer edges (8.9 to 12.8 %, design note 3.17).
    * - B5
      - The code range misses at both ends: 62.2 to 63.1 ps at slow_hot code
        0, 73.3 to 74.0 ps at fast_cold code 31.
      - serious
      - Range widened at both ends by the loads and the DAC span.
-     - Rows ``range_code0`` and ``range_code31``. ``range_code31`` met (5.80
-       GHz or less at code 31). ``range_code0`` met at four corners (7.77 GHz
-       at slow_hot) and missed at fast_hot, where 29 ps windows give a
-       degenerate pulse centred at 5.53 GHz (design note 3.18).
+     - Rows ``range_code0`` and ``range_code31``, both met at every corner:
+       7.71 GHz or more at code 0 (15.06 GHz at fast_hot, where the first
+       rails gave a degenerate 5.53 GHz, design note 3.18) and 5.78 GHz or
+       less at code 31.
    * - B6
      - ``rst`` follows ``en`` through a delay chain, so ``en`` falling just
        after an accepted trigger resets the line during the return wave.
@@ -251,7 +252,7 @@ checked on the circuit as it now stands.
        last, and the pulse gates are wired by polarity so that no EP rises
        on it. Rows ``repeat_lobes_fewest``, ``repeat_lobes_most`` and
        ``repeat_tail`` count lobes in every 5 ns period of five pulses at
-       200 MHz until the next trigger, every corner. Met at every corner: six lobes in every period, at most 0.17 % of the peak from 2.4 ns after each trigger until the next.
+       200 MHz until the next trigger, every corner. Met at every corner: six lobes in every period, at most 0.15 % of the peak from 2.4 ns after each trigger until the next.
    * - C2
      - The locked mismatch figure compares only the end cells, so an error
        shared by the end cells cancels.
@@ -263,7 +264,7 @@ checked on the circuit as it now stands.
      - Does not hold for the testbenches as built. The 100 nF sit directly
        on the ideal sources (Section 5 of the architecture), so the sources
        supply every coulomb. ``energy`` also integrates power on the chip
-       side of the bond wires. At typical the ideal sources give 38.95 pJ per pulse and the chip side of the bond wires 38.90 pJ.
+       side of the bond wires. At typical the ideal sources give 39.34 pJ per pulse and the chip side of the bond wires 39.29 pJ.
 
 5 Findings on the revised plan
 ==============================
@@ -297,7 +298,7 @@ The plan as revised after the first cut was read once more.
      - 31 steps of 2.5 % cannot span the corners' spread of tau.
      - serious
      - Step budget 3.5 %, taps equal in log tau.
-     - Row ``trim_step``: 3.88 to 4.51 % over the corners on the extracted
+     - Row ``trim_step``: 4.24 to 4.69 % over the corners on the extracted
        line with taps sized on the worst corner, missed. At least 3.66 % is
        needed at slow_hot with any spacing (design note 2.4).
    * - D4
@@ -306,18 +307,18 @@ The plan as revised after the first cut was read once more.
      - Branch sized from a measured trade curve of Vpp at slow_cold against
        energy at typical.
      - ``runs/branch_trade.txt``: 0.92 Vpp at slow_cold for 24.4 pJ of
-       drive at the chosen point (``bridge``). Row ``energy_per_pulse``. 38.9 pJ at typical, met.
+       drive at the chosen point (``bridge``). Row ``energy_per_pulse``. 39.34 pJ at typical, met.
    * - D5
      - The 0.69 V transmission gate is weakest at slow_cold, so its lobes
        lose about a fifth.
      - serious
      - Rail gates sized at slow_cold.
-     - Rows ``branch_resistance_mid`` and ``branch_lobe_per_volt``. Missed: 50.1 ohm and 16.1 % at slow_cold.
+     - Rows ``branch_resistance_mid`` and ``branch_lobe_per_volt``. Missed: 50.4 ohm and 23.9 % at slow_cold.
    * - D6
      - A stronger branch droops a 6 pF rail by about 23 %.
      - minor
      - About 10 pF per rail.
-     - Row ``rail_droop`` at every corner. Five 41 um plates (12.6 pF) per rail, 10.2 to 14.7 % over the corners, met.
+     - Row ``rail_droop`` at every corner. Five 41 um plates (12.6 pF) per rail, 8.0 to 12.7 % over the corners, met.
    * - D7
      - Three inverters invert, so a pulse gate wired by block names could
        form its pulse on the return wave.
@@ -351,15 +352,15 @@ cut before the rebuild.
        triangles, and the bridge gives 0.48 Vpp.
      - serious
      - Make-before-break: each stop edge delayed by about one gate ramp.
-     - ``bridge`` 0.92 Vpp at slow_cold (row ``bridge_vpp``), EP peaks of
-       94 % or more (rows ``branch_gate_swing_*``).
+     - ``bridge`` 0.853 Vpp at slow_cold (row ``bridge_vpp``), EP peaks of
+       94.4 % or more (rows ``branch_gate_swing_*``).
    * - E2
      - Doubling the cell and a skewed balun still leave 14.6 % on the worst
        pair.
      - serious
      - The trade of worst pair against line energy and slow_hot range is
        recorded for each attempt (``runs/line_trade.txt``).
-     - Three attempts gave 15.4, 21.8 and 14.9 % on the worst pair for 6.1, 10.3 and 10.2 pJ of line energy. Five times the devices would be needed, about 50 pJ, so 6 % is out of reach within the energy row (design note 6.2).
+     - Three attempts gave 15.4, 21.8 and 14.9 % on the worst pair for 6.1, 10.3 and 10.2 pJ of line energy. The split of the variance (F7) puts 6 % at about 3.7 times the timing devices' gate area, so it is out of reach within the energy and range rows (design note 6.2).
    * - E3
      - With the cheapest drive the 0.69 V lobes come out at 30 to 60 % of
        their weight at slow_cold, and f0 with 68 ps windows falls to
@@ -367,5 +368,134 @@ cut before the rebuild.
      - serious
      - Rail gates sized at slow_cold; the ``bridge`` testbench holds f0 at
        every corner.
-     - Rows ``bridge_f0`` (6.72 to 6.93 GHz, within 5 % of 6.87 GHz) and
-       ``bridge_lower_edge`` (4.41 GHz or more), met at every corner.
+     - Rows ``bridge_f0`` (7.05 to 7.20 GHz, within 5 % of 7.05 GHz at
+       typical) and ``bridge_lower_edge`` (4.64 GHz or more), met at every
+       corner.
+
+7 Review of the built specification
+===================================
+
+Every part of the specification was built when the design was read again
+as a whole: the whole circuit at five corners with the delay line drawn and
+extracted, the model and the trim through it, the control logic with its
+flow and the planted faults. ``.ci/run`` on a clean clone was green and
+ended SIGNOFF OPEN. Vpp missed at the slow corners (0.634 V at slow_hot),
+f0 after trim missed at slow_hot and fast_cold (7.39 and 6.69 GHz), the model
+missed the transistors by -4.9 to +5.1 % at three corners, and tau mismatch
+stood at 10.5 % at three sigma. The findings below come from that run's
+outputs and from studies on copies with the extracted line. No limit was
+eased. Figures in the last column come from ``.ci/run`` on a clean clone of commit
+2384ae2 unless they name another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test and result
+   * - F1
+     - The model's window run biased ``vw`` and ``vwp`` through 1 kohm from
+       ideal sources, without the DAC's 3 pF decoupling, so its windows were
+       3 to 6 % short at code 31 and the model's f0 was off by 3 to 6 % at
+       codes it was never judged on.
+     - serious
+     - The window run holds ``vw`` and ``vwp`` on the DAC's own 3 pF
+       cap_cmim through 100 ohm; the DAC's settling stays with
+       ``dac_settling``.
+     - Rows ``window_tau_trimmed`` (window run against the whole circuit at
+       the picked code, 1 %), ``model_agreement_minus3`` and
+       ``model_agreement_plus3`` (3 %). The window run lies within -0.95 to
+       -0.06 % of the whole circuit, met. Three codes above the pick the model
+       is within 2.84 %, met; three codes below it misses at slow_hot
+       (-3.79 % at code 1) and meets elsewhere.
+   * - F2
+     - The model summed independent lobes, but at the slow corners'
+       trimmed codes neighbouring windows overlap by about 50 ps and the
+       branches fight through the bridge. Its f0 lay 4.4 to 4.9 % low and
+       its Vpp 73 to 76 % high there, so the search picked code 3 at
+       slow_hot.
+     - serious
+     - Each branch's start, end and amplitude from block runs of its
+       neighbouring pairs of opposite sign with their chains and pulse
+       gates (design note 9.1).
+     - Rows ``model_agreement``, ``f0_trimmed`` and ``model_vpp_agreement``
+       (10 %). f0 after trim 6.846 to 7.148 GHz, the model within -1.64 to
+       +2.24 % and its Vpp within -4.4 to +8.2 %, all met. The pairs overlap
+       by less than the whole circuit, and a copy timed exactly to it put the
+       model 5.6 % low at slow_hot (design note 9.1, ``runs/model_forms.txt``).
+   * - F3
+     - Vpp at the slow corners, 0.634 V at slow_hot code 3: the PMOS-only
+       gates of the 1.0 V rails lacked drive.
+     - serious
+     - Rails at 0.238, 0.745 and 1.08 V, the weights times the lowest
+       supply, set once in ``benches/rails.sp`` (design note 3.19).
+     - Rows ``vpp_differential``, ``vpp_stretch``, ``energy_per_pulse`` and
+       the off gates' leakage in ``bridge_after_pulse``, ``repeat_tail``,
+       ``idle_current`` and ``powerup``. 0.864 V at slow_hot, 0.918 V at
+       slow_cold and 1.246 V at typical, met; 39.34 pJ, met with 0.66 pJ to
+       spare; after-pulse 0.16 to 0.23 %, tail at most 0.15 %, idle current
+       14.98 uA and power-up at most 1.06 mV and 13.7 uA, all met.
+   * - F4
+     - f0 after trim drifts with supply and temperature, since ``vw`` is a
+       fraction of vdd and the line runs on vdd.
+     - serious
+     - Stated in the datasheet. A supply-independent line is later work.
+     - ``make drift`` (``runs/drift.txt``): at code 14, f0 6.004 GHz at
+       1.08 V and 7.798 GHz at 1.32 V, 7.279 GHz at -20 C and 6.588 GHz at
+       85 C. Within 4 % of 7.0 GHz from 1.169 to 1.245 V and from -20 C to
+       about 65 C.
+   * - F5
+     - vdd and vdd_drv were never set apart, though the balun edges on vdd
+       feed first stages on vdd_drv.
+     - serious
+     - The datasheet states one source for both, joined on the board within
+       4 mV, and vdd_drv never below the top rail.
+     - Split crossings of ``pulse``, ``trim`` and ``powerup``
+       (``runs/crossings_supply.txt``). A split moves EP against EPN by 0.3
+       to 0.5 ps per mV, and at 20 mV the trim at slow_cold gives 0.720 Vpp.
+       At 4 mV (``runs/crossings_split_4mv.txt``) the trim gives 6.96 to
+       7.08 GHz and 0.851 to 1.254 Vpp, met, and power-up is met; EP against
+       EPN reaches 5.83 ps at slow_cold and the model's Vpp 14.0 % there,
+       listed in ``signoff/pending``. Moving the drivers' first stage onto
+       the baluns' supply is needed before a larger split.
+   * - F6
+     - The skewed process corners were never run, though the design leans on
+       PMOS against NMOS balance.
+     - serious
+     - Run once outside CI; misses listed.
+     - ``pulse``, ``branch`` and ``trim`` at mos_sf and mos_fs, 27 C,
+       1.2 V (``runs/crossings_skewed.txt``). The trim gives 7.374 GHz at
+       mos_sf and 6.668 GHz at mos_fs, the model 5.44 % under and 6.64 % over
+       the transistors, and the windows spread by 13.8 and 15.4 % at code 16;
+       listed in ``signoff/pending``.
+   * - F7
+     - The mismatch note costed 6 % as five times the devices, but the kit
+       draws length and width errors per instance whatever the size.
+     - serious
+     - ``tau_mismatch`` is out of reach within the energy and range rows with
+       three recorded attempts, and locked so.
+     - ``tau_mc`` and ``tau_pair_*`` still run and printed: 10.5 % at three
+       sigma, worst pair 13.96 %. The split
+       (``make mismatch-split``, ``runs/line_trade.txt``): threshold and
+       mobility terms alone give a worst pair of 11.28 %, length and width
+       terms alone 11.62 % with 62 % of the neighbouring variance (design
+       note 6.2).
+   * - F8
+     - This table carried stale figures (11.9 % where the run gave 10.5 %).
+     - minor
+     - Every figure from the last run, naming it.
+     - This document, from ``.ci/run`` on a clean clone of commit 2384ae2.
+   * - F9
+     - The window rows sat at codes 0, 16 and 31, but the corners run at
+       codes 4 to 7 and 21 to 25 after trim.
+     - minor
+     - The trim testbench prints the window spread and the neighbouring
+       overlap at the picked code. Chains trimmed with the corners' own codes
+       were tried three times and not kept (design note 3.20).
+     - Row ``window_spread_trimmed`` (6 %). 2.1 to 4.7 % at typical and the
+       fast corners, met; 16.4 % at slow_cold code 7 and 18.3 % at slow_hot
+       code 4, where neighbouring gates overlap by 50 ps, missed after three
+       chain trims with the corners' own codes (design note 3.20).

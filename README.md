@@ -27,25 +27,25 @@ vm1..vm6 --> 6 rail_filters --> bridge_branch_low, _mid, _high (one gate per sid
 ## Results
 
 The table below gives the figures against the specification's rows. They
-come from `signoff run signoff/korlith.toml` in `make test` at commit 76b10a0
-on 2026-12-22, and `.ci/run` on a clean clone of commit 8acbbfb gave the same
-figures in 1135 s on 8 cores (output in `runs/ci_2026-12-22.txt`). Every
-whole-circuit testbench simulates the extracted delay line with the
-schematics of the other blocks; the model's figures are marked. Rows that
-are not met stand in `signoff/pending` with their reason.
+come from `.ci/run` on a clean clone of commit 2384ae2 on 2026-12-23
+(`signoff run signoff/korlith.toml`, 1305 s on 8 cores, output in
+`runs/ci_2026-12-23.txt`). Every whole-circuit testbench simulates the
+extracted delay line with the schematics of the other blocks; the model's
+figures are marked. Rows that are not met stand in `signoff/pending` with
+their reason.
 
 | specification row | limit | result | worst corner | status |
 |---|---|---|---|---|
 | pulse function, typical (`pulse`) | 6 alternating lobes at code 16 | 6 | typical | met |
 | pulse function, every corner (`pulse`) | 6 alternating lobes at code 16 | 6 at all five corners | | met |
-| f0 at the code the model's trim search picks (`trim`) | 6.72 to 7.28 GHz | 6.69 to 7.39 GHz; met at typical (7.01), slow_cold (7.26) and fast_hot (6.80) | slow_hot | missed, pending |
-| differential output (`trim`) | at least 0.8 Vpp | 0.634 V at slow_hot and 0.659 V at slow_cold, 1.09 to 1.22 V elsewhere | slow_hot | missed, pending |
-| stretch: differential output (`trim`) | 1.2 Vpp at typical | 1.093 V | typical | missed (stretch) |
-| 10 dB bandwidth (`trim`) | at least 3.5 GHz | 4.49 to 4.72 GHz | fast_cold | met |
-| idle supply current (`idle`) | at most 20 uA | 14.9 uA | fast_hot | met |
-| energy per pulse at 200 MHz (`energy`) | at most 40 pJ | 38.6 pJ | typical | met |
+| f0 at the code the model's trim search picks (`trim`) | 6.72 to 7.28 GHz | 6.846 to 7.148 GHz | slow_hot | met |
+| differential output (`trim`) | at least 0.8 Vpp | 0.864 V at slow_hot, 0.918 V at slow_cold, 1.25 to 1.35 V elsewhere | slow_hot | met |
+| stretch: differential output (`trim`) | 1.2 Vpp at typical | 1.246 V | typical | met (stretch) |
+| 10 dB bandwidth (`trim`) | at least 3.5 GHz | 4.67 to 4.81 GHz | fast_cold | met |
+| idle supply current (`idle`) | at most 20 uA | 14.98 uA | fast_hot | met |
+| energy per pulse at 200 MHz (`energy`) | at most 40 pJ | 39.34 pJ | typical | met |
 | tau mismatch, 3 sigma before trim (`tau_mc`) | at most 6 % | 10.5 % (30 samples); worst of the fifteen pairs 13.96 % | typical | out of reach after three attempts, pending |
-| model against transistors (`trim`) | within 3 % | 0.01 % at typical, 2.97 % at fast_hot, -4.91 % at slow_hot, -4.38 % at slow_cold, +5.13 % at fast_cold | fast_cold | missed, pending |
+| model against transistors at the picked code (`trim`) | within 3 % | -1.64 to +2.24 % | fast_cold | met |
 | control logic bench (`logic`) | no failure | 0 failures | | met |
 | reset test (`logic`) | no unknown output | 0 | | met |
 | flow of `trim_ctrl`, setup and hold slack (`flow`) | at least 0 ns | 20.01 ns and 0.127 ns, slow and fast corners with a 5 % derate | | met |
@@ -53,33 +53,37 @@ are not met stand in `signoff/pending` with their reason.
 
 The drawn delay line passes the kit's DRC with no error and LVS, and its own
 row is met at every corner; `signoff run signoff/delay_line.toml` in the same
-`make test` ends SIGNOFF PASS. All three planted faults of the macro's
-configuration (a branch wired with the wrong polarity, a DAC select line
-swapped, a serial word applied before `csb` rises) are caught, and the
-layout fault of the drawn line is caught by LVS.
+run ends SIGNOFF PASS. All three planted faults of the macro's configuration
+(a branch wired with the wrong polarity, a DAC select line swapped, a serial
+word applied before `csb` rises) are caught, and the layout fault of the
+drawn line is caught by LVS. The macro's configuration ends SIGNOFF OPEN:
+every item that fails is in `signoff/pending`.
 
 The table below gives the pulse of the whole circuit at the code that the
-model's trim search picks (`trim`), f0 at codes 0 and 31 (`pulse`) and the
-model's error, per corner, from the same run.
+model's trim search picks (`trim`), the model's f0 error there and three
+codes either side, the spread of the six windows at that code, and f0 at
+codes 0 and 31 (`pulse`), per corner, from the same run.
 
-| corner | code picked | f0, GHz | Vpp, V | 10 dB bandwidth, GHz | model error, % | f0 at code 0, GHz | f0 at code 31, GHz |
-|---|---|---|---|---|---|---|---|
-| typical | 14 | 7.01 | 1.093 | 4.72 | 0.01 | 11.61 | 4.00 |
-| slow_cold | 6 | 7.26 | 0.659 | 4.54 | -4.38 | 7.82 | 2.77 |
-| slow_hot | 3 | 7.39 | 0.634 | 4.61 | -4.91 | 7.77 | 2.59 |
-| fast_hot | 22 | 6.80 | 1.153 | 4.54 | 2.97 | 5.53 | 5.34 |
-| fast_cold | 26 | 6.69 | 1.219 | 4.49 | 5.13 | 16.49 | 5.80 |
+| corner | code picked | f0, GHz | Vpp, V | 10 dB bandwidth, GHz | model error, % | at code - 3 / + 3, % | window spread, % | f0 at code 0 / 31, GHz |
+|---|---|---|---|---|---|---|---|---|
+| typical | 14 | 6.965 | 1.246 | 4.81 | +1.64 | +0.09 / +2.84 | 2.1 | 11.45 / 3.98 |
+| slow_cold | 7 | 7.010 | 0.918 | 4.77 | -0.34 | -2.26 / +1.72 | 16.4 | 7.78 / 2.75 |
+| slow_hot | 4 | 7.148 | 0.864 | 4.78 | -1.64 | -3.79 / +0.37 | 18.3 | 7.71 / 2.57 |
+| fast_hot | 21 | 6.965 | 1.272 | 4.72 | +0.90 | +0.63 / +1.21 | 2.9 | 15.06 / 5.32 |
+| fast_cold | 25 | 6.846 | 1.346 | 4.67 | +2.24 | +2.13 / +2.31 | 4.7 | 16.25 / 5.78 |
 
 The rows of the project's own that still miss are listed in
-`signoff/pending`. The largest are the spread of the six windows at code 0
-(21 to 25 % against 6 %), the rail skew of the line at codes 16 and 31 (up
-to 19.8 ps against 3 ps), f0 at code 0 at fast_hot (5.53 GHz against 7.3 GHz,
-a degenerate pulse of 29 ps windows) and the largest trim step (3.88 to
-4.51 % against 3.5 %, out of reach on this line). On the model, the trim
-over 200 parts per corner puts every part within 4 % of 7.0 GHz
-(`make yield`, `runs/yield.txt`), and a 200 MHz train keeps f0 within
-0.003 GHz of the single pulse (`make spectra`, `runs/spectra.txt`). The
-datasheet is `doc/datasheet.rst`.
+`signoff/pending`. The largest are the spread of the six windows at the slow
+corners' trimmed codes (16 to 18 % against 6 %) and at code 0 (21 to 25 %),
+the rail skew of the line at codes 16 and 31 (up to 19.8 ps against 3 ps),
+the model three codes below the pick at slow_hot (-3.79 % against 3 %), and
+the largest trim step (4.24 to 4.69 % against 3.5 %, out of reach on this
+line). Energy leaves 0.66 pJ under its row. After a trim at 1.2 V and 27 C,
+f0 stays within 4 % of 7.0 GHz from 1.169 to 1.245 V and from -20 C to about
+65 C (`make drift`, `runs/drift.txt`), and `vdd` and `vdd_drv` must be joined
+on the board within 4 mV. On the model, the trim over 200 parts per corner
+puts every part within 4 % of 7.0 GHz (`make yield`, `runs/yield.txt`, parameters of the same run), and a 200 MHz train keeps f0 within 0.003 GHz of the single pulse
+(`make spectra`, `runs/spectra.txt`). The datasheet is `doc/datasheet.rst`.
 
 ## Set-up and use
 
@@ -99,8 +103,13 @@ tables in `tables/` and the tau against `vw` sweep of the extracted line),
 `make taps` (the DAC string from the sweep), `make review CORNER=typical`
 (the testbenches of the design review, output kept in `runs/`), `make
 crossings` (each block's shortest testbench at the crossing corners of
-`benches/crossings.toml`, output kept in `runs/crossings.txt`) and `make
-chain-trim` (the edge-driver chains trimmed in the whole circuit).
+`benches/crossings.toml`, output kept in `runs/crossings.txt`), `make
+chain-trim` (the edge-driver chains trimmed in the whole circuit), `make
+drift` (the typical part at its trimmed code over supply and temperature),
+`make split-crossings`, `make skewed-crossings` and `make crossing-trims`
+(vdd and vdd_drv apart, and the kit's mos_sf and mos_fs corners), and `make
+mismatch-split` (the mismatch of the line split into threshold and geometry
+terms). Their records are kept in `runs/`.
 
 ## Tools
 
