@@ -871,7 +871,10 @@ rail's gain to 1.4 and 2.6 per rail volt, so each pair is fitted on its own
 and the two amplitudes are averaged. With 3 ns segments at a 1 ps step the
 pair runs took 6 minutes; 2 ns segments at a 2 ps step take about 110 s, and
 the whole-circuit captures were cut from 7 to 5.5 ns, which keeps the trim
-testbench at 9.4 to 11.5 minutes per corner against the 12 allowed.
+testbench at 9.4 to 11.5 minutes per corner against the 12 allowed when it
+runs alone. In CI, where every core is busy, it takes 11.3 to 12.5 minutes
+(slow_cold the longest, 462 s of it in the window run), and CI as a whole
+finishes in about 20 minutes (``runs/ci_wall_time.txt``).
 
 
 10 Crossings

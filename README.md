@@ -28,8 +28,9 @@ vm1..vm6 --> 6 rail_filters --> bridge_branch_low, _mid, _high (one gate per sid
 
 The table below gives the figures against the specification's rows. They
 come from `.ci/run` on a clean clone of commit 2384ae2 on 2026-12-23
-(`signoff run signoff/korlith.toml`, 1305 s on 8 cores, output in
-`runs/ci_2026-12-23.txt`). Every whole-circuit testbench simulates the
+(`signoff run signoff/korlith.toml`, 1305 s on 8 cores), and `.ci/run` on a
+clean clone of 11b44b9, which adds only documents and run records, gave the
+same figures in 1211 s (output in `runs/ci_2026-12-23.txt`). Every whole-circuit testbench simulates the
 extracted delay line with the schematics of the other blocks; the model's
 figures are marked. Rows that are not met stand in `signoff/pending` with
 their reason.
