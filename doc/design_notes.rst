@@ -822,7 +822,12 @@ from the pair with its successor and its amplitude as the mean of the two,
 fitted with a small cost on every shift (form D). It meets 3 % at the picked
 code at every corner, -1.64 to +2.24 %, and its Vpp lies within 8.2 %. The
 trim testbench also scores the model three codes either side, where slow_hot
-code 1 gives -3.79 %.
+code 1 gives -3.79 % against 3 %. Four pair forms were scored there
+(``runs/model_forms.txt``): every shift free with one amplitude per branch
+(form B) gave -6.50 %, each pair fitted on its own (form C) -2.41 % but a
+fit that ran to its limit at typical, the same with a cost on every shift
+(form D, kept) -3.79 %, and the pairs timed to the whole circuit (form E)
+-7.74 %, so ``model_agreement_minus3`` stays open at slow_hot.
 
 The pairs are driven from one kit buffer per edge and overlap by 16 to 41 ps
 at slow_hot, where the whole circuit overlaps by 41 to 50 ps. A copy that
