@@ -17,20 +17,13 @@ CODES = 32
 WINDOWS = 6
 SIGNS = (1, -1, 1, -1, 1, -1)
 RAILS = environment.branch_rails()
-FORMAT = 2
+FORMAT = 3
 SLOT_PS = 6000.0
 LEAD_PS = 1000.0
 
 
 class ModelError(RuntimeError):
     pass
-
-
-@dataclass(frozen=True)
-class Branch:
-    gain: float          # lobe amplitude per rail volt
-    start_ps: float      # conduction starts this much after EP(n) rises
-    end_ps: float        # and ends this much after the next window opens
 
 
 @dataclass(frozen=True)
@@ -52,48 +45,63 @@ class Response:
 @dataclass(frozen=True)
 class Parameters:
     step_ps: float
-    branches: tuple                      # Branch of windows 1 to 6
+    share: float                         # a switch conducts while EP is above this share of its swing
+    conductance: tuple                   # of branches 1 to 6, in units of the antenna load
     response: Response
     d0_ps: np.ndarray                    # per code
-    tau_ps: np.ndarray                   # code by window
-    ramp_ps: np.ndarray                  # code by edge, the full linear ramp of EP(1..6) and es6
+    tau_ps: np.ndarray                   # code by window, start to start
+    width_ps: np.ndarray                 # code by window, EP rise to EP fall at half swing
+    rise_ps: np.ndarray                  # code by window, full linear ramp of the EP rise
+    fall_ps: np.ndarray                  # code by window, full linear ramp of the EP fall
     source: str = field(default="")
 
     def with_tau(self, tau_ps):
-        return replace(self, tau_ps=np.asarray(tau_ps, dtype=float))
+        """The same part with other windows. Each EP stops on the edge that
+        starts the next window, so a width moves with its tau."""
+        tau_ps = np.asarray(tau_ps, dtype=float)
+        return replace(self, tau_ps=tau_ps, width_ps=np.asarray(self.width_ps) + tau_ps - np.asarray(self.tau_ps))
 
 
 # ==== Parameter file ==========================================================
+TABLES = ("tau_ps", "width_ps", "rise_ps", "fall_ps")
+
+
 def write_parameters(path, parameters):
     """Write the file that korlith_model reads at time 0."""
-    tau = np.asarray(parameters.tau_ps, dtype=float)
-    ramp = np.asarray(parameters.ramp_ps, dtype=float)
     d0 = np.asarray(parameters.d0_ps, dtype=float)
-    if tau.shape != (CODES, WINDOWS) or ramp.shape != (CODES, WINDOWS + 1) or d0.shape != (CODES,):
-        raise ModelError("parameter tables must hold 32 codes of 6 windows and 7 ramps")
-    if len(parameters.branches) != WINDOWS:
-        raise ModelError(f"the model needs {WINDOWS} branches, not {len(parameters.branches)}")
-    numbers = [parameters.step_ps, *tau.ravel(), *ramp.ravel(), *d0,
+    tables = [np.asarray(getattr(parameters, name), dtype=float) for name in TABLES]
+    if d0.shape != (CODES,) or any(table.shape != (CODES, WINDOWS) for table in tables):
+        raise ModelError("parameter tables must hold 32 codes of 6 windows")
+    if len(parameters.conductance) != WINDOWS:
+        raise ModelError(f"the model needs {WINDOWS} branches, not {len(parameters.conductance)}")
+    numbers = [parameters.step_ps, parameters.share, *d0, *parameters.conductance,
                *parameters.response.feedback, *parameters.response.feedforward]
-    numbers += [value for branch in parameters.branches for value in (branch.gain, branch.start_ps, branch.end_ps)]
+    numbers += [value for table in tables for value in table.ravel()]
     if not all(math.isfinite(value) for value in numbers):
         raise ModelError("a model parameter is not a finite number")
-    if np.any(tau <= 0):
+    tau, width, rise, fall = tables
+    if np.any(tau <= 0) or np.any(width <= 0):
         raise ModelError("a window of the model is not positive")
+    if np.any(rise < 0) or np.any(fall < 0) or not 0.0 <= parameters.share < 1.0:
+        raise ModelError("a ramp is negative or the conduction share lies outside 0 to 1")
+    if any(value < 0 for value in parameters.conductance):
+        raise ModelError("a branch conductance is negative")
     lines = [f"# written by python3 -m korlith.trimbench{': ' + parameters.source if parameters.source else ''}",
              f"korlith_model_parameters {FORMAT}",
              f"step_fs {1e3 * parameters.step_ps:.6g}",
+             f"share {parameters.share:.6g}",
              f"branches {WINDOWS}"]
-    for number, branch in enumerate(parameters.branches, 1):
-        lines.append(f"branch {number} {branch.gain:.8g} {branch.start_ps:.6g} {branch.end_ps:.6g}")
+    for number, value in enumerate(parameters.conductance, 1):
+        lines.append(f"branch {number} {value:.8g}")
     response = parameters.response
     lines.append(f"filter {len(response.feedback)} {len(response.feedforward) - 1}")
     lines.append("feedback " + " ".join(f"{value:.12g}" for value in response.feedback))
     lines.append("feedforward " + " ".join(f"{value:.12g}" for value in response.feedforward))
     lines.append(f"codes {CODES}")
+    lines.append("# code d0  tau 1..6  width 1..6  rise 1..6  fall 1..6, ps")
     for code in range(CODES):
-        lines.append(f"code {code} {d0[code]:.6g}  " + " ".join(f"{value:.6g}" for value in tau[code])
-                     + "  " + " ".join(f"{value:.6g}" for value in ramp[code]))
+        lines.append(f"code {code} {d0[code]:.6g}" + "".join("  " + " ".join(f"{value:.6g}" for value in table[code])
+                                                          for table in tables))
     lines.append("end")
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)
@@ -160,7 +168,7 @@ def code_captures(program, parameters, folder, name="model", rails=RAILS):
     return slots
 
 
-# ==== Window source ============================================================
+# ==== Branch conduction =========================================================
 def ramp(time, centre, width):
     if width <= 0:
         return (time >= centre).astype(float)
@@ -168,27 +176,42 @@ def ramp(time, centre, width):
 
 
 def window(time, start, stop, rise, fall):
-    """g(t): linear ramps centred on start and stop, as korlith_model forms them."""
+    """g(t): linear ramps centred on start and stop."""
     return ramp(time, start, rise) * (1.0 - ramp(time, stop, fall))
+
+
+def conduction(time, start, rise, stop, fall, share):
+    """Share of a branch's conductance while EP, a trapezoid through its half
+    crossings at start and stop, stays above share of its swing; as
+    korlith_model forms it."""
+    up = ramp(time, start + share / 2 * rise, (1.0 - share) * rise)
+    down = 1.0 - ramp(time, stop - share / 2 * fall, (1.0 - share) * fall)
+    return np.minimum(up, down)
+
+
+def drive(conducting, conductance, rails=RAILS):
+    """Open-circuit drive of the bridge: the rails weighted by the branches'
+    conductances against the load, six rows of conduction in."""
+    conductance = np.asarray(conductance, dtype=float)[:, None]
+    weights = np.asarray(SIGNS, dtype=float)[:, None] * np.asarray(rails, dtype=float)[:, None]
+    return (weights * conductance * conducting).sum(axis=0) / (1.0 + (conductance * conducting).sum(axis=0))
 
 
 # ==== Difference equation ======================================================
 def filtered(numerator, denominator, source):
     """Direct-form difference equation, denominator[0] = 1."""
-    source = np.asarray(source, dtype=float)
-    output = np.zeros_like(source)
-    numerator = list(numerator)
-    denominator = list(denominator)
-    for index in range(source.size):
+    values = np.asarray(source, dtype=float).tolist()
+    numerator = [float(value) for value in numerator]
+    feedback = [float(value) for value in denominator[1:]]
+    output = [0.0] * len(values)
+    for index in range(len(values)):
         total = 0.0
-        for lag, weight in enumerate(numerator):
-            if index - lag >= 0:
-                total += weight * source[index - lag]
-        for lag in range(1, len(denominator)):
-            if index - lag >= 0:
-                total -= denominator[lag] * output[index - lag]
+        for lag, weight in enumerate(numerator[:index + 1]):
+            total += weight * values[index - lag]
+        for lag, weight in enumerate(feedback[:index], 1):
+            total -= weight * output[index - lag]
         output[index] = total
-    return output
+    return np.array(output)
 
 
 def fit_response(source, output, poles=2, zeros=2, rounds=12):
@@ -258,15 +281,17 @@ def read_parameters(path):
     take(str(FORMAT))
     take("step_fs")
     step_ps = number() / 1e3
+    take("share")
+    share = number()
     take("branches")
     if int(number()) != WINDOWS:
         raise ModelError(f"{path} does not hold {WINDOWS} branches")
-    branches = []
+    conductance = []
     for index in range(1, WINDOWS + 1):
         take("branch")
         if int(number()) != index:
             raise ModelError(f"{path} lists branches out of order")
-        branches.append(Branch(*(number() for _ in range(3))))
+        conductance.append(number())
     take("filter")
     poles, zeros = int(number()), int(number())
     take("feedback")
@@ -276,14 +301,15 @@ def read_parameters(path):
     take("codes")
     if int(number()) != CODES:
         raise ModelError(f"{path} does not hold {CODES} codes")
-    d0, tau, ramps = np.zeros(CODES), np.zeros((CODES, WINDOWS)), np.zeros((CODES, WINDOWS + 1))
+    d0 = np.zeros(CODES)
+    tables = {name: np.zeros((CODES, WINDOWS)) for name in TABLES}
     for code in range(CODES):
         take("code")
         if int(number()) != code:
             raise ModelError(f"{path} lists codes out of order")
         d0[code] = number()
-        tau[code] = [number() for _ in range(WINDOWS)]
-        ramps[code] = [number() for _ in range(WINDOWS + 1)]
+        for name in TABLES:
+            tables[name][code] = [number() for _ in range(WINDOWS)]
     take("end")
-    return Parameters(step_ps=step_ps, branches=tuple(branches), response=Response(feedback, feedforward),
-                      d0_ps=d0, tau_ps=tau, ramp_ps=ramps)
+    return Parameters(step_ps=step_ps, share=share, conductance=tuple(conductance),
+                      response=Response(feedback, feedforward), d0_ps=d0, **tables)

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import branch_run, model, spectrum, spice, switch_windows, trim, waveform
+from . import core_fit, environment, model, spectrum, spice, switch_windows, trim, waveform
 
 ROOT = spice.ROOT
 WEIGHTS = (0.22, -0.69, 1.0, -1.0, 0.69, -0.22)
@@ -22,7 +22,6 @@ FIRST_TRIGGER_NS = 2.0
 TRIGGER_HALF_NS = 0.05
 DAC = ROOT / "circuits" / "trim_dac.sp"
 AROUND = 3
-PAIR_TAU_PS = 66.0
 
 # The window run holds vw and vwp on the DAC's own 3 pF and feeds them
 # through 100 ohm, so each step settles (0.3 ns) long before the next
@@ -117,7 +116,8 @@ def dac_decoupling():
 
 
 def window_table(folder, table):
-    """Start of every window at the switch gates and its ramp, one trigger per vw step."""
+    """Start and stop of every window at the switch gates with their ramps,
+    and the antenna, one trigger per vw step."""
     times = [FIRST_TRIGGER_NS + PERIOD_NS * index for index in range(len(WINDOW_CODES))]
     vw_points, vwp_points = [], []
     for index, code in enumerate(WINDOW_CODES):
@@ -145,19 +145,25 @@ def window_table(folder, table):
              reset_state("xcore"),
              f".tran 2p {stop:.3f}n 0 50p",
              ".control", "set num_threads=1",
-             "save " + " ".join(WINDOW_NODES) + " vdd_drv",
+             "save " + " ".join(WINDOW_NODES) + " vdd_drv antp antn",
              "run", "let half = v(vdd_drv)[0] / 2",
              "wrdata gates.txt " + " ".join(f"v({node})" for node in WINDOW_NODES) + " v(vdd_drv)"]
     for index in range(len(WINDOW_CODES)):
         for edge in range(7):
             lines.append(f"meas tran edge_{index}_{edge} when v({WINDOW_NODES[edge]})=half rise={index + 1}")
             lines.append(f"echo \"EDGE {index} {edge} $&edge_{index}_{edge}\"")
-    lines += [".endc", ".end"]
+        for edge in range(6):
+            lines.append(f"meas tran stop_{index}_{edge} when v({WINDOW_NODES[edge]})=half fall={index + 1}")
+            lines.append(f"echo \"STOP {index} {edge} $&stop_{index}_{edge}\"")
+    lines += ["let vant = v(antp) - v(antn)", "linearize vant", "wrdata antenna.txt vant", ".endc", ".end"]
     log = spice.run("\n".join(lines), folder / "windows")
     edges = np.full((len(WINDOW_CODES), 7), np.nan)
     for index, edge, value in re.findall(r"^EDGE (\d+) (\d+) (\S+)$", log, re.M):
         edges[int(index), int(edge)] = float(value)
-    if not np.all(np.isfinite(edges)):
+    stops = np.full((len(WINDOW_CODES), 6), np.nan)
+    for index, edge, value in re.findall(r"^STOP (\d+) (\d+) (\S+)$", log, re.M):
+        stops[int(index), int(edge)] = float(value)
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(stops))):
         raise spice.SimulationError("an edge of the window run was not found")
     for index, moment in enumerate(times):
         if not (moment * 1e-9 < edges[index, 0] < (moment + PERIOD_NS / 2) * 1e-9):
@@ -167,18 +173,24 @@ def window_table(folder, table):
     for index in range(len(WINDOW_CODES)):
         for edge in range(7):
             ramps[index, edge] = ramp_width(gates["x"], gates[f"gate{edge}"], edges[index, edge], gates["supply"][0])
+    falls = np.zeros_like(stops)
+    for index in range(len(WINDOW_CODES)):
+        for edge in range(6):
+            falls[index, edge] = ramp_width(gates["x"], gates[f"gate{edge}"], stops[index, edge], gates["supply"][0],
+                                            rising=False)
     delays = edges[:, 0] - (np.array(times) + TRIGGER_HALF_NS) * 1e-9
-    return edges, ramps, delays
+    return edges, ramps, delays, stops, falls
 
 
-def ramp_width(time, voltage, middle, supply, span=5e-12):
+def ramp_width(time, voltage, middle, supply, span=5e-12, rising=True):
     """Full swing over the slope at the half crossing: the width of the linear
     ramp that EP follows there. A window shorter than its ramps leaves a
     triangle that never reaches 90 %, so no 10-90 % time is taken."""
     before, after = np.interp([middle - span, middle + span], time, voltage)
-    slope = (after - before) / (2 * span)
+    slope = (after - before) / (2 * span) * (1 if rising else -1)
     if not slope > 0:
-        raise spice.SimulationError(f"the gate crossing half swing at {middle * 1e9:.3f} ns does not rise")
+        raise spice.SimulationError(f"the gate crossing half swing at {middle * 1e9:.3f} ns does not "
+                                    + ("rise" if rising else "fall"))
     return supply / slope
 
 
@@ -229,23 +241,21 @@ def whole_circuit(folder, code, name="pulse"):
     return spectrum.measure(time, voltage), waveform.lobes(voltage), (starts, stops)
 
 
-def pair_spacing(widths):
-    """Window spacings that the neighbouring pairs are driven with: those of
-    the code whose mean tau is nearest the operating tau of every corner."""
-    code = int(np.argmin(np.abs(widths.mean(axis=1) - PAIR_TAU_PS * 1e-12)))
-    return code, 1e12 * widths[code]
-
-
-def model_parameters(folder, edges, ramps, delays):
-    """Block runs into the parameter file of korlith_model."""
-    widths = widths_by_code(np.diff(edges, axis=1))
-    pair_code, spacing = pair_spacing(widths)
-    records = branch_run.simulate(folder, preamble(folder), spacing)
-    response, branches, errors = branch_run.fit(records)
-    parameters = model.Parameters(step_ps=branch_run.STEP_PS, branches=branches, response=response,
-                                  d0_ps=1e12 * by_code(delays), tau_ps=1e12 * widths, ramp_ps=1e12 * by_code(ramps),
+def model_parameters(folder, run):
+    """The window run into the parameter file of korlith_model: the EP
+    trapezoids per code, then conduction and h_out fitted on its antenna."""
+    edges, rises, delays, stops, falls = run
+    tau = widths_by_code(np.diff(edges, axis=1))
+    overlap = by_code(stops - edges[:, 1:]) * 1e12
+    time, voltage = spectrum.read_capture(folder / "windows" / "antenna.txt")
+    found = core_fit.records(time, voltage, edges[:, :6], rises[:, :6], stops, falls)
+    result = core_fit.fit(found)
+    parameters = model.Parameters(step_ps=core_fit.STEP_PS, share=result.share, conductance=result.conductance,
+                                  response=result.response, d0_ps=1e12 * by_code(delays), tau_ps=1e12 * tau,
+                                  width_ps=1e12 * tau + overlap, rise_ps=1e12 * by_code(rises[:, :6]),
+                                  fall_ps=1e12 * by_code(falls),
                                   source=f"trim testbench at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}")
-    return parameters, errors, pair_code
+    return parameters, result
 
 
 def model_search(folder, parameters):
@@ -304,10 +314,10 @@ def main(arguments=None):
     clock = Clock()
     table = dac_table(folder)
     clock.lap("DAC table")
-    edges, ramps, delays = window_table(folder, table)
+    run = window_table(folder, table)
     clock.lap("window run")
-    parameters, errors, pair_code = model_parameters(folder, edges, ramps, delays)
-    clock.lap("branch and pair runs with fits")
+    parameters, fitted = model_parameters(folder, run)
+    clock.lap("model fit")
 
     # search on the model, then the transistors at its code and three codes either side
     # A part whose range misses the target fails its trim. The testbench
@@ -339,7 +349,7 @@ def main(arguments=None):
     print(f"code = {code}")
     print(f"target_in_range = {int(result is not None)}")
     print(f"step_pct = {step_pct:.4g}")
-    print(f"step_largest_pct = {largest_step(np.diff(edges, axis=1)):.4g}")
+    print(f"step_largest_pct = {largest_step(np.diff(run[0], axis=1)):.4g}")
     print(f"model_f0_ghz = {model_figures[code].f0_ghz:.5g}")
     print(f"model_vpp_v = {model_figures[code].vpp_v:.4g}")
     print(f"model_f0_code0_ghz = {model_figures[0].f0_ghz:.5g}")
@@ -365,13 +375,10 @@ def main(arguments=None):
     print(f"window_overlap_worst_ps = {overlap_ps.max():.4g}")
     for number, value in enumerate(overlap_ps, 1):
         print(f"window_overlap_{number}{number + 1}_ps = {value:.4g}")
-    print(f"pair_code = {pair_code}")
-    for number, branch in enumerate(parameters.branches, 1):
-        print(f"branch{number}_lobe_per_volt = {branch.gain:.4g}")
-        print(f"branch{number}_start_ps = {branch.start_ps:.4g}")
-        print(f"branch{number}_end_ps = {branch.end_ps:.4g}")
-    for (first, second), value in errors.items():
-        print(f"pair_fit_error_{first}{second}_pct = {value:.4g}")
+    print(f"model_share = {parameters.share:.4g}")
+    print(f"model_fit_error_pct = {fitted.error_pct:.4g}")
+    for kind, value in zip(environment.BRANCH_KINDS[:3], parameters.conductance[:3]):
+        print(f"model_conductance_{kind} = {value:.4g}")
     clock.report()
 
     if options.transistor_search:

@@ -14,27 +14,28 @@ module korlith_model (
 
   localparam int CODES     = 32;
   localparam int WINDOWS   = 6;
-  localparam int FORMAT    = 2;
+  localparam int FORMAT    = 3;
   localparam int MAX_ORDER = 8;
 
   // ==== Parameters read from the file ======================================
   real    step_fs;
-  real    gain          [1:WINDOWS];    // lobe amplitude per rail volt
-  real    shift_start_ps[1:WINDOWS];
-  real    shift_end_ps  [1:WINDOWS];
+  real    share;                        // EP share of swing above which a switch conducts
+  real    conductance[1:WINDOWS];       // in units of the antenna load
   int     poles, zeros;
   real    feedback   [MAX_ORDER + 1];
   real    feedforward[MAX_ORDER + 1];
   real    d0_ps      [CODES];
   real    tau_ps     [CODES][WINDOWS];
-  real    ramp_ps    [CODES][WINDOWS + 1];
+  real    width_ps   [CODES][WINDOWS];
+  real    rise_ps    [CODES][WINDOWS];
+  real    fall_ps    [CODES][WINDOWS];
 
   // ==== State ================================================================
-  real    amplitude[1:WINDOWS];
+  real    weight   [1:WINDOWS];         // signed rail volts
   real    start_fs [1:WINDOWS];
-  real    end_fs   [1:WINDOWS];
-  real    edge_fs [WINDOWS + 1];
-  real    ramp_fs [WINDOWS + 1];
+  real    stop_fs  [1:WINDOWS];
+  real    rise_fs  [1:WINDOWS];
+  real    fall_fs  [1:WINDOWS];
   real    inputs  [MAX_ORDER + 1];
   real    outputs [MAX_ORDER + 1];
   real    pulse_end_fs;
@@ -98,6 +99,9 @@ module korlith_model (
     expect_word("step_fs");
     step_fs = number("step_fs");
     if (step_fs < 1.0) $fatal(1, "korlith_model: step_fs %g is below 1 fs", step_fs);
+    expect_word("share");
+    share = number("share");
+    if (share < 0.0 || share >= 1.0) $fatal(1, "korlith_model: share %g lies outside 0 to 1", share);
 
     // branches
     expect_word("branches");
@@ -105,9 +109,8 @@ module korlith_model (
     for (index = 1; index <= WINDOWS; index++) begin
       expect_word("branch");
       if (count("branch", 1, WINDOWS) != index) $fatal(1, "korlith_model: %s lists branches out of order", path);
-      gain[index]           = number("branch gain");
-      shift_start_ps[index] = number("branch start shift");
-      shift_end_ps[index]   = number("branch end shift");
+      conductance[index] = number("branch conductance");
+      if (conductance[index] < 0.0) $fatal(1, "korlith_model: %s gives branch %0d a negative conductance", path, index);
     end
 
     // output response
@@ -130,36 +133,38 @@ module korlith_model (
         tau_ps[row][index] = number("tau");
         if (tau_ps[row][index] <= 0.0) $fatal(1, "korlith_model: %s gives tau %g at code %0d", path, tau_ps[row][index], row);
       end
-      for (index = 0; index <= WINDOWS; index++) ramp_ps[row][index] = number("ramp");
+      for (index = 0; index < WINDOWS; index++) begin
+        width_ps[row][index] = number("width");
+        if (width_ps[row][index] <= 0.0) $fatal(1, "korlith_model: %s gives width %g at code %0d", path, width_ps[row][index], row);
+      end
+      for (index = 0; index < WINDOWS; index++) rise_ps[row][index] = number("rise");
+      for (index = 0; index < WINDOWS; index++) fall_ps[row][index] = number("fall");
     end
     expect_word("end");
     $fclose(handle);
   endtask
 
-  // ==== Window g(t; start, stop) ==============================================
+  // ==== Conduction c(t) of one branch =========================================
   function automatic real ramp(input real now, input real centre, input real width);
-    real share;
+    real level;
     if (width <= 0.0) return (now >= centre) ? 1.0 : 0.0;
-    share = (now - centre) / width + 0.5;
-    return (share < 0.0) ? 0.0 : (share > 1.0) ? 1.0 : share;
+    level = (now - centre) / width + 0.5;
+    return (level < 0.0) ? 0.0 : (level > 1.0) ? 1.0 : level;
   endfunction
 
-  function automatic real window(input int branch, input real now);
-    real start, stop;
-    start = edge_fs[branch - 1] + start_fs[branch];
-    stop  = edge_fs[branch]     + end_fs[branch];
-    return ramp(now, start, ramp_fs[branch - 1]) * (1.0 - ramp(now, stop, ramp_fs[branch]));
+  // The share of the swing that EP, a trapezoid through its half-swing
+  // crossings, stands above the conduction threshold.
+  function automatic real conducting(input int branch, input real now);
+    real up, down;
+    up   = ramp(now, start_fs[branch] + 0.5 * share * rise_fs[branch], (1.0 - share) * rise_fs[branch]);
+    down = 1.0 - ramp(now, stop_fs[branch] - 0.5 * share * fall_fs[branch], (1.0 - share) * fall_fs[branch]);
+    return (up < down) ? up : down;
   endfunction
 
-  // ==== Branch amplitudes and shifts ===========================================
-  // Gain and shifts are per branch, each measured with its neighbours of
-  // opposite sign conducting, so branches 2 and 5 differ although they share
-  // a rail value.
+  // ==== Rails =================================================================
+  // odd branches drive outp, even ones outn
   task automatic set_branch(input int branch, input real volts);
-    // odd branches drive outp, even ones outn
-    amplitude[branch] = ((branch % 2) ? 1.0 : -1.0) * volts * gain[branch];
-    start_fs[branch]  = 1e3 * shift_start_ps[branch];
-    end_fs[branch]    = 1e3 * shift_end_ps[branch];
+    weight[branch] = ((branch % 2) ? 1.0 : -1.0) * volts;
   endtask
 
   always @(vm1, vm2, vm3, vm4, vm5, vm6, ready) begin
@@ -175,15 +180,21 @@ module korlith_model (
 
   // ==== Trigger ===============================================================
   // A trigger while the line is busy is ignored, as the one-shot does.
+  real edge_fs;
+
   always @(posedge trig) begin
     if (ready && en && !busy && !$isunknown(code)) begin
-      busy       = 1;
-      edge_fs[0] = $realtime + 1e3 * d0_ps[code];
-      for (int index = 0; index <= WINDOWS; index++) begin
-        if (index > 0) edge_fs[index] = edge_fs[index - 1] + 1e3 * tau_ps[code][index - 1];
-        ramp_fs[index] = 1e3 * ramp_ps[code][index];
+      busy    = 1;
+      edge_fs = $realtime + 1e3 * d0_ps[code];
+      pulse_end_fs = 0.0;
+      for (int branch = 1; branch <= WINDOWS; branch++) begin
+        start_fs[branch] = edge_fs;
+        stop_fs[branch]  = edge_fs + 1e3 * width_ps[code][branch - 1];
+        rise_fs[branch]  = 1e3 * rise_ps[code][branch - 1];
+        fall_fs[branch]  = 1e3 * fall_ps[code][branch - 1];
+        if (stop_fs[branch] + fall_fs[branch] > pulse_end_fs) pulse_end_fs = stop_fs[branch] + fall_fs[branch];
+        edge_fs = edge_fs + 1e3 * tau_ps[code][branch - 1];
       end
-      pulse_end_fs = edge_fs[WINDOWS] + ramp_fs[WINDOWS] + end_fs[WINDOWS];
     end
   end
 
@@ -197,9 +208,12 @@ module korlith_model (
     return 1;
   endfunction
 
-  // v = h_out * sum of s(n) A(vm(n)) g(t; t(n-1), t(n)), one step of the
+  // v = h_out * sum(s(n) vm(n) G(n) c(n)) / (1 + sum(G(n) c(n))), the rails
+  // weighted by the conducting branches against the load, one step of the
   // difference equation each step_fs.
   real source;
+  real load;
+  real share_now;
   real now;
   int  order;
 
@@ -227,7 +241,13 @@ module korlith_model (
       now    = $realtime;
       source = 0.0;
       if (busy) begin
-        for (int branch = 1; branch <= WINDOWS; branch++) source += amplitude[branch] * window(branch, now);
+        load = 1.0;
+        for (int branch = 1; branch <= WINDOWS; branch++) begin
+          share_now = conductance[branch] * conducting(branch, now);
+          source   += weight[branch] * share_now;
+          load     += share_now;
+        end
+        source = source / load;
         if (now > pulse_end_fs) busy = 0;
       end
       for (int index = order; index > 0; index--) begin

@@ -18,13 +18,15 @@ def program(tmp_path_factory):
     return model.compile_model(tmp_path_factory.mktemp("model"))
 
 
-def rectangles(tau_ps, step_ps=0.25, response=None, tau_table=None):
-    """Rectangle windows at every code, unit gain per rail volt, h_out = identity."""
-    branches = tuple(model.Branch(1.0, 0.0, 0.0) for _ in range(model.WINDOWS))
+def rectangles(tau_ps, step_ps=0.25, response=None, tau_table=None, conductance=None, share=0.0):
+    """Rectangle windows at every code, each branch conducting as much as
+    the load, h_out = 2 so that a lone branch gives its rail."""
     tau = np.full((model.CODES, model.WINDOWS), float(tau_ps)) if tau_table is None else tau_table
-    return model.Parameters(step_ps=step_ps, branches=branches, response=response or model.Response((), (1.0,)),
-                            d0_ps=np.full(model.CODES, 300.0), tau_ps=tau,
-                            ramp_ps=np.zeros((model.CODES, model.WINDOWS + 1)))
+    zeros = np.zeros((model.CODES, model.WINDOWS))
+    return model.Parameters(step_ps=step_ps, share=share, conductance=conductance or (1.0,) * model.WINDOWS,
+                            response=response or model.Response((), (2.0,)),
+                            d0_ps=np.full(model.CODES, 300.0), tau_ps=tau, width_ps=np.array(tau, dtype=float),
+                            rise_ps=zeros, fall_ps=zeros)
 
 
 def one_pulse(program, parameters, folder, code=16, rails=model.RAILS, enabled=True):
@@ -79,8 +81,24 @@ def test_output_response_runs_as_fitted(program, tmp_path):
     edges = 1e-9 + 300e-12 + 71e-12 * np.arange(7)
     for branch in range(6):
         inside = (time >= edges[branch]) & (time < edges[branch + 1])
-        source[inside] = model.SIGNS[branch] * model.RAILS[branch]
+        source[inside] = model.SIGNS[branch] * model.RAILS[branch] / 2
     assert np.max(np.abs(response.apply(source) - voltage)) < 0.02 * np.max(np.abs(voltage))
+
+
+def test_model_runs_as_its_python_form(program, tmp_path):
+    """Ramps, overlapping windows, a conduction share and unequal
+    conductances in Icarus against model.conduction and model.drive."""
+    tau = np.full((model.CODES, model.WINDOWS), 62.0)
+    parameters = replace(rectangles(62, step_ps=1.0, response=model.Response((1.5, -0.6), (0.05, 0.08, 0.02)),
+                                    conductance=(0.7, 1.3, 2.1, 2.1, 1.3, 0.7), share=0.4),
+                         width_ps=tau + 35.0, rise_ps=np.full_like(tau, 42.0), fall_ps=np.full_like(tau, 31.0))
+    time, voltage = one_pulse(program, parameters, tmp_path)
+    starts = 1e-9 + 300e-12 + 62e-12 * np.arange(6)
+    grid = np.arange(0.0, time[-1], 1e-12)
+    conducting = np.array([model.conduction(grid, start, 42e-12, start + 97e-12, 31e-12, 0.4) for start in starts])
+    expected = parameters.response.apply(model.drive(conducting, parameters.conductance))
+    captured = np.interp(grid, time, voltage)
+    assert np.max(np.abs(captured - expected)) < 0.01 * np.max(np.abs(expected))
 
 
 # ==== Output response fit =====================================================
@@ -106,39 +124,55 @@ def test_fit_refuses_empty_record():
 
 # ==== Parameter files =========================================================
 def test_parameters_read_back(tmp_path):
-    parameters = rectangles(68, response=model.Response((1.1, -0.3), (0.2, 0.0)))
+    parameters = replace(rectangles(68, response=model.Response((1.1, -0.3), (0.2, 0.0)), share=0.35,
+                                    conductance=(0.5, 1.0, 1.5, 2.0, 2.5, 3.0)),
+                         width_ps=np.full((model.CODES, model.WINDOWS), 101.0))
     path = model.write_parameters(tmp_path / "params.txt", parameters)
     back = model.read_parameters(path)
     assert np.allclose(back.tau_ps, parameters.tau_ps)
+    assert np.allclose(back.width_ps, 101.0)
     assert back.response.feedback == pytest.approx(parameters.response.feedback)
-    assert back.branches == parameters.branches
+    assert back.conductance == pytest.approx(parameters.conductance)
+    assert back.share == pytest.approx(0.35)
 
 
-def test_branches_keep_their_own_shifts(program, tmp_path):
-    """Branch 2 shifted late and branch 5 early, the same rail value: each lobe moves alone."""
-    plain = rectangles(71)
-    shifted = replace(plain, branches=tuple(model.Branch(1.0, 10.0, 0.0) if number == 2 else
-                                            model.Branch(1.0, -10.0, 0.0) if number == 5 else
-                                            model.Branch(1.0, 0.0, 0.0) for number in range(1, 7)))
-    time, before = one_pulse(program, plain, tmp_path)
-    _, after = one_pulse(program, shifted, tmp_path)
+def test_share_delays_conduction(program, tmp_path):
+    """EP ramps over 20 ps; with half its swing needed, a branch starts to
+    conduct at the half crossing and fully 10 ps later."""
+    ramps = np.full((model.CODES, model.WINDOWS), 20.0)
+    parameters = replace(rectangles(71, step_ps=0.25, share=0.5), rise_ps=ramps, fall_ps=ramps)
+    time, voltage = one_pulse(program, parameters, tmp_path)
     start = 1e-9 + 300e-12
-    second = (time > start + 71e-12 + 1e-12) & (time < start + 81e-12 - 1e-12)
-    fifth = (time > start + 4 * 71e-12 - 10e-12 + 1e-12) & (time < start + 4 * 71e-12 - 1e-12)
-    # branch 2 not yet on, branch 5 already on beside branch 4
-    assert np.all(after[second] == 0.0)
-    assert np.all(before[second] == pytest.approx(-model.RAILS[1], rel=1e-6))
-    assert np.all(after[fifth] == pytest.approx(model.RAILS[4] - model.RAILS[3], rel=1e-6))
-    assert np.all(before[fifth] == pytest.approx(-model.RAILS[3], rel=1e-6))
+    rail = model.RAILS[0]
+    assert np.all(voltage[time < start] == 0.0)
+    # conduction 0.5 at 5 ps: the output is 2 V 0.5 / 1.5
+    assert np.interp(start + 5e-12, time, voltage) == pytest.approx(2 * rail * 0.5 / 1.5, rel=0.02)
+    assert np.interp(start + 20e-12, time, voltage) == pytest.approx(rail, rel=1e-6)
 
 
-def test_branch_gain_scales_its_lobe(program, tmp_path):
-    halved = replace(rectangles(71), branches=tuple(model.Branch(0.5 if number == 3 else 1.0, 0.0, 0.0)
-                                                    for number in range(1, 7)))
-    time, voltage = one_pulse(program, halved, tmp_path)
+def test_overlapping_branches_share_the_load(program, tmp_path):
+    """Branches 1 and 2 both conducting give the weighted mean of their
+    rails against the load, not the sum of two lobes."""
+    tau = np.full((model.CODES, model.WINDOWS), 71.0)
+    parameters = replace(rectangles(71), width_ps=tau + 20.0)
+    time, voltage = one_pulse(program, parameters, tmp_path)
+    start = 1e-9 + 300e-12
+    both = (time > start + 71e-12 + 1e-12) & (time < start + 91e-12 - 1e-12)
+    assert np.all(voltage[both] == pytest.approx(2 * (model.RAILS[0] - model.RAILS[1]) / 3, rel=1e-6))
+
+
+def test_branch_conductance_scales_its_lobe(program, tmp_path):
+    stronger = rectangles(71, conductance=tuple(3.0 if number == 3 else 1.0 for number in range(1, 7)))
+    time, voltage = one_pulse(program, stronger, tmp_path)
     start = 1e-9 + 300e-12
     third = (time > start + 2 * 71e-12 + 1e-12) & (time < start + 3 * 71e-12 - 1e-12)
-    assert np.all(voltage[third] == pytest.approx(0.5 * model.RAILS[2], rel=1e-6))
+    assert np.all(voltage[third] == pytest.approx(2 * 0.75 * model.RAILS[2], rel=1e-6))
+
+
+def test_width_moves_with_tau():
+    parameters = replace(rectangles(70), width_ps=np.full((model.CODES, model.WINDOWS), 105.0))
+    longer = parameters.with_tau(parameters.tau_ps * 1.1)
+    assert np.allclose(longer.width_ps, 112.0)
 
 
 @pytest.mark.parametrize("case", ["model_garbled.txt", "model_truncated.txt", "model_missing.txt"])
