@@ -24,6 +24,12 @@ SHARE_LIMITS = (0.05, 0.95)
 SHARE_MARGIN = 0.005
 MISFIT_LIMIT_PCT = 8.0
 
+# Where the records fix the share only loosely (tt, 1.08 V, -20 C: 2.62 to
+# 2.91 % rms from 0.5 to 0.95) the search ran to its limit, so the share
+# carries a small cost away from half swing, 0.1 % of misfit at 0.8.
+SHARE_CENTRE = 0.5
+SHARE_COST = 0.01
+
 # The fit runs the conductances to infinity where the antenna follows the
 # weighted mean of the conducting rails alone (slow_cold); the misfit is flat
 # there, so they are held at e^7, about 1100 times the load.
@@ -142,7 +148,10 @@ def fit(found):
     records of the window run, all codes weighted alike."""
     if not found:
         raise model.ModelError("no record of the window run to fit")
-    best = simplex(lambda point: misfit(found, point)[0], START, SCALES, SEARCH_ROUNDS)
+    def cost(point):
+        return misfit(found, point)[0] + SHARE_COST * (point[0] - SHARE_CENTRE) ** 2
+
+    best = simplex(cost, START, SCALES, SEARCH_ROUNDS)
     error, response = misfit(found, best, rounds=12)
     if response is None:
         raise model.ModelError("no stable output response fits the window run")
