@@ -116,8 +116,10 @@ with ``en`` low, at slow_hot with code 31 and at fast_cold with code 0. ``en``
 falling 100 ps or 1 ns after an accepted edge leaves that pulse whole, and
 no pulse follows without a new edge.
 
-After a change of code ``vw`` settles within 0.76 us at slow_cold, the worst
-corner (``dac_step``), against 2 us that the trim procedure waits.
+After a step from code 16 to 24, ``vw`` settles to within a quarter of a
+code step in 0.76 us at slow_cold, the worst corner (``dac_step``). Larger
+steps take longer. The settling of a full-scale step is not measured, so
+codes must not be sequenced on 0.76 us.
 
 4 Results
 =========

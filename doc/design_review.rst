@@ -499,3 +499,9 @@ eased. Figures in the last column come from ``.ci/run`` on a clean clone of comm
        fast corners, met; 16.4 % at slow_cold code 7 and 18.3 % at slow_hot
        code 4, where neighbouring gates overlap by 50 ps, missed after three
        chain trims with the corners' own codes (design note 3.20).
+   * - F11
+     - The datasheet gave the settling of one step, code 16 to 24, for every
+       change of code.
+     - minor
+     - The sentence names that step and says larger steps take longer.
+     - ``dac_step`` at slow_cold: 0.764 us, met.
