@@ -199,19 +199,27 @@ def drive(conducting, conductance, rails=RAILS):
 
 # ==== Difference equation ======================================================
 def filtered(numerator, denominator, source):
-    """Direct-form difference equation, denominator[0] = 1."""
-    values = np.asarray(source, dtype=float).tolist()
-    numerator = [float(value) for value in numerator]
+    """Direct-form difference equation, denominator[0] = 1.
+
+    The recursion of 1/denominator runs once on an impulse until it has
+    decayed below 1e-13 of its peak, and the source is convolved with it by
+    FFT, because the fit filters each trial over some 30,000 samples and a
+    sample-by-sample loop made the fit take two minutes."""
+    values = np.asarray(source, dtype=float)
+    numerator = np.array([float(value) for value in numerator])
     feedback = [float(value) for value in denominator[1:]]
-    output = [0.0] * len(values)
-    for index in range(len(values)):
-        total = 0.0
-        for lag, weight in enumerate(numerator[:index + 1]):
-            total += weight * values[index - lag]
-        for lag, weight in enumerate(feedback[:index], 1):
-            total -= weight * output[index - lag]
-        output[index] = total
-    return np.array(output)
+    impulse = [1.0]
+    peak = 1.0
+    while feedback and len(impulse) < values.size:
+        total = sum(-weight * impulse[-lag] for lag, weight in enumerate(feedback, 1) if lag <= len(impulse))
+        impulse.append(total)
+        peak = max(peak, abs(total))
+        tail = impulse[-len(feedback) - 1:]
+        if len(impulse) > 8 and max(abs(value) for value in tail) < 1e-13 * peak:
+            break
+    response = np.convolve(np.array(impulse), numerator)[:values.size]
+    size = 1 << int(np.ceil(np.log2(values.size + response.size)))
+    return np.fft.irfft(np.fft.rfft(values, size) * np.fft.rfft(response, size), size)[:values.size]
 
 
 def fit_response(source, output, poles=2, zeros=2, rounds=12):
@@ -232,10 +240,9 @@ def fit_response(source, output, poles=2, zeros=2, rounds=12):
         u = filtered([1.0], denominator, source)
         y = filtered([1.0], denominator, output)
         start = max(poles, zeros)
-        rows = []
-        for index in range(start, source.size):
-            rows.append([y[index - lag] for lag in range(1, poles + 1)] + [u[index - lag] for lag in range(zeros + 1)])
-        matrix = np.array(rows)
+        count = source.size
+        matrix = np.column_stack([y[start - lag:count - lag] for lag in range(1, poles + 1)]
+                                 + [u[start - lag:count - lag] for lag in range(zeros + 1)])
         solution, *_ = np.linalg.lstsq(matrix, y[start:], rcond=None)
         feedback = solution[:poles]
         denominator = np.array([1.0, *(-feedback)])
