@@ -106,7 +106,7 @@ crossings:
 chain-trim: layout
 	$(PYTHON) -m korlith.chain_trim --rounds 4
 
-# ==== Drift, split supplies and skewed process, once outside CI ==============
+# ==== Drift, split supplies, skewed process and supply against temperature ===
 # Each run leaves its output in build/cross/BENCH.CORNER.log, so corners can
 # run in parallel makes (with -o layout, so the GDS is not rewritten under a
 # running extraction); the records in runs/ are written from those logs. The
@@ -120,7 +120,9 @@ SPLIT_CORNERS  := typical_drive_high_4mv typical_drive_low_4mv slow_hot_split_4m
 SPLIT_BENCHES  := pulse powerup
 SKEWED_CORNERS := skewed_sf skewed_fs
 SKEWED_BENCHES := pulse branch
-TRIM_CORNERS   := $(SPLIT_CORNERS) $(SKEWED_CORNERS)
+SUPPLY_TEMPERATURE_CORNERS := fast_hot_low fast_cold_low slow_cold_high slow_hot_high \
+  typical_cold_low typical_hot_low typical_cold_high typical_hot_high
+TRIM_CORNERS   := $(SPLIT_CORNERS) $(SKEWED_CORNERS) $(SUPPLY_TEMPERATURE_CORNERS)
 
 # A run that is void or judged no row leaves status at 1, after every corner
 # has run.

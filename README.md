@@ -108,7 +108,8 @@ crossings` (each block's shortest testbench at the crossing corners of
 chain-trim` (the edge-driver chains trimmed in the whole circuit), `make
 drift` (the typical part at its trimmed code over supply and temperature),
 `make split-crossings`, `make skewed-crossings` and `make crossing-trims`
-(vdd and vdd_drv apart, and the kit's mos_sf and mos_fs corners), and `make
+(vdd and vdd_drv apart, the kit's mos_sf and mos_fs corners, and the trim at
+the crossings of supply and temperature), and `make
 mismatch-split` (the mismatch of the line split into threshold and geometry
 terms). Their records are kept in `runs/`.
 
