@@ -30,9 +30,13 @@ AROUND = 3
 # behind that decoupling.
 BIAS_OHM = 100.0
 
-# At slow_hot code 4 the antenna stays under 0.2 % of its peak from 2 ns
-# after the trigger on, so 5.5 ns leaves the last 5 % of a capture quiet.
-WHOLE_NS = 5.5
+# The whole circuit starts from its operating point and is triggered after
+# 1 ns; from 2 ns the figures at typical code 14 came out the same to five
+# digits. At slow_hot code 4 the antenna stays under 0.2 % of its peak from
+# 2 ns after the trigger on, so 3.5 ns after it leaves the last 5 % of a
+# capture quiet.
+WHOLE_TRIGGER_NS = 1.0
+WHOLE_NS = 4.5
 
 # Each window opens where EP(n) rises at the switch gates; the sixth closes
 # where the gate of the short stage rises.
@@ -225,7 +229,8 @@ def whole_circuit(folder, code, name="pulse"):
     gates = [f"xkorlith.{node}" for node in WINDOW_NODES]
     lines = [preamble(folder),
              f".param code = {code}", ".param en_level = 1",
-             "vtrig trig_source 0 pwl(0 0 2n 0 2.1n {vdd} 4.1n {vdd} 4.2n 0)",
+             f"vtrig trig_source 0 pwl(0 0 {WHOLE_TRIGGER_NS:g}n 0 {WHOLE_TRIGGER_NS + 0.1:g}n {{vdd}} "
+             f"{WHOLE_TRIGGER_NS + 2.1:g}n {{vdd}} {WHOLE_TRIGGER_NS + 2.2:g}n 0)",
              f".include {ROOT}/benches/environment.sp",
              "xkorlith trig en code0 code1 code2 code3 code4 vm1 vm2 vm3 vm4 vm5 vm6 outp outn vdd vdd_drv 0 korlith",
              reset_state("xkorlith.xcore"),
@@ -237,7 +242,7 @@ def whole_circuit(folder, code, name="pulse"):
     time, voltage = spectrum.read_capture(folder / name / "antenna.txt")
     columns = spice.read_columns(folder / name / "gates.txt", [f"gate{edge}" for edge in range(7)] + ["supply"])
     starts, stops = switch_windows.gate_windows(columns["x"], [columns[f"gate{edge}"] for edge in range(7)],
-                                                columns["supply"][0] / 2, after=FIRST_TRIGGER_NS * 1e-9)
+                                                columns["supply"][0] / 2, after=WHOLE_TRIGGER_NS * 1e-9)
     return spectrum.measure(time, voltage), waveform.lobes(voltage), (starts, stops)
 
 
@@ -305,6 +310,8 @@ class Clock:
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="trim testbench")
+    parser.add_argument("--picked-only", action="store_true",
+                        help="fire the whole circuit at the picked code alone, not three codes either side")
     parser.add_argument("--transistor-search", action="store_true",
                         help="also run the search on whole-circuit captures (outside CI)")
     options = parser.parse_args(arguments)
@@ -328,7 +335,8 @@ def main(arguments=None):
     figures, signs, (starts, stops) = whole_circuit(folder, code)
     clock.lap("whole circuit at the picked code")
     around = {}
-    for side, other in (("minus", max(code - AROUND, 0)), ("plus", min(code + AROUND, trim.CODES - 1))):
+    sides = () if options.picked_only else (("minus", max(code - AROUND, 0)), ("plus", min(code + AROUND, trim.CODES - 1)))
+    for side, other in sides:
         around[side] = (other, whole_circuit(folder, other, f"pulse_{side}{AROUND}")[0])
         clock.lap(f"whole circuit at code {other}")
 
