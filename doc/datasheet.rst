@@ -20,7 +20,7 @@ The control block ``trim_ctrl`` holds the trim code and the enable behind a
 write-only serial port. The delay line with its baluns is drawn from the
 kit's own devices, and every whole-circuit figure below simulates its
 extracted netlist (capacitance) with the schematics of the other blocks.
-Unless a figure names another run, it comes from ``.ci/run`` on a clean clone of commit 2384ae2 on 2026-12-23 (``signoff run signoff/korlith.toml``). Figures of the
+Unless a figure names another run, it comes from ``.ci/run`` on a clean clone of commit 91a4570 on 2026-12-23 (``signoff run signoff/korlith.toml``). Figures of the
 real-number model say so, and the others are transistor simulations.
 
 2 Ports
@@ -143,11 +143,11 @@ blocks. Rows that miss stand in ``signoff/pending``.
    * - f0 at the code the model's search picks (``trim``)
      - 6.72 to 7.28 GHz
      - 6.965 (typical), 7.010 (slow_cold), 7.148 (slow_hot), 6.965
-       (fast_hot), 6.846 GHz (fast_cold)
+       (fast_hot), 7.045 GHz (fast_cold)
      - met
    * - Differential output (``trim``)
      - at least 0.8 Vpp
-     - 1.246, 0.918, 0.864, 1.272, 1.346 V in the same order
+     - 1.246, 0.918, 0.864, 1.272, 1.331 V in the same order
      - met
    * - Stretch: differential output at typical (``trim``)
      - 1.2 Vpp
@@ -155,7 +155,7 @@ blocks. Rows that miss stand in ``signoff/pending``.
      - met, stretch
    * - 10 dB bandwidth (``trim``)
      - at least 3.5 GHz
-     - 4.81, 4.77, 4.78, 4.72, 4.67 GHz
+     - 4.81, 4.77, 4.78, 4.72, 4.80 GHz
      - met
    * - Idle supply current at fast_hot (``idle``)
      - at most 20 uA
@@ -171,7 +171,13 @@ blocks. Rows that miss stand in ``signoff/pending``.
      - missed, out of reach within the energy and range rows
    * - Model against transistors at the picked code (``trim``)
      - within 3 %
-     - +1.64, -0.34, -1.64, +0.90, +2.24 %
+     - +0.50, -0.05, -0.64, -0.14, -0.32 %
+     - met
+   * - f0 and model at three crossings of supply and temperature
+       (``trim_crossings``)
+     - 6.72 to 7.28 GHz, within 3 %
+     - 7.013 and +0.12 % (ff, 1.08 V, 85 C), 7.054 and +0.22 % (ff, 1.08 V,
+       -20 C), 6.966 GHz and +0.84 % (ss, 1.32 V, -20 C)
      - met
    * - Control logic bench and reset test (``logic``)
      - no failure, no unknown output
@@ -185,14 +191,13 @@ blocks. Rows that miss stand in ``signoff/pending``.
 5 Pulse after trim
 ==================
 
-The trim testbench runs the DAC table, the windows at the switch gates with
-``vw`` and ``vwp`` on the DAC's decoupling, and the neighbouring pairs of
-branches at the corner, writes the model's parameters, runs the production
-trim search on the model, and fires the whole circuit at the code that the
-search picks and at three codes either side. The table below gives the pulse
-at the picked code per corner, with the model's f0 error there and three
-codes either side, its Vpp error, and the spread of the six windows at the
-switch gates.
+The trim testbench runs the DAC table and the windows at the switch gates
+with ``vw`` and ``vwp`` on the DAC's decoupling, fits the model's parameters
+on that run, runs the production trim search on the model, and fires the
+whole circuit at the code that the search picks and at three codes either
+side. The table below gives the pulse at the picked code per corner, with
+the model's f0 error there and three codes either side, its Vpp error, and
+the spread of the six windows at the switch gates.
 
 .. list-table::
    :header-rows: 1
@@ -213,62 +218,93 @@ switch gates.
      - 6.965
      - 1.246
      - 4.81
-     - +1.64
-     - +0.09
-     - +2.84
-     - -4.4
+     - +0.50
+     - +0.35
+     - +0.57
+     - +1.9
      - 2.1
    * - slow_cold
      - 7
      - 7.010
      - 0.918
      - 4.77
-     - -0.34
-     - -2.26
-     - +1.72
-     - +8.2
+     - -0.05
+     - -0.51
+     - -0.15
+     - -8.6
      - 16.4
    * - slow_hot
      - 4
      - 7.148
      - 0.864
      - 4.78
-     - -1.64
-     - -3.79
-     - +0.37
-     - +5.2
+     - -0.64
+     - -1.82
+     - -0.50
+     - -1.0
      - 18.3
    * - fast_hot
      - 21
      - 6.965
      - 1.272
      - 4.72
-     - +0.90
-     - +0.63
-     - +1.21
-     - -3.1
+     - -0.14
+     - +0.03
+     - -0.19
+     - -0.6
      - 2.9
    * - fast_cold
-     - 25
-     - 6.846
-     - 1.346
-     - 4.67
-     - +2.24
-     - +2.13
-     - +2.31
-     - +3.6
-     - 4.7
+     - 24
+     - 7.045
+     - 1.331
+     - 4.80
+     - -0.32
+     - -0.23
+     - -0.32
+     - -0.9
+     - 4.3
 
-f0 after trim lies within 2.2 % of 7.0 GHz at every corner. At the slow
-corners the trimmed codes give windows of 60 to 72 ps, and neighbouring
-switch gates stay above half swing together for up to 50 ps (27.5 ps at
-typical), so the branches fight through the bridge during the
-make-before-break overlap. The windows there spread by 16 to 18 %, because
-the chains are trimmed at code 16 (Section 13). The model is within 3 % of
-the transistors at the picked code at every corner and misses by 3.79 % three
-codes below it at slow_hot (Section 10). The plots below show the trimmed
-pulse and its spectrum at every corner, f0 after trim against the row's band,
-and the mean tau at the switch gates against the code (``make figures``).
+The trim is also judged at three crossings of supply and temperature that
+no sign-off corner holds (``trim_crossings``, passives on the process's
+side). The table below gives the pulse at the picked code there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 12 12 16
+
+   * - Crossing
+     - Code
+     - f0, GHz
+     - Vpp, V
+     - Model f0 error, %
+   * - ff, 1.08 V, 85 C
+     - 13
+     - 7.013
+     - 1.188
+     - +0.12
+   * - ff, 1.08 V, -20 C
+     - 15
+     - 7.054
+     - 1.252
+     - +0.22
+   * - ss, 1.32 V, -20 C
+     - 15
+     - 6.966
+     - 1.247
+     - +0.84
+
+f0 after trim lies within 2.2 % of 7.0 GHz at every sign-off corner. Run
+once at all eight crossings of the supply and temperature ranges with tt,
+ss and ff transistors, the trim gives 6.839 to 7.054 GHz, within 2.3 %, with
+the model within 1.2 % of the transistors at the picked code and three
+codes either side (``runs/crossings_trim.txt``). At the slow corners the
+trimmed codes give windows of 60 to 72 ps, and neighbouring switch gates
+stay above half swing together for up to 50 ps (27.5 ps at typical), so the
+branches fight through the bridge during the make-before-break overlap. The
+windows there spread by 16 to 18 %, because the chains are trimmed at code
+16 (Section 13). The plots below show the trimmed pulse and its spectrum at
+every corner, f0 after trim against the row's band, and the mean tau at the
+switch gates against the code (``make figures``).
 
 .. image:: figures/pulse_corners.png
 
@@ -407,36 +443,42 @@ tau rises most at that code. The largest step at the switch gates is 4.24 to
 4.69 % over the corners (``trim``, worst at fast_hot) against the 3.5 % row.
 Code 31 must reach 76.5 ps at fast_cold and code 0 cannot go below slow_hot's
 floor of 62 ps, so 31 steps span a ratio of 3.04 at slow_hot, at least
-3.66 % each. The step at the code that the search picks is 2.4 to 3.2 %.
+3.66 % each. The step at the code that the search picks is 2.7 to 3.6 %.
 
 10 Model
 ========
 
-The real-number model ``model/korlith.sv`` computes the edge times
-t(n) = t_trig + d0 + tau(1, c) + ... + tau(n, c) from the windows measured
-at the switch gates with ``vw`` and ``vwp`` on the DAC's decoupling, shapes
-each window with the measured ramps of EP(n) and the conduction of its
-branch, sums the signed lobes s(n) A(n) g(t) and passes them through h_out,
-a fixed-step difference equation fitted to one branch's response into the
-pad network. Each branch takes its start from a block run of the pair with
-its predecessor, its end from the pair with its successor, and its amplitude
-as the mean of the two, so the fight of neighbouring branches of opposite
-sign is measured where it happens. Every parameter comes from the trim
-testbench's block runs at the same corner, so the model holds no figure of
-its own.
+The real-number model ``model/korlith.sv`` computes the start of every
+window, t(n) = t_trig + d0 + tau(1, c) + ... + tau(n - 1, c), and its stop,
+t(n) + w(n, c), from the windows measured at the switch gates with ``vw``
+and ``vwp`` on the DAC's decoupling. EP(n) is taken as a trapezoid with the
+measured rise and fall ramps, and branch n conducts the share c(n) of the
+time that EP(n) stands above a fitted share of its swing. The antenna
+follows
 
-The table in Section 5 gives the model's errors. Its f0 lies within 3 % of
-the transistors at the picked code at every corner (-1.64 to +2.24 %) and at
-three codes either side everywhere but slow_hot code 1 (-3.79 %), and its
-Vpp within 8.2 %. The window run's mean tau lies within 0.95 % of the whole
-circuit's at the picked code. The pairs are driven from one kit buffer per
-edge and overlap by less than the whole circuit at the slow corners, and a
-copy timed exactly to the whole circuit put the model 5.6 % low at slow_hot,
-so the agreement there rests on that drive (design note 9.1).
+   v = h_out * sum(s(n) vm(n) G(n) c(n)) / (1 + sum(G(n) c(n))),
+
+with s(n) the sign of the branch, vm(n) its rail, G(n) its conductance in
+units of the load, one per rail kind, and h_out a fixed-step difference
+equation with two poles and four zeros. Two branches conducting together
+therefore give the weighted mean of their rails, as the bridge does during
+the make-before-break overlap. The windows, ramps and delays come from the
+window run at twelve codes, interpolated between them, and the share, the
+conductances and h_out are fitted on the antenna of the same run, so every
+parameter comes from the trim testbench's block runs at the same corner.
+
+The table in Section 5 gives the model's errors. Its f0 lies within
+-0.64 to +0.50 % of the transistors at the picked code at every sign-off
+corner, within -1.82 to +0.57 % three codes either side, and its Vpp within
+-8.6 to +1.9 %. Scored offline against the window run's own pulses, its
+Vpp runs 14 to 16 % low at slow_cold codes 10 to 16, where the lobes grow
+with the window more than a fixed h_out follows (``runs/model_forms.txt``,
+form H). The window run's mean tau lies within 0.95 % of the
+whole circuit's at the picked code. At tt, 1.08 V, -20 C the model's Vpp
+misses by 10.6 % at the picked code (``runs/crossings_trim.txt``).
 On the model, a 200 MHz train of pulses at each corner's trimmed code keeps
-f0 within 0.003 GHz of the single pulse, with a 10 dB band of 4.84 to
-5.35 GHz (``make spectra``, ``runs/spectra.txt``, parameters of the same
-run).
+f0 within 0.003 GHz of the single pulse, with a 10 dB band of 4.67 to
+4.86 GHz (``make spectra``, ``runs/spectra.txt``, parameters of the same run).
 
 11 Control logic and its flow
 =============================
@@ -473,12 +515,13 @@ specification's rows only the mismatch before trim misses, out of reach
 within the energy and range rows (Section 7). The rows of the project's own
 that miss are the spread of the windows at the slow corners' trimmed codes
 (16.4 and 18.3 %) and at code 0 (21.5 to 25.5 %) and at code 31 at typical
-and fast_cold (6.09 and 6.45 %) against 6 %, the model three codes below the
-pick at slow_hot (-3.79 % against 3 %), the rail skew of the line at codes
+and fast_cold (6.09 and 6.45 %) against 6 %, the rail skew of the line at codes
 16 and 31 (up to 19.8 ps against 3 ps) and its rise against fall delay there
 (up to 23.7 ps against 6 ps), the largest trim step (4.24 to 4.69 % against
 3.5 %), the mid-rail branch's resistance and the lobe per rail volt at
 slow_cold (50.4 ohm and 23.9 %), and the rows of ``bridge`` fed with
-kit-buffer edges at the slow corners. The crossings that miss rows, at the
-skewed process corners and with the supplies 4 mV apart, are listed there
-too.
+kit-buffer edges at the slow corners. The crossings that miss rows are
+listed there too: the skewed process corners, the supplies 4 mV apart, and
+the trim at the crossings of supply and temperature, where the windows at
+the picked code spread by 6.4 to 7.5 % on the lowest supply with tt or ff
+transistors and the model's Vpp misses by 10.6 % at tt, 1.08 V, -20 C.

@@ -838,6 +838,8 @@ antenna follows the conductance-weighted mean of their rails, not the sum of
 two lobes, and windows fitted on one neighbour at a time cannot hold a
 branch that fights both. The agreement of form D at the slow corners
 therefore rests on pair runs that overlap less than the whole circuit.
+The pair runs missed the crossings of supply and temperature as well, and
+note 9.5 replaced them.
 
 9.2 Model stepping through idle time
 ------------------------------------
@@ -879,8 +881,58 @@ the whole-circuit captures were cut from 7 to 5.5 ns, which keeps the trim
 testbench at 9.4 to 11.5 minutes per corner against the 12 allowed when it
 runs alone. In CI, where every core is busy, it takes 11.3 to 12.5 minutes
 (slow_cold the longest, 462 s of it in the window run), and CI as a whole
-finishes in about 20 minutes (``runs/ci_wall_time.txt``).
+finishes in about 20 minutes (``runs/ci_wall_time.txt``). The pair runs
+were dropped with note 9.5.
 
+
+9.5 Model at the crossings of supply and temperature
+----------------------------------------------------
+
+At ff, 1.08 V, 85 C the model's search picked code 11, where the whole
+circuit gave 7.518 GHz with the model 6.83 % under it and its Vpp 38 % low,
+and at ff, 1.08 V, -20 C it picked code 14 at 7.293 GHz. At ss, 1.32 V,
+-20 C the fit of pair 2-3 ran to its limit and the trim testbench stopped.
+The pairs, driven from kit buffers, gave end shifts of -20 to -34 ps at
+ff, 1.08 V, 85 C, where every switch gate of the whole circuit stays above
+half swing beside each neighbour for 35 to 37 ps. Added to the whole
+circuit's windows these shifts cut every window short, and the model's f0
+at code 0 came out at 5.32 GHz.
+
+Three forms were tried (``runs/model_forms.txt``, forms F to H). Each
+branch as its DC conductance against the gate voltage, driven by the whole
+circuit's own EP waveforms and calibrated on the pairs, still put f0 5 to
+8 % low, because the pairs' EP and EPN do not follow the whole circuit's.
+The window run already fires the core at twelve codes with the line, the
+drivers and the bridge as in the whole circuit, so it now also measures
+where each EP falls and writes the antenna, and the model is fitted there.
+A linear sum of thresholded EP trapezoids met f0 within 2 % but left Vpp 8
+to 16 % low over much of the code range at fast_hot and slow_cold. The kept
+form treats each branch as a conductance against the load, so that two
+branches conducting together give the weighted mean of their rails. Its
+share of the EP swing, one conductance per rail kind and h_out are fitted
+on all twelve triggers. At tt, 1.08 V, -20 C that fit fixes the share only
+loosely and ran to its limit, so the share carries a small cost away from
+half swing.
+
+At the eight crossings of supply and temperature the trim now gives 6.839 to
+7.054 GHz with the model within 1.2 % of the transistors at the picked code
+and three codes either side (``runs/crossings_trim.txt``). The model's Vpp
+misses by 10.6 % at tt, 1.08 V, -20 C, and the windows spread by 6.4 to
+7.5 % at the four crossings on the lowest supply with tt or ff; both are
+listed in ``signoff/pending``. Scored offline against the window run's
+pulses, the model's Vpp runs 14 to 16 % low at slow_cold codes 10 to 16,
+where a fixed h_out cannot follow lobes that grow with the window; at the
+picked codes of the sign-off corners it stays within 10 % (Section 5 of the
+datasheet). The pair runs are gone, and the
+fit takes about 15 s.
+
+The three crossing rows added three trim runs to CI. Started last, in the
+order of their rows, they ran alone for the last eight minutes and CI took
+2198 s. Their rows now stand first among the project's own, they fire the
+whole circuit at the picked code alone, and the whole circuit is triggered
+after 1 ns instead of 2 ns, which left its figures unchanged to five digits.
+In CI the trim testbench then takes 675 to 770 s, each crossing run 473 to
+488 s, and CI 1647 s (``runs/ci_wall_time.txt``).
 
 10 Crossings
 ============
@@ -906,16 +958,20 @@ the baluns' supply would remove the dependence.
 With the first model the conduction shift of the 0.238 V branch ran past the
 fit's 25 ps limit at the slow corners with a 20 mV split (29.0 and 27.5 ps
 against 22 and 20 ps with equal supplies), so the testbench stopped. The
-model fitted on neighbouring pairs runs there.
+model fitted on neighbouring pairs ran there. The model of note 9.5 was run
+at the 4 mV split only (``runs/crossings_split_4mv.txt``).
 
 10.3 Skewed process corners (open)
 ----------------------------------
 
 The chains are trimmed at the balanced corners, and at the kit's mos_sf and
 mos_fs EP against EPN reaches 14.3 and 21.6 ps and the windows spread by 13.8
-and 15.4 % at code 16. The model's pairs then misplace the picked code by
-one to two codes, and f0 after trim comes out at 7.374 and 6.668 GHz
-(``runs/crossings_skewed.txt``). The cases are listed in ``signoff/pending``.
+and 15.4 % at code 16. The model fitted on pairs misplaced the picked code
+by one to two codes there, and f0 after trim came out at 7.374 and
+6.668 GHz. With the model of note 9.5 the trim gives 7.098 and 6.934 GHz,
+the model within 1 % of the transistors, and the windows spread by 14.7 and
+17.7 % at the picked codes (``runs/crossings_skewed.txt``). The cases are
+listed in ``signoff/pending``.
 A chain trim that includes the skewed corners, or chains whose NOR and NAND
 paths are matched device for device, would be the next attempt.
 

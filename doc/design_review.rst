@@ -385,7 +385,7 @@ missed the transistors by -4.9 to +5.1 % at three corners, and tau mismatch
 stood at 10.5 % at three sigma. The findings below come from that run's
 outputs and from studies on copies with the extracted line. No limit was
 eased. Figures in the last column come from ``.ci/run`` on a clean clone of commit
-2384ae2 unless they name another run.
+91a4570 unless they name another run.
 
 .. list-table::
    :header-rows: 1
@@ -408,9 +408,8 @@ eased. Figures in the last column come from ``.ci/run`` on a clean clone of comm
      - Rows ``window_tau_trimmed`` (window run against the whole circuit at
        the picked code, 1 %), ``model_agreement_minus3`` and
        ``model_agreement_plus3`` (3 %). The window run lies within -0.95 to
-       -0.06 % of the whole circuit, met. Three codes above the pick the model
-       is within 2.84 %, met; three codes below it misses at slow_hot
-       (-3.79 % at code 1) and meets elsewhere.
+       -0.06 % of the whole circuit, met. Three codes either side of the pick
+       the model is within -1.82 to +0.57 %, met.
    * - F2
      - The model summed independent lobes, but at the slow corners'
        trimmed codes neighbouring windows overlap by about 50 ps and the
@@ -418,14 +417,12 @@ eased. Figures in the last column come from ``.ci/run`` on a clean clone of comm
        its Vpp 73 to 76 % high there, so the search picked code 3 at
        slow_hot.
      - serious
-     - Each branch's start, end and amplitude from block runs of its
-       neighbouring pairs of opposite sign with their chains and pulse
-       gates (design note 9.1).
+     - Branches as conductances against the load, so that two conducting
+       together give the weighted mean of their rails, fitted on the window
+       run (design notes 9.1 and 9.5).
      - Rows ``model_agreement``, ``f0_trimmed`` and ``model_vpp_agreement``
-       (10 %). f0 after trim 6.846 to 7.148 GHz, the model within -1.64 to
-       +2.24 % and its Vpp within -4.4 to +8.2 %, all met. The pairs overlap
-       by less than the whole circuit, and a copy timed exactly to it put the
-       model 5.6 % low at slow_hot (design note 9.1, ``runs/model_forms.txt``).
+       (10 %). f0 after trim 6.965 to 7.148 GHz, the model within -0.64 to
+       +0.50 % and its Vpp within -8.6 to +1.9 %, all met.
    * - F3
      - Vpp at the slow corners, 0.634 V at slow_hot code 3: the PMOS-only
        gates of the 1.0 V rails lacked drive.
@@ -457,9 +454,9 @@ eased. Figures in the last column come from ``.ci/run`` on a clean clone of comm
        (``runs/crossings_supply.txt``). A split moves EP against EPN by 0.3
        to 0.5 ps per mV, and at 20 mV the trim at slow_cold gives 0.720 Vpp.
        At 4 mV (``runs/crossings_split_4mv.txt``) the trim gives 6.96 to
-       7.08 GHz and 0.851 to 1.254 Vpp, met, and power-up is met; EP against
-       EPN reaches 5.83 ps at slow_cold and the model's Vpp 14.0 % there,
-       listed in ``signoff/pending``. Moving the drivers' first stage onto
+       7.08 GHz and 0.851 to 1.254 Vpp, the model within 0.9 % and its Vpp
+       within 9.6 %, met, and power-up is met; EP against EPN reaches
+       5.83 ps at slow_cold, listed in ``signoff/pending``. Moving the drivers' first stage onto
        the baluns' supply is needed before a larger split.
    * - F6
      - The skewed process corners were never run, though the design leans on
@@ -467,10 +464,10 @@ eased. Figures in the last column come from ``.ci/run`` on a clean clone of comm
      - serious
      - Run once outside CI; misses listed.
      - ``pulse``, ``branch`` and ``trim`` at mos_sf and mos_fs, 27 C,
-       1.2 V (``runs/crossings_skewed.txt``). The trim gives 7.374 GHz at
-       mos_sf and 6.668 GHz at mos_fs, the model 5.44 % under and 6.64 % over
-       the transistors, and the windows spread by 13.8 and 15.4 % at code 16;
-       listed in ``signoff/pending``.
+       1.2 V (``runs/crossings_skewed.txt``). The trim gives 7.098 GHz at
+       mos_sf and 6.934 GHz at mos_fs with the model within 0.9 %, met; the
+       windows spread by 13.8 and 15.4 % at code 16 and by 14.7 and 17.7 %
+       at the picked codes, listed in ``signoff/pending``.
    * - F7
      - The mismatch note costed 6 % as five times the devices, but the kit
        draws length and width errors per instance whatever the size.
@@ -487,7 +484,7 @@ eased. Figures in the last column come from ``.ci/run`` on a clean clone of comm
      - This table carried stale figures (11.9 % where the run gave 10.5 %).
      - minor
      - Every figure from the last run, naming it.
-     - This document, from ``.ci/run`` on a clean clone of commit 2384ae2.
+     - This document, from ``.ci/run`` on a clean clone of commit 91a4570.
    * - F9
      - The window rows sat at codes 0, 16 and 31, but the corners run at
        codes 4 to 7 and 21 to 25 after trim.
@@ -499,6 +496,12 @@ eased. Figures in the last column come from ``.ci/run`` on a clean clone of comm
        fast corners, met; 16.4 % at slow_cold code 7 and 18.3 % at slow_hot
        code 4, where neighbouring gates overlap by 50 ps, missed after three
        chain trims with the corners' own codes (design note 3.20).
+   * - F10
+     - At ff, 1.08 V, 85 C the trim gave 7.518 GHz; at ss, 1.32 V, -20 C
+       the model's fit stopped.
+     - serious
+     - Conducting branches fitted on the window run (note 9.5).
+     - Rows at three crossings: 6.966 to 7.054 GHz, met.
    * - F11
      - The datasheet gave the settling of one step, code 16 to 24, for every
        change of code.

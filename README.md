@@ -27,10 +27,9 @@ vm1..vm6 --> 6 rail_filters --> bridge_branch_low, _mid, _high (one gate per sid
 ## Results
 
 The table below gives the figures against the specification's rows. They
-come from `.ci/run` on a clean clone of commit 2384ae2 on 2026-12-23
-(`signoff run signoff/korlith.toml`, 1305 s on 8 cores), and `.ci/run` on a
-clean clone of 11b44b9, which adds only documents and run records, gave the
-same figures in 1211 s (output in `runs/ci_2026-12-23.txt`). Every whole-circuit testbench simulates the
+come from `.ci/run` on a clean clone of commit 91a4570 on 2026-12-23
+(`signoff run signoff/korlith.toml`, 1647 s on 8 cores, output in
+`runs/ci_2026-12-23b.txt`). Every whole-circuit testbench simulates the
 extracted delay line with the schematics of the other blocks; the model's
 figures are marked. Rows that are not met stand in `signoff/pending` with
 their reason.
@@ -39,14 +38,16 @@ their reason.
 |---|---|---|---|---|
 | pulse function, typical (`pulse`) | 6 alternating lobes at code 16 | 6 | typical | met |
 | pulse function, every corner (`pulse`) | 6 alternating lobes at code 16 | 6 at all five corners | | met |
-| f0 at the code the model's trim search picks (`trim`) | 6.72 to 7.28 GHz | 6.846 to 7.148 GHz | slow_hot | met |
-| differential output (`trim`) | at least 0.8 Vpp | 0.864 V at slow_hot, 0.918 V at slow_cold, 1.25 to 1.35 V elsewhere | slow_hot | met |
+| f0 at the code the model's trim search picks (`trim`) | 6.72 to 7.28 GHz | 6.965 to 7.148 GHz | slow_hot | met |
+| f0 after trim at three crossings of supply and temperature (`trim_crossings`) | 6.72 to 7.28 GHz | 6.966 to 7.054 GHz | ss, 1.32 V, -20 C | met |
+| differential output (`trim`) | at least 0.8 Vpp | 0.864 V at slow_hot, 0.918 V at slow_cold, 1.25 to 1.33 V elsewhere | slow_hot | met |
 | stretch: differential output (`trim`) | 1.2 Vpp at typical | 1.246 V | typical | met (stretch) |
-| 10 dB bandwidth (`trim`) | at least 3.5 GHz | 4.67 to 4.81 GHz | fast_cold | met |
+| 10 dB bandwidth (`trim`) | at least 3.5 GHz | 4.72 to 4.81 GHz | fast_hot | met |
 | idle supply current (`idle`) | at most 20 uA | 14.98 uA | fast_hot | met |
 | energy per pulse at 200 MHz (`energy`) | at most 40 pJ | 39.34 pJ | typical | met |
 | tau mismatch, 3 sigma before trim (`tau_mc`) | at most 6 % | 10.5 % (30 samples); worst of the fifteen pairs 13.96 % | typical | out of reach after three attempts, pending |
-| model against transistors at the picked code (`trim`) | within 3 % | -1.64 to +2.24 % | fast_cold | met |
+| model against transistors at the picked code (`trim`) | within 3 % | -0.64 to +0.50 % | slow_hot | met |
+| model at three crossings of supply and temperature (`trim_crossings`) | within 3 % | +0.12 to +0.84 % | ss, 1.32 V, -20 C | met |
 | control logic bench (`logic`) | no failure | 0 failures | | met |
 | reset test (`logic`) | no unknown output | 0 | | met |
 | flow of `trim_ctrl`, setup and hold slack (`flow`) | at least 0 ns | 20.01 ns and 0.127 ns, slow and fast corners with a 5 % derate | | met |
@@ -67,22 +68,24 @@ codes 0 and 31 (`pulse`), per corner, from the same run.
 
 | corner | code picked | f0, GHz | Vpp, V | 10 dB bandwidth, GHz | model error, % | at code - 3 / + 3, % | window spread, % | f0 at code 0 / 31, GHz |
 |---|---|---|---|---|---|---|---|---|
-| typical | 14 | 6.965 | 1.246 | 4.81 | +1.64 | +0.09 / +2.84 | 2.1 | 11.45 / 3.98 |
-| slow_cold | 7 | 7.010 | 0.918 | 4.77 | -0.34 | -2.26 / +1.72 | 16.4 | 7.78 / 2.75 |
-| slow_hot | 4 | 7.148 | 0.864 | 4.78 | -1.64 | -3.79 / +0.37 | 18.3 | 7.71 / 2.57 |
-| fast_hot | 21 | 6.965 | 1.272 | 4.72 | +0.90 | +0.63 / +1.21 | 2.9 | 15.06 / 5.32 |
-| fast_cold | 25 | 6.846 | 1.346 | 4.67 | +2.24 | +2.13 / +2.31 | 4.7 | 16.25 / 5.78 |
+| typical | 14 | 6.965 | 1.246 | 4.81 | +0.50 | +0.35 / +0.57 | 2.1 | 11.45 / 3.98 |
+| slow_cold | 7 | 7.010 | 0.918 | 4.77 | -0.05 | -0.51 / -0.15 | 16.4 | 7.78 / 2.75 |
+| slow_hot | 4 | 7.148 | 0.864 | 4.78 | -0.64 | -1.82 / -0.50 | 18.3 | 7.71 / 2.57 |
+| fast_hot | 21 | 6.965 | 1.272 | 4.72 | -0.14 | +0.03 / -0.19 | 2.9 | 15.06 / 5.32 |
+| fast_cold | 24 | 7.045 | 1.331 | 4.80 | -0.32 | -0.23 / -0.32 | 4.3 | 16.25 / 5.78 |
 
 The rows of the project's own that still miss are listed in
 `signoff/pending`. The largest are the spread of the six windows at the slow
 corners' trimmed codes (16 to 18 % against 6 %) and at code 0 (21 to 25 %),
 the rail skew of the line at codes 16 and 31 (up to 19.8 ps against 3 ps),
-the model three codes below the pick at slow_hot (-3.79 % against 3 %), and
-the largest trim step (4.24 to 4.69 % against 3.5 %, out of reach on this
+and the largest trim step (4.24 to 4.69 % against 3.5 %, out of reach on this
 line). Energy leaves 0.66 pJ under its row. After a trim at 1.2 V and 27 C,
 f0 stays within 4 % of 7.0 GHz from 1.169 to 1.245 V and from -20 C to about
 65 C (`make drift`, `runs/drift.txt`), and `vdd` and `vdd_drv` must be joined
-on the board within 4 mV. On the model, the trim over 200 parts per corner
+on the board within 4 mV. Run once at all eight crossings of the supply and
+temperature ranges with tt, ss and ff transistors, the trim gives 6.839 to
+7.054 GHz with the model within 1.2 % (`make crossing-trims`,
+`runs/crossings_trim.txt`); its misses there are listed. On the model, the trim over 200 parts per corner
 puts every part within 4 % of 7.0 GHz (`make yield`, `runs/yield.txt`, parameters of the same run), and a 200 MHz train keeps f0 within 0.003 GHz of the single pulse
 (`make spectra`, `runs/spectra.txt`). The datasheet is `doc/datasheet.rst`.
 
